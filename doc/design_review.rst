@@ -1,0 +1,88 @@
+Design review
+=============
+
+The receiver plan was reviewed before any design work. Each finding below was
+worked as a concrete case at the worst corner, and the plan was changed before
+the first circuit was drawn. The table gives the case, its severity, the fix, and
+the test or run that covers it in this project. Cases R1 to R5 come from a second
+review of the plan and were checked against the first-cut circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - L1 and the 50 ohm source are a DC path from RF_G to ground, so a gate
+       biased from VB_LNA through 10 kohm sits near 5 mV and the LNA is dead.
+     - fatal
+     - MIM DC block Cblk between RF_G and M1's gate inside the LNA; shunt match
+       elements return to the bias.
+     - lna_ac (gain, S11 and lna_id_ma at every corner)
+   * - D2
+     - The squarer's own output current integrates over the 6 ns window; 1 mV of
+       quad mismatch rails amp5t and the VTH trim can no longer see an echo.
+     - fatal
+     - Auto-zero of the differential and common-mode output current from -5 to
+       2 ns with the LNA off, held on MIM caps.
+     - frames at every corner and over 8 mismatch samples; frames prints the
+       no-echo integral
+   * - D3
+     - Nothing sets the integrator common mode; a 2% mismatch between the NMOS and
+       PMOS halves drifts 0.6 V in 6 ns.
+     - serious
+     - The same auto-zero nulls the common-mode current; VCM is low impedance.
+     - frames prints the CORR common mode at 9 ns (noecho_cm_v)
+   * - D4
+     - The worst-corner signal budget was optimistic and the 7 ns echo reached only
+       19 to 27 mV against a 30 mV margin.
+     - fatal
+     - Budget rebuilt at the latch instant for the 7 ns echo with an 80 mV floor.
+     - detect at every corner; frames prints step_3ns_mv, step_5ns_mv and
+       step_7ns_mv
+   * - D5
+     - Four drains at 250 uA give about 10 kohm per integrating node, so the 5 ns
+       echo keeps 7% of its integral by 9 ns.
+     - fatal
+     - Weak-inversion squarer at tens of microamps with high-resistance outputs;
+       node time constant at least 20 ns and droop at most 15%.
+     - frames prints droop_3ns_pct
+   * - D6
+     - StrongARM kickback dips VTH and AMP_OUT unequally while the latch decides.
+     - serious
+     - At least 1 pF of MIM on VTH, kickback isolation, threshold read at the latch
+       instant.
+     - kickback bench (kickback_mv, trip point with the real amp5t and VTH source)
+   * - D7
+     - The squarer keeps charging CORR after 9 ns, and EN_LNA falling rings the
+       tank while the latch decides.
+     - serious
+     - Squarer current steered off CORR when INT falls; EN_LNA held to 9.5 ns.
+     - frames prints hold_change_mv; the -20 dBm at 10 ns frame
+   * - D8
+     - wake reads 0 ns for a dead LNA, powerup scores a railed AMP_OUT as two
+       detections, and a failed meas keeps an earlier frame's value.
+     - serious
+     - Last exit from the 1 dB band with a failing figure for a low envelope; a
+       no-input frame in powerup; one preset variable a frame with end-time and
+       operating-point checks.
+     - wake, frames and powerup as written; the circuit faults are pending
+   * - D9
+     - The wake-up budget left out the input network.
+     - minor
+     - Input network settling budgeted; mostly passive match with Q at most 2.
+     - wake (lna_wakeup) at every corner
+   * - D10
+     - Two trim bits of 3.5% span 10.5%, not 12%.
+     - minor
+     - Steps of about 4%.
+     - lna_ac prints trim_code and peak_ghz at every corner
+   * - D11
+     - On a 2-core machine the planned CPU time takes about 50 minutes.
+     - minor
+     - The frames deck does not grow, and each bench's CPU time is recorded.
+     - CPU times in the README

@@ -1,0 +1,29 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+T {@symname} -40 -6 0 0 0.3 0.3 {}
+T {@name} 135 -82 0 0 0.2 0.2 {}
+P 4 5 130 -70 -130 -70 -130 70 130 70 130 -70 {}
+B 5 -152.5 -52.5 -147.5 -47.5 {name=PD dir=in}
+L 4 -150 -50 -130 -50 {}
+T {PD} -125 -54 0 0 0.2 0.2 {}
+B 5 147.5 -52.5 152.5 -47.5 {name=VB_LNA dir=out}
+L 4 130 -50 150 -50 {}
+T {VB_LNA} 125 -54 0 1 0.2 0.2 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=IB_CORR dir=out}
+L 4 130 -30 150 -30 {}
+T {IB_CORR} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=IB_AMP dir=out}
+L 4 130 -10 150 -10 {}
+T {IB_AMP} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=VCM dir=out}
+L 4 130 10 150 10 {}
+T {VCM} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=VDD dir=inout}
+L 4 130 30 150 30 {}
+T {VDD} 125 26 0 1 0.2 0.2 {}
+B 5 147.5 47.5 152.5 52.5 {name=VSS dir=inout}
+L 4 130 50 150 50 {}
+T {VSS} 125 46 0 1 0.2 0.2 {}
