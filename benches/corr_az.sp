@@ -1,7 +1,7 @@
 * correlator auto-zero and integration bench
 * Seven 50 ns frames, each starting 5 ns before transmit: no echo, echoes at 3, 5 and 7 ns,
 * two no-echo frames whose auto-zero starts with both output nodes kicked about 0.2 V above
-* and below VCM, and a no-echo frame with a 1 uA, 1 ns probe that measures the node capacitance.
+* and below VCM, and a no-echo frame with a differential 1 uA, 1 ns probe that measures the node capacitance.
 
 * supplies and bias
 VDD VDD 0 {vdd}
@@ -28,7 +28,7 @@ RSTB STB_SRC STB 1k
 
 * kicks at the start of the auto-zero of frames 4 and 5, and the capacitance probe in frame 6
 ISTEP_P 0 CORR_P PWL(0 0 200.3n 0 200.4n 12u 201.3n 12u 201.4n 0 250.3n 0 250.4n -12u 251.3n -12u 251.4n 0 309n 0 309.01n 1u 310n 1u 310.01n 0)
-ISTEP_N 0 CORR_N PWL(0 0 200.3n 0 200.4n 12u 201.3n 12u 201.4n 0 250.3n 0 250.4n -12u 251.3n -12u 251.4n 0)
+ISTEP_N 0 CORR_N PWL(0 0 200.3n 0 200.4n 12u 201.3n 12u 201.4n 0 250.3n 0 250.4n -12u 251.3n -12u 251.4n 0 309n 0 309.01n -1u 310n -1u 310.01n 0)
 
 * amp5t input pair
 CAMP_P CORR_P 0 15f
@@ -107,15 +107,15 @@ meas tran d5_9 find corr_diff at=264n
 meas tran s5_35 find v(corr_p) at=258.5n
 meas tran s5_9 find v(corr_p) at=264n
 
-* node capacitance from the 1 uA, 1 ns probe while integrating, less the no-echo drift
+* node capacitance from the differential probe while integrating, less the no-echo drift
 let q_0 = fail
 let q_1 = fail
 let r_0 = fail
 let r_1 = fail
-meas tran q_0 find v(corr_p) at=308.9n
-meas tran q_1 find v(corr_p) at=310.1n
-meas tran r_0 find v(corr_p) at=8.9n
-meas tran r_1 find v(corr_p) at=10.1n
+meas tran q_0 find corr_diff at=308.9n
+meas tran q_1 find corr_diff at=310.1n
+meas tran r_0 find corr_diff at=8.9n
+meas tran r_1 find corr_diff at=10.1n
 
 let ok = 1
 if t_end lt 349.9e-9
@@ -145,7 +145,7 @@ let residual_down_ua = 999
 let residual_up_cm_ua = 999
 let residual_down_cm_ua = 999
 if ok
-  let cap = 1e-6*1e-9/((q_1 - q_0) - (r_1 - r_0))
+  let cap = 2e-6*1e-9/((q_1 - q_0) - (r_1 - r_0))
   let node_cap_ff = cap*1e15
   let integral_3ns_mv = 1000*d1_9
   let integral_5ns_mv = 1000*d2_9

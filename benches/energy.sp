@@ -2,8 +2,11 @@
 .include spice/inductors.spice
 .include spice/rx_core.spice
 .include spice/moipul_afe.spice
-.param trim0_code=0 trim1_code=0 vth_level=1.0 rf_sigma=0 vth_sigma=0 noise_step=1n echo_on=1
+.param trim0_code=0 trim1_code=0 vth_level=1.0 echo_on=1
 .include benches/frame_drive.spice
+* no noise sources in this bench
+vrf_noise rf_echo rf_ac dc 0
+vvth_noise vth_noisy VSS dc 0
 
 * One frame with a -40 dBm echo at 5 ns
 .param tx0=5n a40=6.32m

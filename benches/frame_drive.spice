@@ -2,11 +2,11 @@
 
 * Frames repeat every 50 ns and start 5 ns before transmit. Every control
 * input is a 100 ps edge through 1 kohm, and VTH comes through 10 kohm.
-.param frame_period=50n edge=100p
+.param frame_period=50n edge=100p int_dc=0
 
 ven_rx en_rx_src VSS dc {vdd} pulse(0 {vdd} {tx0-5n} {edge} {edge} {17n-edge} {frame_period})
 ven_lna en_lna_src VSS dc {vdd} pulse(0 {vdd} {tx0+2n} {edge} {edge} {7.5n-edge} {frame_period})
-vint int_src VSS dc 0 pulse(0 {vdd} {tx0+3n} {edge} {edge} {6n-edge} {frame_period})
+vint int_src VSS dc {int_dc*vdd} pulse(0 {vdd} {tx0+3n} {edge} {edge} {6n-edge} {frame_period})
 vstb stb_src VSS dc 0 pulse(0 {vdd} {tx0+9n} {edge} {edge} {10n-edge} {frame_period})
 vclk clk_src VSS dc 0 pulse(0 {vdd} {tx0} {edge} {edge} {5n-edge} 10n)
 vrst rst_n_src VSS dc {vdd} pwl(0 0 1n 0 {1n+edge} {vdd})
@@ -22,14 +22,13 @@ rtrim0 trim0_src TRIM0 1k
 rtrim1 trim1_src TRIM1 1k
 rpd pd_src PD 1k
 
-* threshold with its seeded noise estimate
+* threshold, then the bench's noise estimate in vth_noisy
 vvth vth_src vth_noisy dc {vth_level}
-vvth_noise vth_noisy VSS dc 0 trrandom(2 {noise_step} 0 {vth_sigma} 0)
 rvth vth_src VTH 10k
 
-* RF source: AC drive for the trim search, seeded noise, then the echo EMF
+* RF source: AC drive for the trim search, the bench's noise between rf_ac
+* and rf_echo, then the echo EMF
 vrf_ac rf_ac VSS dc 0 ac 1
-vrf_noise rf_echo rf_ac dc 0 trrandom(2 {noise_step} 0 {rf_sigma} 0)
 rrf rf_emf RFIN 50
 
 * Echo EMF: twice the matched amplitude, 2 ns triangular envelope on 4 GHz.

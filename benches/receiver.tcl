@@ -112,27 +112,29 @@ proc main {bench} {
     # Noise steps off the 100 ps grid: a noise breakpoint on a control edge
     # stalls the transient (timestep too small).
     set step 9.73e-12
-    set search_parameters "trim0_code=0 trim1_code=0 vth_level=0.9 rf_sigma=0 vth_sigma=0 noise_step=$step echo_on=0"
+    set search_parameters "trim0_code=0 trim1_code=0 vth_level=0.9 rf_sigma=0 vth_sigma=0 squarer_sigma=0 noise_step=$step echo_on=0"
     set search_control [read_file $root/benches/search.control]
     set log [run_deck search [deck_text $root $bench $part $search_control $search_parameters]]
-    set found [search_results $log {trim_code rf_sigma vth_level}]
+    set found [search_results $log {trim_code rf_sigma squarer_sigma vth_level}]
     set code [expr {int([dict get $found trim_code])}]
     puts "trim_code = $code"
     puts "vth_v = [dict get $found vth_level]"
-    puts "receiver: input noise estimate [dict get $found rf_sigma] V rms, sized from .noise"
+    puts "receiver: noise estimates sized from .noise: [dict get $found rf_sigma] V rms at RFIN, [dict get $found squarer_sigma] A rms across CORR"
 
     # The power-up run is no frames bench and carries no noise estimate.
     set rf_sigma [dict get $found rf_sigma]
+    set squarer_sigma [dict get $found squarer_sigma]
     set threshold_sigma [vth_sigma $step]
     set noise_step $step
     if {$bench eq "powerup"} {
         set rf_sigma 0
+        set squarer_sigma 0
         set threshold_sigma 0
         set noise_step 0.973e-9
     }
-    set parameters [format "trim0_code=%d trim1_code=%d vth_level=%s rf_sigma=%s vth_sigma=%s noise_step=%s echo_on=1" \
+    set parameters [format "trim0_code=%d trim1_code=%d vth_level=%s rf_sigma=%s vth_sigma=%s squarer_sigma=%s noise_step=%s echo_on=1" \
         [expr {$code % 2}] [expr {$code / 2}] [dict get $found vth_level] \
-        $rf_sigma $threshold_sigma $noise_step]
+        $rf_sigma $threshold_sigma $squarer_sigma $noise_step]
     if {$bench eq "powerup"} {
         set control [read_file $root/benches/powerup.control]
     } else {

@@ -28,8 +28,8 @@ proc refuses {name script} {
 }
 
 # search results
-set log "noise\nresult trim_code 2\nresult rf_sigma 2.5e-4\nresult vth_level 1.031\n"
-set found [search_results $log {trim_code rf_sigma vth_level}]
+set log "noise\nresult trim_code 2\nresult rf_sigma 2.5e-4\nresult squarer_sigma 3e-9\nresult vth_level 1.031\n"
+set found [search_results $log {trim_code rf_sigma squarer_sigma vth_level}]
 check "search reads the trim code" {[dict get $found trim_code] == 2}
 check "search reads the threshold" {abs([dict get $found vth_level] - 1.031) < 1e-12}
 check "search reads the noise" {abs([dict get $found rf_sigma] - 2.5e-4) < 1e-12}

@@ -78,7 +78,7 @@ C {lab_pin.sym} 1280 230 0 0 {name=l33 lab=TANK_P}
 C {lab_pin.sym} 1280 290 0 0 {name=l34 lab=TANK_N}
 C {lab_pin.sym} 1260 260 0 0 {name=l35 lab=VSS}
 T {sets loaded Q 3.5} 1220 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 260 0 0 {name=C0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 260 0 0 {name=C0 model=cap_mim_m3_1 W=4.75 L=4.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 230 0 0 {name=l36 lab=TANK_P}
 C {lab_pin.sym} 1600 290 0 0 {name=l37 lab=TANK_N}
 T {fixed tank capacitance} 1540 320 0 0 0.2 0.2 {}

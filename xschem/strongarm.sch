@@ -154,7 +154,7 @@ C {lab_pin.sym} 2220 320 0 0 {name=l62 lab=VTH}
 C {lab_pin.sym} 2260 350 0 1 {name=l63 lab=PRE_TAIL}
 C {lab_pin.sym} 2260 320 0 1 {name=l64 lab=VSS}
 T {preamp pair, area for offset} 2180 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MA3 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MA3 W=2.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -163,7 +163,7 @@ C {lab_pin.sym} -20 640 0 0 {name=l66 lab=PRE_ON}
 C {lab_pin.sym} 20 670 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 640 0 1 {name=l68 lab=VSS}
 T {preamp switch, sets its current} -60 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 640 0 0 {name=MA4 W=4.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 640 0 0 {name=MA4 W=6.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 300 640 0 0 {name=l70 lab=PRE_A}
 C {lab_pin.sym} 340 610 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 340 640 0 1 {name=l72 lab=VDD}
 T {diode load, gain near 3} 260 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 640 0 0 {name=MA5 W=4.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 640 0 0 {name=MA5 W=6.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
