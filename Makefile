@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 LOGIC_VVP := $(BUILD)/rtl/moipul_logic_cosim.vvp
 
-.PHONY: all netlists rtl test clean
+.PHONY: all netlists rtl demo test clean
 
 all: netlists rtl
 
@@ -29,6 +29,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(abspath $(BUILD)/xschem) $< >$(BUILD)/xschem/$*.log 2>&1 || { cat $(BUILD)/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+# Run the receiver at tt on an echo frame and a silent frame.
+demo: all
+	@signoff sim signoff/moipul.toml quick --corner tt
 
 # Build, test the bench runner, then sign off; only SIGNOFF PASS is signed off.
 test: all

@@ -92,9 +92,9 @@ let early = 0
 let late = 1
 meas tran early max ring from=1n to=1.25n
 meas tran late max ring from=3n to=3.25n
-let decay = 20 * log10(early / late)
-if early <= 0
-  let decay = 0
+let decay = 0
+if early > 0 and late > 0
+  let decay = 20 * log10(early / late)
 end
 echo first peak $&early V and 2 ns later $&late V
 echo decay_db = $&decay

@@ -136,7 +136,7 @@ C {lab_pin.sym} 1580 320 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} 1620 350 0 1 {name=l55 lab=CASCODE_T}
 C {lab_pin.sym} 1620 320 0 1 {name=l56 lab=VSS}
 T {cascode, blocks latch kickback} 1540 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 320 0 0 {name=MA1 W=4.0 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1920 320 0 0 {name=MA1 W=6.0 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1900 320 0 0 {name=l58 lab=AMP_OUT}
 C {lab_pin.sym} 1940 350 0 1 {name=l59 lab=PRE_TAIL}
 C {lab_pin.sym} 1940 320 0 1 {name=l60 lab=VSS}
 T {preamp pair, area for offset} 1860 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 320 0 0 {name=MA2 W=4.0 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2240 320 0 0 {name=MA2 W=6.0 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 2220 320 0 0 {name=l62 lab=VTH}
 C {lab_pin.sym} 2260 350 0 1 {name=l63 lab=PRE_TAIL}
 C {lab_pin.sym} 2260 320 0 1 {name=l64 lab=VSS}
 T {preamp pair, area for offset} 2180 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MA3 W=2.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MA3 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -163,7 +163,7 @@ C {lab_pin.sym} -20 640 0 0 {name=l66 lab=PRE_ON}
 C {lab_pin.sym} 20 670 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 640 0 1 {name=l68 lab=VSS}
 T {preamp switch, sets its current} -60 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 640 0 0 {name=MA4 W=6.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 640 0 0 {name=MA4 W=4.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 300 640 0 0 {name=l70 lab=PRE_A}
 C {lab_pin.sym} 340 610 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 340 640 0 1 {name=l72 lab=VDD}
 T {diode load, gain near 3} 260 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 640 0 0 {name=MA5 W=6.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 640 0 0 {name=MA5 W=4.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 620 640 0 0 {name=l74 lab=PRE_T}
 C {lab_pin.sym} 660 610 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 660 640 0 1 {name=l76 lab=VDD}
 T {diode load, gain near 3} 580 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 640 0 0 {name=MK1 W=1.2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 640 0 0 {name=MK1 W=1.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 940 640 0 0 {name=l78 lab=AMP_OUT}
 C {lab_pin.sym} 980 670 0 1 {name=l79 lab=DELAY2}
 C {lab_pin.sym} 980 640 0 1 {name=l80 lab=VSS}
 T {cancels preamp turn-on charge} 900 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 640 0 0 {name=MK2 W=1.2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1280 640 0 0 {name=MK2 W=1.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
