@@ -1,7 +1,8 @@
 * correlator auto-zero and integration bench
 * Seven 50 ns frames, each starting 5 ns before transmit: no echo, echoes at 3, 5 and 7 ns,
 * two no-echo frames whose auto-zero starts with both output nodes kicked about 0.2 V above
-* and below VCM, and a no-echo frame with a differential 1 uA, 1 ns probe that measures the node capacitance.
+* and below VCM, and a no-echo frame with a differential 1 uA, 1 ns probe that measures
+* the node capacitance while integrating.
 
 * supplies and bias
 VDD VDD 0 {vdd}
@@ -36,7 +37,7 @@ CAMP_N CORR_N 0 15f
 
 XCORR TANK_P TANK_N CORR_P CORR_N EN_RX EN_LNA INT STB IB_CORR VCM VDD VSS correlator
 
-.save V(CORR_P) V(CORR_N) V(XCORR.MG_P) V(XCORR.MG_N) I(VDD) V(XCORR.VBP) V(XCORR.VBN) V(XCORR.PTAIL) V(XCORR.NTAIL)
+.save V(CORR_P) V(CORR_N)
 
 .control
 set num_threads=1

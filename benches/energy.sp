@@ -2,18 +2,20 @@
 .include spice/inductors.spice
 .include spice/rx_core.spice
 .include spice/moipul_afe.spice
-.param trim0_code=0 trim1_code=0 vth_level=1.0 echo_on=1
+.param trim0_code=0 trim1_code=0 rf_sigma=0 vth_sigma=0 squarer_sigma=0 noise_step=1 echo_on=1
 .include benches/frame_drive.spice
-* no noise sources in this bench
-vrf_noise rf_echo rf_ac dc 0
-vvth_noise vth_noisy VSS dc 0
 
 * One frame with a -40 dBm echo at 5 ns
-.param tx0=5n a40=6.32m
+.param tx0=5n noise_on=1 a40=6.32m
 vsupply VDD VSS dc {vdd}
 vpd pd_src VSS dc 0
 becho rf_emf rf_echo v = echo_at(tx0+5n, a40, 0)
+* The macro without its logic, named as in moipul_rx so that the drive's
+* probes find it
+.subckt afe_only RFIN PD EN_LNA EN_RX INT STB VTH TRIM0 TRIM1 VDD VSS
 xafe RFIN PD EN_LNA EN_RX INT STB VTH TRIM0 TRIM1 COMP VDD VSS moipul_afe
+.ends afe_only
+xrx RFIN PD EN_LNA EN_RX INT STB VTH TRIM0 TRIM1 VDD VSS afe_only
 
 .control
 set num_threads=1
@@ -26,9 +28,10 @@ foreach code 0 1 2 3
   let bit1 = floor($code/2)
   alterparam trim0_code = $&bit0
   alterparam trim1_code = $&bit1
+  alterparam ac_op = 1
   reset
   ac lin 1 4g 4g
-  let gain = mag(v(xafe.tank_p) - v(xafe.tank_n))/0.5
+  let gain = mag(v(xrx.xafe.tank_p) - v(xrx.xafe.tank_n))/0.5
   if gain gt $best_gain
     set best_gain = "$&gain"
     set best_code = $code
@@ -43,6 +46,7 @@ let bit0 = $best_code - 2*floor($best_code/2)
 let bit1 = floor($best_code/2)
 alterparam trim0_code = $&bit0
 alterparam trim1_code = $&bit1
+alterparam ac_op = 0
 reset
 
 * one frame, then idle current at its end times the rest of the period

@@ -2,14 +2,16 @@
 
 * Frames repeat every 50 ns and start 5 ns before transmit. Every control
 * input is a 100 ps edge through 1 kohm, and VTH comes through 10 kohm.
-.param frame_period=50n edge=100p int_dc=0
+* The DC values serve the AC and noise runs (ac_op=1: LNA and correlator on);
+* a transient starts from the time-zero values (ac_op=0).
+.param frame_period=50n edge=100p int_dc=0 ac_op=0
 
-ven_rx en_rx_src VSS dc {vdd} pulse(0 {vdd} {tx0-5n} {edge} {edge} {17n-edge} {frame_period})
-ven_lna en_lna_src VSS dc {vdd} pulse(0 {vdd} {tx0+2n} {edge} {edge} {7.5n-edge} {frame_period})
+ven_rx en_rx_src VSS dc {ac_op*vdd} pulse(0 {vdd} {tx0-5n} {edge} {edge} {17n-edge} {frame_period})
+ven_lna en_lna_src VSS dc {ac_op*vdd} pulse(0 {vdd} {tx0+2n} {edge} {edge} {7.5n-edge} {frame_period})
 vint int_src VSS dc {int_dc*vdd} pulse(0 {vdd} {tx0+3n} {edge} {edge} {6n-edge} {frame_period})
 vstb stb_src VSS dc 0 pulse(0 {vdd} {tx0+9n} {edge} {edge} {10n-edge} {frame_period})
 vclk clk_src VSS dc 0 pulse(0 {vdd} {tx0} {edge} {edge} {5n-edge} 10n)
-vrst rst_n_src VSS dc {vdd} pwl(0 0 1n 0 {1n+edge} {vdd})
+vrst rst_n_src VSS dc 0 pwl(0 0 1n 0 {1n+edge} {vdd})
 vtrim0 trim0_src VSS dc {trim0_code*vdd}
 vtrim1 trim1_src VSS dc {trim1_code*vdd}
 ren_rx en_rx_src EN_RX 1k
@@ -22,13 +24,26 @@ rtrim0 trim0_src TRIM0 1k
 rtrim1 trim1_src TRIM1 1k
 rpd pd_src PD 1k
 
-* threshold, then the bench's noise estimate in vth_noisy
-vvth vth_src vth_noisy dc {vth_level}
+* Threshold trim: an ideal bench track-and-hold follows AMP_OUT until the
+* latch instant of the first frame, which has no echo and no noise, and VTH
+* is that level plus the margin from then on, through 10 kohm.
+.param margin=0.03 latch_at={tx0+9.1n}
+btrack VSS vth_hold i = 1e-2*(v(xrx.xafe.amp_out) - v(vth_hold))*(1 - u(time - latch_at))
+chold vth_hold VSS 1p
+bvth vth_src VSS v = v(vth_hold) + margin + v(vth_noise)
 rvth vth_src VTH 10k
 
-* RF source: AC drive for the trim search, the bench's noise between rf_ac
-* and rf_echo, then the echo EMF
+* Seeded noise estimates, switched on after the threshold frame
+vrf_noise rf_noise VSS dc 0 trrandom(2 {noise_step} 0 {rf_sigma} 0)
+vvth_noise vth_noise_raw VSS dc 0 trrandom(2 {noise_step} 0 {vth_sigma} 0)
+vsquarer_noise squarer_noise VSS dc 0 trrandom(2 {noise_step} 0 {squarer_sigma} 0)
+bvth_gate vth_noise VSS v = v(vth_noise_raw)*u(time - noise_on)
+bsquarer_gate xrx.xafe.corr_p xrx.xafe.corr_n i = v(squarer_noise)*u(time - noise_on)
+isquarer_probe xrx.xafe.corr_p xrx.xafe.corr_n dc 0 ac 0
+
+* RF source: AC drive for the trim search, noise, then the echo EMF
 vrf_ac rf_ac VSS dc 0 ac 1
+brf_gate rf_echo rf_ac v = v(rf_noise)*u(time - noise_on)
 rrf rf_emf RFIN 50
 
 * Echo EMF: twice the matched amplitude, 2 ns triangular envelope on 4 GHz.

@@ -1,12 +1,8 @@
-* Frames45: six -45 dBm echoes at 3, 5 and 7 ns, carrier phases 0 and 90 degrees
-.param tx0=5n a45=3.56m
+* Frames45, after the threshold frame: six -45 dBm echoes at 3, 5 and 7 ns, phases 0 and 90 degrees
+.param tx0=5n tx1={tx0+50n} noise_on={tx0+45n} a45=3.56m
 vsupply VDD VSS dc {vdd}
 vpd pd_src VSS dc 0
-becho rf_emf rf_echo v = echo_at(tx0+3n, a45, 0) + echo_at(tx0+50n+5n, a45, 0)
-+ + echo_at(tx0+100n+7n, a45, 0) + echo_at(tx0+150n+3n, a45, pi/2)
-+ + echo_at(tx0+200n+5n, a45, pi/2) + echo_at(tx0+250n+7n, a45, pi/2)
-* seeded noise estimates at RFIN, VTH and across the integrating nodes
-vrf_noise rf_echo rf_ac dc 0 trrandom(2 {noise_step} 0 {rf_sigma} 0)
-vvth_noise vth_noisy VSS dc 0 trrandom(2 {noise_step} 0 {vth_sigma} 0)
-isquarer_noise xrx.xafe.corr_p xrx.xafe.corr_n dc 0 ac 0 trrandom(2 {noise_step} 0 {squarer_sigma} 0)
+becho rf_emf rf_echo v = echo_at(tx1+3n, a45, 0) + echo_at(tx1+50n+5n, a45, 0)
++ + echo_at(tx1+100n+7n, a45, 0) + echo_at(tx1+150n+3n, a45, pi/2)
++ + echo_at(tx1+200n+5n, a45, pi/2) + echo_at(tx1+250n+7n, a45, pi/2)
 xrx RFIN PD EN_LNA EN_RX INT STB VTH TRIM0 TRIM1 CLK RST_N DET RX_DATA VDD VSS moipul_rx

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Receiver bench runner
 
-# Icarus runs once in an ngspice process, so the trim, noise and threshold
-# search runs in a deck of its own before the deck that counts DET. Both decks
-# hold the same circuit and seed, so a mismatch sample stays the same sample.
+# Icarus runs once in an ngspice process, so the trim code and noise search
+# runs in a deck of its own before the deck that counts DET. The threshold is
+# trimmed inside the counting deck, on its own mismatch sample.
 
 proc fail {message} {
     return -code error "receiver: $message"
@@ -110,15 +110,15 @@ proc main {bench} {
     }
 
     # Noise steps off the 100 ps grid: a noise breakpoint on a control edge
-    # stalls the transient (timestep too small).
+    # stalls the transient (timestep too small). Runs without noise take a
+    # one-second step, which sets no breakpoint at all.
     set step 9.73e-12
-    set search_parameters "trim0_code=0 trim1_code=0 vth_level=0.9 rf_sigma=0 vth_sigma=0 squarer_sigma=0 noise_step=$step echo_on=0"
+    set search_parameters "trim0_code=0 trim1_code=0 rf_sigma=0 vth_sigma=0 squarer_sigma=0 noise_step=1 echo_on=0"
     set search_control [read_file $root/benches/search.control]
     set log [run_deck search [deck_text $root $bench $part $search_control $search_parameters]]
-    set found [search_results $log {trim_code rf_sigma squarer_sigma vth_level}]
+    set found [search_results $log {trim_code rf_sigma squarer_sigma}]
     set code [expr {int([dict get $found trim_code])}]
     puts "trim_code = $code"
-    puts "vth_v = [dict get $found vth_level]"
     puts "receiver: noise estimates sized from .noise: [dict get $found rf_sigma] V rms at RFIN, [dict get $found squarer_sigma] A rms across CORR"
 
     # The power-up run is no frames bench and carries no noise estimate.
@@ -130,11 +130,10 @@ proc main {bench} {
         set rf_sigma 0
         set squarer_sigma 0
         set threshold_sigma 0
-        set noise_step 0.973e-9
+        set noise_step 1
     }
-    set parameters [format "trim0_code=%d trim1_code=%d vth_level=%s rf_sigma=%s vth_sigma=%s squarer_sigma=%s noise_step=%s echo_on=1" \
-        [expr {$code % 2}] [expr {$code / 2}] [dict get $found vth_level] \
-        $rf_sigma $threshold_sigma $squarer_sigma $noise_step]
+    set parameters [format "trim0_code=%d trim1_code=%d rf_sigma=%s vth_sigma=%s squarer_sigma=%s noise_step=%s echo_on=1" \
+        [expr {$code % 2}] [expr {$code / 2}] $rf_sigma $threshold_sigma $squarer_sigma $noise_step]
     if {$bench eq "powerup"} {
         set control [read_file $root/benches/powerup.control]
     } else {

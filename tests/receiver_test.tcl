@@ -28,16 +28,16 @@ proc refuses {name script} {
 }
 
 # search results
-set log "noise\nresult trim_code 2\nresult rf_sigma 2.5e-4\nresult squarer_sigma 3e-9\nresult vth_level 1.031\n"
-set found [search_results $log {trim_code rf_sigma squarer_sigma vth_level}]
+set log "noise\nresult trim_code 2\nresult rf_sigma 2.5e-4\nresult squarer_sigma 3e-9\n"
+set found [search_results $log {trim_code rf_sigma squarer_sigma}]
 check "search reads the trim code" {[dict get $found trim_code] == 2}
-check "search reads the threshold" {abs([dict get $found vth_level] - 1.031) < 1e-12}
+check "search reads the squarer noise" {abs([dict get $found squarer_sigma] - 3e-9) < 1e-20}
 check "search reads the noise" {abs([dict get $found rf_sigma] - 2.5e-4) < 1e-12}
-refuses "search without a threshold fails" {
-    search_results "result trim_code 1\nresult rf_sigma 1e-4\n" {trim_code rf_sigma vth_level}
+refuses "search without the squarer noise fails" {
+    search_results "result trim_code 1\nresult rf_sigma 1e-4\n" {trim_code rf_sigma squarer_sigma}
 }
 refuses "search with an unset value fails" {
-    search_results "result trim_code 1\nresult rf_sigma \nresult vth_level &vth\n" {trim_code rf_sigma vth_level}
+    search_results "result trim_code 1\nresult rf_sigma \nresult squarer_sigma &squarer_noise\n" {trim_code rf_sigma squarer_sigma}
 }
 
 # figure lines

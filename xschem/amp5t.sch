@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Duty-cycled five-transistor amplifier} -600 -520 0 0 0.5 0.5 {}
 C {ipin.sym} -600 -200 0 0 {name=p1 lab=CORR_P}
 C {ipin.sym} -600 -240 0 0 {name=p2 lab=CORR_N}
 C {opin.sym} -600 -280 0 0 {name=p3 lab=AMP_OUT}
@@ -99,3 +100,5 @@ C {capa.sym} 960 320 0 0 {name=CW4 value=2f}
 C {lab_pin.sym} 960 290 0 1 {name=l39 lab=IB_AMP}
 C {lab_pin.sym} 960 350 0 1 {name=l40 lab=VSS}
 T {wire load estimate} 900 370 0 0 0.2 0.2 {}
+T {At VCM = VDD/2 the tail node sits near 0.1 V, so M5 runs at the edge of saturation and the current follows the input common mode.} -600 -480 0 0 0.25 0.25 {}
+T {M8 copies the drop of the enable switch M6 into the reference branch.} -600 -450 0 0 0.25 0.25 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Constant-gm bias generator} -600 -520 0 0 0.5 0.5 {}
 C {ipin.sym} -600 -200 0 0 {name=p1 lab=PD}
 C {opin.sym} -600 -240 0 0 {name=p2 lab=VB_LNA}
 C {opin.sym} -600 -280 0 0 {name=p3 lab=IB_CORR}
@@ -255,3 +256,5 @@ C {capa.sym} 320 1280 0 0 {name=CW9 value=2f}
 C {lab_pin.sym} 320 1250 0 1 {name=l112 lab=VCM}
 C {lab_pin.sym} 320 1310 0 1 {name=l113 lab=VSS}
 T {wire load estimate} 260 1330 0 0 0.2 0.2 {}
+T {MS1 and MS5 are 0.55 um wide because the 0.42 um high-Vt bin fails the model parameter check at the slow corner.} -600 -480 0 0 0.25 0.25 {}
+T {MS2 is low-Vt so that it still shuts the start-up off at the slow cold corner.} -600 -450 0 0 0.25 0.25 {}

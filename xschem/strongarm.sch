@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {StrongARM comparator with preamplifier} -600 -520 0 0 0.5 0.5 {}
 C {ipin.sym} -600 -200 0 0 {name=p1 lab=AMP_OUT}
 C {ipin.sym} -600 -240 0 0 {name=p2 lab=VTH}
 C {ipin.sym} -600 -280 0 0 {name=p3 lab=STB}
@@ -136,7 +137,7 @@ C {lab_pin.sym} 1580 320 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} 1620 350 0 1 {name=l55 lab=CASCODE_T}
 C {lab_pin.sym} 1620 320 0 1 {name=l56 lab=VSS}
 T {cascode, blocks latch kickback} 1540 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 320 0 0 {name=MA1 W=6.0 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1920 320 0 0 {name=MA1 W=4.0 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -145,7 +146,7 @@ C {lab_pin.sym} 1900 320 0 0 {name=l58 lab=AMP_OUT}
 C {lab_pin.sym} 1940 350 0 1 {name=l59 lab=PRE_TAIL}
 C {lab_pin.sym} 1940 320 0 1 {name=l60 lab=VSS}
 T {preamp pair, area for offset} 1860 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 320 0 0 {name=MA2 W=6.0 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2240 320 0 0 {name=MA2 W=4.0 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -181,7 +182,7 @@ C {lab_pin.sym} 620 640 0 0 {name=l74 lab=PRE_T}
 C {lab_pin.sym} 660 610 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 660 640 0 1 {name=l76 lab=VDD}
 T {diode load, gain near 3} 580 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 640 0 0 {name=MK1 W=1.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 640 0 0 {name=MK1 W=1.15 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -190,7 +191,7 @@ C {lab_pin.sym} 940 640 0 0 {name=l78 lab=AMP_OUT}
 C {lab_pin.sym} 980 670 0 1 {name=l79 lab=DELAY2}
 C {lab_pin.sym} 980 640 0 1 {name=l80 lab=VSS}
 T {cancels preamp turn-on charge} 900 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 640 0 0 {name=MK2 W=1.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1280 640 0 0 {name=MK2 W=1.15 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -386,3 +387,5 @@ C {capa.sym} 0 1920 0 0 {name=CW12 value=2f}
 C {lab_pin.sym} 0 1890 0 1 {name=l169 lab=COMP_B}
 C {lab_pin.sym} 0 1950 0 1 {name=l170 lab=VSS}
 T {wire load estimate} -60 1970 0 0 0.2 0.2 {}
+T {The latch clock lags the preamplifier enable by about 0.3 ns, so AMP_OUT recovers from the preamplifier turn-on charge before the decision.} -600 -480 0 0 0.25 0.25 {}
+T {MK1 and MK2 return the charge that the preamplifier pair draws at turn-on. Their width was tuned with the kickback bench at all four corners.} -600 -450 0 0 0.25 0.25 {}
