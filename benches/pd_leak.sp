@@ -2,6 +2,7 @@
 .include spice/inductors.spice
 .include spice/rx_core.spice
 .include spice/moipul_afe.spice
+.include benches/afe_only.spice
 .param trim0_code=0 trim1_code=0 rf_sigma=0 vth_sigma=0 squarer_sigma=0 noise_step=1 echo_on=0
 .param tx0=5n noise_on=1
 .include benches/frame_drive.spice
@@ -10,12 +11,7 @@
 vsupply VDD VSS dc {vdd}
 vpd pd_src VSS dc {vdd}
 becho rf_emf rf_echo v = 0
-* The macro without its logic, named as in moipul_rx so that the drive's
-* probes find it
-.subckt afe_only RFIN PD EN_LNA EN_RX INT STB VTH TRIM0 TRIM1 VDD VSS
-xafe RFIN PD EN_LNA EN_RX INT STB VTH TRIM0 TRIM1 COMP VDD VSS moipul_afe
-.ends afe_only
-xrx RFIN PD VSS VSS VSS VSS VTH TRIM0 TRIM1 VDD VSS afe_only
+xrx RFIN PD VSS VSS VSS VSS VTH TRIM0 TRIM1 CLK RST_N DET RX_DATA VDD VSS afe_only
 
 .control
 set num_threads=1

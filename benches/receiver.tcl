@@ -2,8 +2,9 @@
 # Receiver bench runner
 
 # Icarus runs once in an ngspice process, so the trim code and noise search
-# runs in a deck of its own before the deck that counts DET. The threshold is
-# trimmed inside the counting deck, on its own mismatch sample.
+# runs in a deck of its own, on the macro without its logic, before the deck
+# that counts DET. The threshold is trimmed inside the counting deck, on its
+# own mismatch sample.
 
 proc fail {message} {
     return -code error "receiver: $message"
@@ -68,19 +69,27 @@ proc vth_sigma {step} {
     return [expr {sqrt(4 * 1.380649e-23 * 358.15 * 10e3 / (2 * $step))}]
 }
 
-proc deck_text {root bench part control parameters} {
-    set rx [string map [list {$ROOT} $root] [read_file $root/spice/moipul_rx.spice]]
-    write_file $::env(SIGNOFF_DIR)/moipul_rx.spice $rx
+# Assemble a deck; with logic 0 the receiver is the macro without its logic.
+proc deck_text {root bench part control parameters logic} {
+    set receiver [read_file $root/benches/$part.spice]
+    set rx_file $::env(SIGNOFF_DIR)/moipul_rx.spice
+    if {$logic} {
+        write_file $rx_file [string map [list {$ROOT} $root] [read_file $root/spice/moipul_rx.spice]]
+    } else {
+        set receiver [regsub -all -line {moipul_rx$} $receiver afe_only]
+        write_file $rx_file "* moipul_rx is not used in this deck\n"
+    }
     set lines [list "* Moipul $bench run" \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include $root/spice/inductors.spice" \
         ".include $root/spice/rx_core.spice" \
         ".include $root/spice/moipul_afe.spice" \
-        ".include $::env(SIGNOFF_DIR)/moipul_rx.spice" \
+        ".include $rx_file" \
+        ".include $root/benches/afe_only.spice" \
         ".param $parameters" \
         ".include $root/benches/frame_drive.spice" \
-        ".include $root/benches/$part.spice" \
+        $receiver \
         $control \
         ".end"]
     return "[join $lines \n]\n"
@@ -115,7 +124,7 @@ proc main {bench} {
     set step 9.73e-12
     set search_parameters "trim0_code=0 trim1_code=0 rf_sigma=0 vth_sigma=0 squarer_sigma=0 noise_step=1 echo_on=0"
     set search_control [read_file $root/benches/search.control]
-    set log [run_deck search [deck_text $root $bench $part $search_control $search_parameters]]
+    set log [run_deck search [deck_text $root $bench $part $search_control $search_parameters 0]]
     set found [search_results $log {trim_code rf_sigma squarer_sigma}]
     set code [expr {int([dict get $found trim_code])}]
     puts "trim_code = $code"
@@ -139,7 +148,7 @@ proc main {bench} {
     } else {
         set control ".control\n[read_file $root/benches/$bench.setup]\n[read_file $root/benches/count.control]\n.endc"
     }
-    set log [run_deck $bench [deck_text $root $bench $bench $control $parameters]]
+    set log [run_deck $bench [deck_text $root $bench $bench $control $parameters 1]]
     foreach line [figure_lines $log] {
         puts $line
     }

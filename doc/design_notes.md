@@ -1,0 +1,116 @@
+# Moipul design notes
+
+These notes describe the first-cut transistor design of the receiver, where it stands against the budgets of the plan, and the design failures met on the way with their cause and fix. Figures marked "block bench" come from the block's own scratch or committed bench at the named corner; figures of the locked rows come from the sign-off run named in the README.
+
+## Blocks
+
+### LNA
+
+The LNA is two common-source devices, M1 and M3 (nfet_01v8, 36/0.15 in 6 fingers, sources on VSS), each under a cascode (M2 and M4, 36/0.15) into one side of the centre-tapped tank. M1 takes the signal through the 2.05 pF MIM DC block Cblk. M3's gate sits on the bias node BIAS, which is decoupled by 1.8 pF (Cby), so M3 carries the same current and the turn-on stays common mode. The input match is a 122 fF MIM in series resonance with the 8 nH L1 and a 1.37 kohm poly resistor that gives the real part, both returned to BIAS rather than to VSS. BIAS comes from VB_LNA through 2.4 kohm and is pulled to VSS in power-down.
+
+EN_LNA drives the cascode gates through two inverters (2/4 and 8/16). The cascode gates reach 50% 0.13 ns after the EN_LNA edge at tt. A MOS capacitor (Mcomp, nfet 6.5/0.15) driven from the inverted cascode gate cancels the charge that M1's drain step couples into its gate (see failure 2 below). The tank is the LCT (3.5 nH per half, k = 0.6) loaded by 1.94 kohm of res_high_po, with a fixed 45 fF and two switched MIM pairs (23 fF and 54 fF per side) for the 2-bit trim. There is no feedback capacitor C1: the match's real part comes from the shunt resistor, which keeps the input impedance the same whether the LNA is on or off.
+
+| figure (block benches, schematic) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| trim code, peak frequency | 1, 4.07 GHz | 0, 4.03 GHz | 0, 4.03 GHz | 2, 4.10 GHz |
+| gain at 4 GHz, matched input to tank | 24.8 dB | 24.7 dB | 25.7 dB | 27.2 dB |
+| M1 drain current | 1.17 mA | 1.13 mA | 1.18 mA | 1.73 mA |
+| loaded Q at the chosen code | 3.54 | 3.98 | 3.85 | 3.15 |
+
+The tank frequencies of the four codes at tt are 4.29, 4.14, 3.95 and 3.83 GHz, steps of about 4% and a span of 11.4%. The inductor model takes Q 10 as the differential Q of the tank, so each half of LCT carries R = 2 pi f L (1 + k) / 10.
+
+### Correlator
+
+The squarer is an NMOS Gilbert quad under a PMOS quad that carries the same current, all in weak inversion. From the bottom: NMOS tail (lvt 18/0.5, 46 uA), NMOS pair (lvt 4/0.15), NMOS quad (lvt 4 x 4/0.15) and NMOS cascodes (lvt 12/0.5); above the output nodes the PMOS cascodes (lvt 20/0.5), PMOS quad (4 x 8/0.15), PMOS pair (16/0.15) and PMOS tail (129/0.15). The gates are AC-coupled from the tank by MIM capacitors (162 fF to the NMOS gates, 72 fF to the PMOS gates) and biased through poly resistors from a ladder on IB_CORR. The output current integrates on CORR_P and CORR_N themselves (48.5 fF per node at tt, amp5t's input included).
+
+Each output node has a current-memory cell: an NMOS (2/0.5) that is diode-connected to its node through a minimum transmission gate during auto-zero and then holds its gate on a MIM capacitor. This nulls each node's net current, differential and common mode together. A small common-mode loop sets the PMOS tail from a sense pair on CORR_P/N against VCM, because the weak-inversion mirrors lose their ratio differently at each corner. The phases are derived inside the cell with transistor gates:
+
+| phase | condition | time in the frame |
+|---|---|---|
+| auto-zero | EN_RX and not (EN_LNA or INT or STB) | -5 to 2 ns |
+| reset to VCM | EN_LNA and not (STB or INT or delayed INT) | 2 to 3 ns |
+| integrate | INT | 3 to 9 ns |
+| hold (squarer current steered to VCM) | STB and not INT | 9 to 19 ns |
+
+The delayed INT falls 2.6 ns after INT at ff_cold, so the reset cannot glitch when STB rises at 9 ns.
+
+| figure (correlator block bench, 40 mV tank peak) | tt | ss_cold | ff_cold | ss_hot |
+|---|---|---|---|---|
+| integral of the 5 ns echo at 9 ns | 17.0 mV | 31.1 mV | 21.2 mV | 11.1 mV |
+| integrating node capacitance | 48.5 fF | 32.6 fF | 51.8 fF | 50.5 fF |
+| node time constant | 19.7 ns | 40.4 ns | 15.7 ns | 26.3 ns |
+| droop of the 3 ns echo, 5.5 to 9 ns | 16.2% | 8.3% | 19.9% | 12.5% |
+| change of the integral, 9.0 to 9.3 ns | 0.66 mV | -3.3 mV | 6.2 mV | -1.1 mV |
+| CORR common mode at 9 ns | 0.90 V | 0.90 V | 0.93 V | 0.83 V |
+
+### amp5t
+
+An NMOS lvt pair (6/0.16) with a PMOS lvt mirror load (8/0.35) and a tail of 40 times the IB_AMP diode (160/0.5), switched by EN_RX on the drain side with a matching switch in the reference branch. It draws about 0.35 mA at tt and 0.2 nA with EN_RX low at ss_hot. The input capacitance is 9.7 fF on CORR_P and 22.8 fF on CORR_N, which includes the Miller capacitance of the output side.
+
+### StrongARM comparator
+
+A clocked preamplifier (pair 4/0.3, cascodes with their gates at VDD, lvt diode loads, 55 uA only while STB is high) drives a StrongARM latch whose clock lags the preamplifier's enable by about 0.3 ns. Two capacitor-connected nfets (1.15/0.3) on AMP_OUT and VTH return the charge that the preamplifier pair draws when it turns on, which holds the systematic kickback error within 5 mV. COMP is an inverter output and is low while STB is low. VTH carries 1.06 pF of MIM to VSS.
+
+### bias_gen
+
+A beta multiplier at 2.5 uA per branch with a 22 um res_high_po resistor, a start-up circuit (weak high-Vt pull-up stack, lvt sense device and a kick device that pulls the PMOS mirror gates low) and a PD switch on every branch. Four-unit mirrors source IB_CORR and IB_AMP (10 uA at tt), and an eight-unit mirror feeds the VB_LNA diode (nfet 1/0.15, 20 uA). VCM is the mid-point of 2 x 150 kohm of res_high_po with 2 pF of MIM.
+
+## Budgets
+
+The first cut stands against the budgets of the plan as follows. Block figures are from the block benches at tt unless a corner is named; whole-receiver figures are in the README.
+
+| budget | plan | first cut | status |
+|---|---|---|---|
+| LNA gain at the best code, tt / floor | 22 dB / 19 dB | 24.8 dB at tt, 24.7 dB at ss_hot | met |
+| integral of the 5 ns echo, tt / floor (40 mV tank) | 40 mV / 16 mV | 17.0 mV at tt, 11.1 mV at ss_hot | missed |
+| integration capacitance per node | at most 50 fF | 48.5 fF at tt, 51.8 fF at ff_cold | missed at ff_cold |
+| node time constant | at least 20 ns | 19.7 ns at tt, 15.7 ns at ff_cold | missed |
+| droop of the 3 ns echo | at most 15% | 16.2% at tt, 19.9% at ff_cold | missed |
+| amp5t gain and bandwidth, tt / floor | 20 dB, 1.5 GHz / 18 dB, 1 GHz | 20.4 dB, 1.63 GHz at tt; 18.7 dB at ff_cold; 1.11 GHz at ss_hot | met |
+| comparator offset sigma | at most 6 mV | 7.1 mV (8 samples at tt) | missed |
+| systematic kickback error | at most 5 mV | -0.8 mV at tt, up to 4.6 mV at ss_hot and ff_cold | met |
+| squarer residual after auto-zero | at most 0.05 uA | 0.048 uA at tt, 0.25 uA at ss_cold | missed at corners |
+| LNA current | at most 6 mA | 2.3 mA at tt, 3.5 mA at ff_cold | met |
+| idle current, bias_gen and references | at most 40 uA | 51 uA at tt | missed |
+| correlator current | at most 0.1 mA | 93 uA with EN_RX high, 6.7 uA with it low | met while on |
+| energy per pulse | at most 230 pJ | see the README | met at tt |
+
+Each missed budget above has had one design attempt, recorded here:
+
+- Integral. Attempt 1: the first quad sizes gave 5 to 10 times too little signal; resizing to lvt 4/0.15 pairs and quads and raising the current brought it to 17 mV at tt. The remaining gap needs about twice the squarer current, which is over the 0.1 mA budget, or more LNA gain. The LNA already gives 24.8 dB (55 mV at the tank for -40 dBm), so the in-system integral is larger than the block bench's 40 mV-tank figure.
+- Node time constant and droop. Attempt 1: a wider PMOS output switch and an lvt 0.5 um PMOS cascode raised the time constant from 4 to 8 ns to 19.7 ns at tt.
+- Comparator offset. Attempt 1: larger preamplifier devices (W = 6 or L = 0.4) pushed amp5t below 1 GHz and widened the kickback spread, so the 4/0.3 pair was kept at 7.1 mV.
+- Idle current. The VB_LNA branch alone carries 20 uA by the interface; no attempt has been made yet.
+- Auto-zero residual at the corners. Attempt 1: the idle preset of the nodes and memory gates to VCM removed the undefined start state; the loop's time constant of about 2 ns sets the remaining residual.
+
+## Design failures
+
+| block | failure | cause | fix |
+|---|---|---|---|
+| LNA | trim range off centre | the correlator's input capacitance moved the tank twice during the design | fixed tank capacitor re-centred so that tt picks code 1 or 2 |
+| LNA | wake-up 1.25 ns at tt | at turn-on M1's drain jumps by 0.85 V and kicks its gate by 25 mV, which rings the input network and the tank (37 mV of ringing with no input) | a MOS capacitor driven from the inverted cascode gate cancels the kick; a MIM in its place worked at tt only, because the kick grows 1.8 times from ss_cold to ff_cold |
+| LNA | ngspice stopped at ff_cold | a 6 um, 2-finger driver nfet fell in a model bin with negative Pclm | widened to 8 um |
+| LNA | loaded Q read high | 20 MHz frequency steps | 3.3 MHz steps, and the load resistor lengthened |
+| correlator | signal 5 to 10 times short | poles of the internal nodes near 4 GHz, slow PMOS devices, low gm/Id | lvt 4/0.15 pairs and quads at higher current |
+| correlator | common mode ran to a rail | weak-inversion short-channel mirrors lost their ratio through DIBL, differently at each corner | common-mode loop on the PMOS tail, with a pair replica in its diode branch |
+| correlator | PMOS tail current fell by half over three frames | switching the cascode gates took charge from the 10 uA reference | fixed cascode gates with switches above them, drain-side tail switches and 1.8 pF on the mirror gates |
+| correlator | hold current doubled | the dumps went to separate rails | dump into VCM |
+| correlator | leakage path in idle | VDD through the memory reference into the VCM preset | PMOS switch on the memory reference drain |
+| correlator | first auto-zero started from 1.39 V | undefined node state at the operating point | idle preset of CORR and the memory gates to VCM |
+| correlator | node time constant 4 to 8 ns | PMOS cascode in triode behind a 0.18 V switch drop | wider PMOS switch, lvt 0.5 um cascode |
+| correlator | regular pfet at L = 0.5 has a threshold near 1.0 V | model | L = 0.15, or lvt where a longer channel is needed |
+| amp5t | tail crushed, AMP_OUT at 0.48 to 0.7 V | standard-Vt pair and load at VCM = 0.9 V | lvt pair and load; pfet_01v8_lvt has no model at L = 0.3, so L = 0.35 |
+| amp5t | 16.4 dB at ff_cold | short-channel output resistance | L = 0.16 and a 40 times tail |
+| strongarm | latch took over 0.4 ns | preamplifier outputs at 0.6 to 0.85 V | wider loads and a longer tail |
+| strongarm | trip error -62 mV | preamplifier turn-on pulled AMP_OUT down by 140 mV, and the latch kicked back through the preamplifier | cascodes at VDD, charge-return devices, 0.3 ns latch delay |
+| bias_gen | model check failed at ss | high-Vt start-up device at W = 0.42 has negative Pclm | W = 0.55, L = 8, two in series |
+| bias_gen | core settled at 1.4 uA at ss_cold | the standard-Vt sense device never turned on, so start-up stayed on | lvt sense device |
+| bias_gen | start-up took over 200 ns | the kick went into the NMOS gate node | kick the PMOS mirror gates to VSS |
+| benches | Icarus ran only in the first analysis of an ngspice process, so the trim search killed the logic | libvvp runs once per process | the trim code and noise search runs in a deck of its own; the counting deck trims the threshold in its own first frame |
+| benches | search decks hung with no CPU time after "This VVP simulation has already run" | the co-simulation thread waits forever once Icarus cannot run again | the search deck holds the macro without its logic (afe_only) |
+| benches | threshold from the search deck did not fit mismatch samples (AMP_OUT 0.6 V away) | the two decks do not draw the same mismatch | the threshold is trimmed by a bench track-and-hold in the counting deck's first frame |
+| benches | transient stopped with "timestep too small" at 0.1 ns | a trrandom breakpoint fell on a 100 ps control edge | noise steps of 9.73 ps, and a one-second step where a run has no noise |
+| benches | `<` and `>` in ngspice control lines wrote files | the control language reads them as redirection | `lt`, `gt`, `ge` |
+| benches | a tran started from the AC operating point (LNA on) and jumped at t = 0 | a source with a transient function uses its DC value for the operating point | DC values are parameters: on for AC and noise, the time-zero values for transients |
+
+The leaf schematics were first written as text from device lists and checked net by net against the netlists that xschem writes; they are the maintained source and open in xschem.
