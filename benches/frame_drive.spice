@@ -33,12 +33,15 @@ chold vth_hold VSS 1p
 bvth vth_src VSS v = v(vth_hold) + margin + v(vth_noise)
 rvth vth_src VTH 10k
 
-* Seeded noise estimates, switched on after the threshold frame
+* Seeded noise estimates, switched on after the threshold frame. The squarer's
+* noise reaches the integrating nodes only while its current does: with EN_RX
+* high and before the hold steers it away at STB.
 vrf_noise rf_noise VSS dc 0 trrandom(2 {noise_step} 0 {rf_sigma} 0)
 vvth_noise vth_noise_raw VSS dc 0 trrandom(2 {noise_step} 0 {vth_sigma} 0)
 vsquarer_noise squarer_noise VSS dc 0 trrandom(2 {noise_step} 0 {squarer_sigma} 0)
 bvth_gate vth_noise VSS v = v(vth_noise_raw)*u(time - noise_on)
 bsquarer_gate xrx.xafe.corr_p xrx.xafe.corr_n i = v(squarer_noise)*u(time - noise_on)
++ * u(v(en_rx_src) - vdd/2) * u(vdd/2 - v(stb_src))
 isquarer_probe xrx.xafe.corr_p xrx.xafe.corr_n dc 0 ac 0
 
 * RF source: AC drive for the trim search, noise, then the echo EMF

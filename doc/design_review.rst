@@ -86,3 +86,42 @@ review of the plan and were checked against the first-cut circuits.
      - minor
      - The frames deck does not grow, and each bench's CPU time is recorded.
      - CPU times in the README
+   * - R1
+     - Squarer shot noise: at 20 uA the output current noise integrated for 6 ns on
+       50 fF is about 3.9 mV rms, which amp5t turns into tens of mV against the
+       30 mV margin; noise added at the VTH source is filtered away.
+     - serious
+     - The frames, frames45, quick and recovery benches size the squarer's output
+       current noise by .noise with the nodes integrating and inject it across
+       CORR_P and CORR_N, where it arises, with the input noise at RFIN. The
+       circuit fix (more integration capacitance and current) is open.
+     - no_false_detect and detect at every corner and over mismatch, with the
+       noise estimate in the loop
+   * - R2
+     - A reset switch closed through auto-zero shorts the nodes whose current the
+       loop must null, so 2 mV of loop offset leaves 0.5 uA.
+     - serious
+     - The reset closes only from 2 to 3 ns; auto-zero senses the high-impedance
+       integrating nodes through current-memory cells.
+     - corr_az (residual figures); frames no-echo integral
+   * - R3
+     - Auto-zero active from 9.5 to 12 ns winds up on the held echo and corrupts
+       the next frame.
+     - serious
+     - Auto-zero only while EN_RX is high and EN_LNA, INT and STB are all low.
+     - recovery bench: a -20 dBm echo at 5 ns, then a -40 dBm echo
+   * - R4
+     - wake ran one carrier phase; ringing in antiphase can push the envelope
+       past the 1 dB band.
+     - minor
+     - wake runs the tone at 0, 90, 180 and 270 degrees and prints the longest
+       settling time.
+     - wake (lna_wakeup) at every corner
+   * - R5
+     - No bench showed the settling of the auto-zero loops; a ringing loop could
+       freeze a different error from another start state.
+     - serious
+     - corr_az starts the auto-zero with both nodes 0.2 V above and below VCM and
+       prints the residual current of each; the memory cell is a first-order
+       loop. A differential step is not built yet.
+     - auto_zero_step_up and auto_zero_step_down at every corner
