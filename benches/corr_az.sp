@@ -1,8 +1,4 @@
-* correlator auto-zero and integration bench
-* Seven 50 ns frames, each starting 5 ns before transmit: no echo, echoes at 3, 5 and 7 ns,
-* two no-echo frames whose auto-zero starts with both output nodes kicked about 0.2 V above
-* and below VCM, and a no-echo frame with a differential 1 uA, 1 ns probe that measures
-* the node capacitance while integrating.
+* Correlator auto-zero and integration
 
 * supplies and bias
 VDD VDD 0 {vdd}
