@@ -98,6 +98,7 @@ Each missed budget above has had one design attempt, recorded here:
 | correlator | leakage path in idle | VDD through the memory reference into the VCM preset | PMOS switch on the memory reference drain |
 | correlator | first auto-zero started from 1.39 V | undefined node state at the operating point | idle preset of CORR and the memory gates to VCM |
 | correlator | node time constant 4 to 8 ns | PMOS cascode in triode behind a 0.18 V switch drop | wider PMOS switch, lvt 0.5 um cascode |
+| correlator | AMP_OUT fell about 100 mV while the comparator decided, in echo and no-echo frames alike, so the threshold read at 9.1 ns sat about 130 mV above the no-echo level at the decision and the 7 ns echo was missed at tt | the hold edge came from minimum-size gates, so the PMOS steering pair turned off about 0.4 ns after the NMOS pair, the PMOS half charged both nodes and the CORR common mode rose 0.22 V; amp5t's output follows its input common mode | hold gates widened (NAND 3/0.15 and 2/0.15, inverter 2/4); the common-mode step fell to about 50 mV and the AMP_OUT shift to about 27 mV (quick deck at tt) |
 | correlator | regular pfet at L = 0.5 has a threshold near 1.0 V | model | L = 0.15, or lvt where a longer channel is needed |
 | amp5t | tail crushed, AMP_OUT at 0.48 to 0.7 V | standard-Vt pair and load at VCM = 0.9 V | lvt pair and load; pfet_01v8_lvt has no model at L = 0.3, so L = 0.35 |
 | amp5t | 16.4 dB at ff_cold | short-channel output resistance | L = 0.16 and a 40 times tail |
