@@ -13,7 +13,52 @@ bias_gen (PD) ─ VB_LNA, IB_CORR, IB_AMP, VCM ─> every analog block
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet) of the whole run `signoff run signoff/moipul.toml` made on this machine at commit 5d48d96, the last design change. Its verdict was SIGNOFF OPEN: every failed item is listed in `signoff/pending`. Mismatch rows ran 8 fixed seeds at tt.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| lna_wakeup, settling of the tone envelope (ns) | at most 1.0 | 0.80 | 0.94 | 0.82 | 0.74 | met on the schematic; the row asks for the extracted core |
+| detect, echo frames with DET | at least 6 | 6 | 3 | 6 | 6 | missed at ss_hot |
+| detect_mismatch, worst of 8 samples | at least 6 | 0 | | | | missed |
+| no_false_detect, false frames | at most 0 | 0 | 0 | 2 | 0 | missed at ss_cold |
+| no_false_detect_mismatch, worst of 8 samples | at most 0 | 3 | | | | missed |
+| reject_2g4 (dB) | at least 10 | 16.2 | 16.4 | 16.2 | 15.5 | met |
+| reject_5g5 (dB) | at least 6 | 14.0 | 15.5 | 15.3 | 12.1 | met |
+| s11 (dB) | at most -6 | -20.7 | -12.7 | -12.7 | -18.7 | met on the schematic; the row asks for the extracted core |
+| energy (pJ per pulse) | at most 230 | 159.7 | | | | met |
+| ready, echo frames with DET 1 us after PD falls | at least 2 | 2 | 2 | 0 | 2 | missed at ss_cold |
+| function_typical, correct frames | at least 2 | 2 | | | | met |
+| lna_stability, ringing decay in 2 ns (dB) | at least 20 | 65.4 | 58.0 | 59.9 | 71.8 | met |
+| bias_startup, reference current (uA) | at least 1 | 2.77 | 2.78 | 2.27 | 2.86 | met |
+| detect_45dbm (stretch) | at least 6 | 3 | 0 | 6 | 6 | missed |
+| powerdown_current at 85 C (stretch, uA) | at most 1 | 0.13 | 0.014 | 0.014 | 1.30 | missed at ff_cold |
+| recovery_after_strong_echo (project row) | at least 2 | 2 | | | | met |
+| kickback_error (project row, mV) | -5 to 5 | -0.78 | -4.62 | -2.55 | 4.62 | met |
+| auto_zero_step_up (project row, uA) | -0.05 to 0.05 | 0.114 | -0.048 | -0.0003 | -0.033 | missed at tt |
+| auto_zero_step_down (project row, uA) | -0.05 to 0.05 | -0.016 | -0.203 | -0.054 | -0.098 | missed |
+
+The model, the logic bench and reset test, the logic's OpenROAD flow, the drawn rx_core and the planted faults are not built yet; their rows stand in `signoff/pending`. Each receiver bench first trims VTH in a threshold frame of its own, with no echo and no noise, then counts DET frame by frame. The frames benches add seeded noise at RFIN, at VTH and across the integrating nodes. Its size is an estimate from `.noise` (input noise at 4 GHz, the squarer's output current noise at 100 MHz with the nodes integrating), because ngspice's devices are silent in a transient.
+
+### CPU time of each bench
+
+Each figure is the wall time of one run of that whole run, with 8 runs sharing the 8 cores, which is close to its CPU time.
+
+| bench | one run | runs | total |
+|---|---|---|---|
+| frames | 8.3 to 9.1 min | 12 (4 corners, 8 samples) | 104 min |
+| frames45 | 6.1 to 6.4 min | 4 | 25 min |
+| quick | 2.7 min | 1 | 2.7 min |
+| recovery | 2.7 min | 1 | 2.7 min |
+| powerup | 2.0 min | 4 | 8.1 min |
+| wake | 37 to 41 s | 4 | 2.6 min |
+| corr_az | 29 to 31 s | 4 | 2.0 min |
+| kickback | 21 to 24 s | 4 | 1.6 min |
+| pd_leak | 11 to 13 s | 4 | 0.8 min |
+| energy | 10 s | 1 | 0.2 min |
+| lna_stab | 5 to 6 s | 4 | 0.4 min |
+| lna_ac | 2 to 3 s | 4 | 0.2 min |
+
+The whole spec check took 1214 s on 8 cores. On a 2-core machine the same 150 CPU minutes take about 75 minutes, inside CI's two hours but past the 30 minute aim, so the frames deck must not grow.
 
 ## Getting started
 

@@ -114,4 +114,13 @@ Each missed budget above has had one design attempt, recorded here:
 | benches | `<` and `>` in ngspice control lines wrote files | the control language reads them as redirection | `lt`, `gt`, `ge` |
 | benches | a tran started from the AC operating point (LNA on) and jumped at t = 0 | a source with a transient function uses its DC value for the operating point | DC values are parameters: on for AC and noise, the time-zero values for transients |
 
+## Open problems
+
+These are the causes behind the pending rows, as far as the whole run and the block benches show them.
+
+- Squarer noise. The estimate from `.noise` is about 0.7 uA rms per 9.73 ps step across the integrating nodes, which integrates to a few mV on 48 fF and reaches tens of mV at AMP_OUT, against the 30 mV margin. The memory cells also sample this noise at the end of auto-zero. The fix is more integration capacitance with proportionally more squarer current, which the 0.1 mA budget does not cover at present.
+- Mismatch. On 6 of 8 samples the no-echo integral after auto-zero is tens of mV, and amp5t's own offset moves AMP_OUT by up to several hundred mV (sample 8 trims VTH to 1.48 V, sample 4 to 0.48 V), which puts the StrongARM's preamplifier outside its input range. Both the auto-zero residual and amp5t's offset must come down before the threshold trim can serve.
+- Slow corners. At ss_hot the correlator integral is short and the 3 ns and 5 ns echoes are missed. At ss_cold the powerup bench sees no DET although frames detects every echo; the cause is not found yet.
+- Hold. After the wider hold gates, CORR's common mode still rises by about 50 mV at the strobe and AMP_OUT falls by about 27 mV at tt, which the threshold read at 9.1 ns does not see.
+
 The leaf schematics were first written as text from device lists and checked net by net against the netlists that xschem writes; they are the maintained source and open in xschem.
