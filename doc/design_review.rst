@@ -62,7 +62,9 @@ review of the plan and were checked against the first-cut circuits.
        tank while the latch decides.
      - serious
      - Squarer current steered off CORR when INT falls; EN_LNA held to 9.5 ns.
-     - frames prints hold_change_mv; the -20 dBm at 10 ns frame
+     - frames prints hold_change_mv; the -20 dBm at 10 ns frame; the common-mode
+       step of the integrating nodes at the strobe is described in the design
+       notes
    * - D8
      - wake reads 0 ns for a dead LNA, powerup scores a railed AMP_OUT as two
        detections, and a failed meas keeps an earlier frame's value.
