@@ -95,6 +95,17 @@ proc deck_text {root bench part control parameters logic} {
     return "[join $lines \n]\n"
 }
 
+# Refuse a log in which a measurement or a command failed, so that no
+# figure is printed from a stale vector.
+proc check_log {name log} {
+    foreach line [split $log "\n"] {
+        set line [string trim $line]
+        if {[string match "*failed!" $line] || [string match "Error*" $line]} {
+            fail "$name: $line"
+        }
+    }
+}
+
 proc run_deck {name text} {
     set deck $::env(SIGNOFF_DIR)/$name.sp
     set log $::env(SIGNOFF_DIR)/$name.log
@@ -103,7 +114,9 @@ proc run_deck {name text} {
     if {[catch {exec ngspice -b $deck >& $log}]} {
         fail "ngspice failed on $name, see $log"
     }
-    return [read_file $log]
+    set text [read_file $log]
+    check_log $name $text
+    return $text
 }
 
 proc main {bench} {

@@ -46,6 +46,15 @@ check "figures pass through in order" {$figures eq {{det_echo = 6} {det_false = 
 refuses "a figure of an unset vector fails" {figure_lines "figure det_echo = &det_echo\n"}
 refuses "a log without figures fails" {figure_lines "det_peak = 1.8\n"}
 
+# logs with a failed measurement
+check "a clean log passes" {[catch {check_log run "No. of Data Rows : 12\ndet_peak = 1.8 at= 2e-8\n"}] == 0}
+refuses "a failed meas fails the run" {
+    check_log run " meas tran amp_latch find v(xrx.xafe.amp_out) at=1.4e-08 failed!\n"
+}
+refuses "an ngspice error fails the run" {
+    check_log run "Error: measure  amp_latch  find(AT) : out of interval\n"
+}
+
 # threshold noise: 4kTR at 85 C over 50 GHz is 3.14 mV rms
 set sigma [vth_sigma 10e-12]
 check "threshold noise is 3.14 mV at 10 ps steps" {abs($sigma - 3.142e-3) < 0.01e-3}

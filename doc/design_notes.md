@@ -1,6 +1,6 @@
 # Moipul design notes
 
-These notes describe the first-cut transistor design of the receiver, where it stands against the budgets of the plan, and the design failures met on the way with their cause and fix. Figures marked "block bench" come from the block's own scratch or committed bench at the named corner; figures of the locked rows come from the sign-off run named in the README.
+These notes describe the first-cut transistor design of the receiver, where it stands against the budgets of the plan, and the design failures met on the way with their cause and fix. The block tables come from the committed block benches (lna_ac, lna_stab, wake, corr_az and kickback) run with `signoff sim` on the schematic at the named corner, except the loaded Q, the bias_gen currents and the comparator offset, which come from scratch runs made during the design and not committed. Figures of the locked rows come from the whole run named in the README.
 
 ## Blocks
 
