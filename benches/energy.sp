@@ -54,8 +54,9 @@ if reached lt 50e-9 - 1e-12
   quit 1
 end
 let supply_power = -v(vdd)*i(vsupply)
-let frame_energy = -1
-let idle_power = -1
+* preset to failing values: 1 J for the frame, 1 W idle
+let frame_energy = 1
+let idle_power = 1
 meas tran frame_energy integ supply_power from=0 to=50e-9
 meas tran idle_power avg supply_power from=45e-9 to=50e-9
 let idle_ua = 1e6*idle_power/v(vdd)[0]

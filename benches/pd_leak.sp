@@ -23,7 +23,8 @@ if reached lt 2e-6 - 1e-12
   quit 1
 end
 let supply_current = -i(vsupply)
-let idd = -1
+* preset to a failing value of 1 A
+let idd = 1
 meas tran idd avg supply_current from=1.5e-6 to=2e-6
 let idd_ua = 1e6*idd
 echo "idd_ua = $&idd_ua"

@@ -98,7 +98,7 @@ Each missed budget above has had one design attempt, recorded here:
 | correlator | leakage path in idle | VDD through the memory reference into the VCM preset | PMOS switch on the memory reference drain |
 | correlator | first auto-zero started from 1.39 V | undefined node state at the operating point | idle preset of CORR and the memory gates to VCM |
 | correlator | node time constant 4 to 8 ns | PMOS cascode in triode behind a 0.18 V switch drop | wider PMOS switch, lvt 0.5 um cascode |
-| correlator | AMP_OUT fell about 100 mV while the comparator decided, in echo and no-echo frames alike, so the threshold read at 9.1 ns sat about 130 mV above the no-echo level at the decision and the 7 ns echo was missed at tt | the hold edge came from minimum-size gates, so the PMOS steering pair turned off about 0.4 ns after the NMOS pair, the PMOS half charged both nodes and the CORR common mode rose 0.22 V; amp5t's output follows its input common mode | hold gates widened (NAND 3/0.15 and 2/0.15, inverter 2/4); the common-mode step fell to about 50 mV and the AMP_OUT shift to about 27 mV (quick deck at tt) |
+| correlator | AMP_OUT fell about 100 mV while the comparator decided, in echo and no-echo frames alike, so the threshold read at 9.1 ns sat about 130 mV above the no-echo level at the decision and the 7 ns echo was missed at tt | the hold edge came from minimum-size gates, so the PMOS steering pair turned off about 0.4 ns after the NMOS pair, the PMOS half charged both nodes and the CORR common mode rose 0.22 V; amp5t's output follows its input common mode | hold gates widened (NAND 3/0.15 and 2/0.15, inverter 2/4); the common-mode step fell to about 50 mV and the AMP_OUT shift to about 27 mV (scratch runs of the quick deck at tt, not committed) |
 | correlator | regular pfet at L = 0.5 has a threshold near 1.0 V | model | L = 0.15, or lvt where a longer channel is needed |
 | amp5t | tail crushed, AMP_OUT at 0.48 to 0.7 V | standard-Vt pair and load at VCM = 0.9 V | lvt pair and load; pfet_01v8_lvt has no model at L = 0.3, so L = 0.35 |
 | amp5t | 16.4 dB at ff_cold | short-channel output resistance | L = 0.16 and a 40 times tail |
@@ -118,7 +118,7 @@ Each missed budget above has had one design attempt, recorded here:
 
 These are the causes behind the pending rows, as far as the whole run and the block benches show them.
 
-- Squarer noise. The estimate from `.noise` is about 0.7 uA rms per 9.73 ps step across the integrating nodes, which integrates to a few mV on 48 fF and reaches tens of mV at AMP_OUT, against the 30 mV margin. The memory cells also sample this noise at the end of auto-zero. The fix is more integration capacitance with proportionally more squarer current, which the 0.1 mA budget does not cover at present.
+- Squarer noise. The estimate from `.noise` (search deck of the quick bench at tt) is about 0.7 uA rms per 9.73 ps step across the integrating nodes, which integrates to a few mV on 48 fF and reaches tens of mV at AMP_OUT, against the 30 mV margin. The memory cells also sample this noise at the end of auto-zero. The fix is more integration capacitance with proportionally more squarer current, which the 0.1 mA budget does not cover at present.
 - Mismatch. On 6 of 8 samples the no-echo integral after auto-zero is tens of mV, and amp5t's own offset moves AMP_OUT by up to several hundred mV (sample 8 trims VTH to 1.48 V, sample 4 to 0.48 V), which puts the StrongARM's preamplifier outside its input range. Both the auto-zero residual and amp5t's offset must come down before the threshold trim can serve.
 - Slow corners. At ss_hot the correlator integral is short and the 3 ns and 5 ns echoes are missed. At ss_cold the powerup bench sees no DET although frames detects every echo; the cause is not found yet.
 - Hold. After the wider hold gates, CORR's common mode still rises by about 50 mV at the strobe and AMP_OUT falls by about 27 mV at tt, which the threshold read at 9.1 ns does not see.
