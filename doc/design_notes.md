@@ -111,6 +111,7 @@ Each missed budget above has had one design attempt, recorded here:
 | benches | search decks hung with no CPU time after "This VVP simulation has already run" | the co-simulation thread waits forever once Icarus cannot run again | the search deck holds the macro without its logic (afe_only) |
 | benches | threshold from the search deck did not fit mismatch samples (AMP_OUT 0.6 V away) | the two decks do not draw the same mismatch | the threshold is trimmed by a bench track-and-hold in the counting deck's first frame |
 | benches | transient stopped with "timestep too small" at 0.1 ns | a trrandom breakpoint fell on a 100 ps control edge | noise steps of 9.73 ps, and a one-second step where a run has no noise |
+| logic | DET and RX_DATA stayed low in the first co-simulation | d_cosim fills a vector port from its most significant bit, so CLK landed on the COMP bit | the co-simulation wrapper declares its vectors [0:3] and [0:1], so the first bridge node is bit 0 |
 | benches | `<` and `>` in ngspice control lines wrote files | the control language reads them as redirection | `lt`, `gt`, `ge` |
 | benches | a tran started from the AC operating point (LNA on) and jumped at t = 0 | a source with a transient function uses its DC value for the operating point | DC values are parameters: on for AC and noise, the time-zero values for transients |
 
