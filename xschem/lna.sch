@@ -12,11 +12,11 @@ Mcomp, driven by CASCODE_B, takes back a matching charge, and its inversion char
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cblk model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=GATE}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=RF_G}
-T {DC block, 2.05 pF, about 50x Cgs of M1} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 0 0 0 {name=Cmatch model=cap_mim_m3_1 W=7.8 L=7.8 MF=1 spiceprefix=X}
+T {DC block, 2.05 pF, about 20x Cgs of M1} -60 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 0 0 0 {name=Cmatch model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l3 lab=GATE}
 C {lab_pin.sym} 320 30 0 0 {name=l4 lab=BIAS}
-T {122 fF, series resonance with L1 at 4 GHz} 260 60 0 0 0.2 0.2 {}
+T {63 fF, with Cgs of M1 in series resonance with L1 at 4 GHz} 260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=Rmatch W=0.69 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 -30 0 0 {name=l5 lab=GATE}
 C {lab_pin.sym} 640 30 0 0 {name=l6 lab=BIAS}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 1620 30 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 1580 0 0 0 {name=l15 lab=PD}
 C {lab_pin.sym} 1620 0 0 1 {name=l16 lab=VSS}
 T {pulls the gate bias to VSS in power-down} 1540 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M1 W=36 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M1 W=60 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l17 lab=MID_P}
 C {lab_pin.sym} 20 290 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -20 260 0 0 {name=l19 lab=GATE}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=VSS}
-T {36x the VB_LNA reference, 1.17 mA at tt} -60 320 0 0 0.2 0.2 {}
+T {60 um at the VB_LNA reference density, 2.5 mA at tt for tank swing} -60 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 260 0 0 {name=M2 W=36 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -58,7 +58,7 @@ C {lab_pin.sym} 340 290 0 1 {name=l22 lab=MID_P}
 C {lab_pin.sym} 300 260 0 0 {name=l23 lab=CASCODE}
 C {lab_pin.sym} 340 260 0 1 {name=l24 lab=VSS}
 T {cascode, switched at its gate} 260 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=M3 W=36 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=M3 W=60 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -76,15 +76,15 @@ C {lab_pin.sym} 980 290 0 1 {name=l30 lab=MID_N}
 C {lab_pin.sym} 940 260 0 0 {name=l31 lab=CASCODE}
 C {lab_pin.sym} 980 260 0 1 {name=l32 lab=VSS}
 T {matches M2} 900 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 260 0 0 {name=Rload W=1.41 L=7.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 260 0 0 {name=Rload W=1.41 L=11.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 230 0 0 {name=l33 lab=TANK_P}
 C {lab_pin.sym} 1280 290 0 0 {name=l34 lab=TANK_N}
 C {lab_pin.sym} 1260 260 0 0 {name=l35 lab=VSS}
-T {1.94 k, loaded Q 3.5 at tt} 1220 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 260 0 0 {name=C0 model=cap_mim_m3_1 W=4.75 L=4.75 MF=1 spiceprefix=X}
+T {3.0 k, loaded Q 3.5 at tt with 5.5 nH halves} 1220 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 260 0 0 {name=C0 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 230 0 0 {name=l36 lab=TANK_P}
 C {lab_pin.sym} 1600 290 0 0 {name=l37 lab=TANK_N}
-T {45 fF, centres the trim range on 4 GHz} 1540 320 0 0 0.2 0.2 {}
+T {about 10 fF, centres the trim codes: 0 at ss, 1 at tt, 2 at ff} 1540 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Mdrv1n W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -139,7 +139,7 @@ C {lab_pin.sym} 1620 490 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1580 520 0 0 {name=l60 lab=CASCODE}
 C {lab_pin.sym} 1620 520 0 1 {name=l61 lab=VDD}
 T {falls as MID_P rises} 1540 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 520 0 0 {name=Mcomp W=6.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1920 520 0 0 {name=Mcomp W=10.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -148,11 +148,11 @@ C {lab_pin.sym} 1940 550 0 1 {name=l63 lab=GATE}
 C {lab_pin.sym} 1900 520 0 0 {name=l64 lab=CASCODE_B}
 C {lab_pin.sym} 1940 520 0 1 {name=l65 lab=VSS}
 T {MOS capacitor, see note} 1860 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=Ctrim0p model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=Ctrim0p model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 0 {name=l66 lab=TANK_P}
 C {lab_pin.sym} 0 810 0 0 {name=l67 lab=TRIM0_P}
 T {bit 0, 4% frequency step} -60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 780 0 0 {name=Mtrim0p W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 320 780 0 0 {name=Mtrim0p W=5 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -161,11 +161,11 @@ C {lab_pin.sym} 340 810 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 300 780 0 0 {name=l70 lab=TRIM0}
 C {lab_pin.sym} 340 780 0 1 {name=l71 lab=VSS}
 T {on-state Q above 30} 260 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 780 0 0 {name=Ctrim0n model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 780 0 0 {name=Ctrim0n model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 750 0 0 {name=l72 lab=TANK_N}
 C {lab_pin.sym} 640 810 0 0 {name=l73 lab=TRIM0_N}
 T {bit 0, 4% frequency step} 580 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=Mtrim0n W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 780 0 0 {name=Mtrim0n W=5 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -174,11 +174,11 @@ C {lab_pin.sym} 980 810 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 940 780 0 0 {name=l76 lab=TRIM0}
 C {lab_pin.sym} 980 780 0 1 {name=l77 lab=VSS}
 T {on-state Q above 30} 900 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 780 0 0 {name=Ctrim1p model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 780 0 0 {name=Ctrim1p model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 750 0 0 {name=l78 lab=TANK_P}
 C {lab_pin.sym} 1280 810 0 0 {name=l79 lab=TRIM1_P}
 T {bit 1, 8% frequency step} 1220 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=Mtrim1p W=20 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=Mtrim1p W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -187,11 +187,11 @@ C {lab_pin.sym} 1620 810 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1580 780 0 0 {name=l82 lab=TRIM1}
 C {lab_pin.sym} 1620 780 0 1 {name=l83 lab=VSS}
 T {on-state Q above 30} 1540 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 780 0 0 {name=Ctrim1n model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 780 0 0 {name=Ctrim1n model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1920 750 0 0 {name=l84 lab=TANK_N}
 C {lab_pin.sym} 1920 810 0 0 {name=l85 lab=TRIM1_N}
 T {bit 1, 8% frequency step} 1860 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 780 0 0 {name=Mtrim1n W=20 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2240 780 0 0 {name=Mtrim1n W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
