@@ -27,30 +27,21 @@ rpd pd_src PD 1k
 * Threshold trim: an ideal bench track-and-hold follows AMP_OUT until the
 * latch instant of the first frame, which has no echo and no noise, and VTH
 * is that level plus the margin from then on, through 10 kohm.
-.param margin=0.03 latch_at={tx0+9.1n}
+.param latch_at={tx0+9.1n}
 btrack VSS vth_hold i = 1e-2*(v(xrx.xafe.amp_out) - v(vth_hold))*(1 - u(time - latch_at))
 chold vth_hold VSS 1p
 bvth vth_src VSS v = v(vth_hold) + margin + v(vth_noise)
 rvth vth_src VTH 10k
 
-* Seeded noise estimates, switched on after the threshold frame. The squarer's
-* noise reaches the integrating nodes only while its current does: with EN_RX
-* high and before the hold steers it away at STB.
-vrf_noise rf_noise VSS dc 0 trrandom(2 {noise_step} 0 {rf_sigma} 0)
-vvth_noise vth_noise_raw VSS dc 0 trrandom(2 {noise_step} 0 {vth_sigma} 0)
-vsquarer_noise squarer_noise VSS dc 0 trrandom(2 {noise_step} 0 {squarer_sigma} 0)
-bvth_gate vth_noise VSS v = v(vth_noise_raw)*u(time - noise_on)
-bsquarer_gate xrx.xafe.corr_p xrx.xafe.corr_n i = v(squarer_noise)*u(time - noise_on)
-+ * u(v(en_rx_src) - vdd/2) * u(vdd/2 - v(stb_src))
+* Probe for the squarer's noise density across the integrating nodes
 isquarer_probe xrx.xafe.corr_p xrx.xafe.corr_n dc 0 ac 0
 
-* RF source: AC drive for the trim search, noise, then the echo EMF
+* RF source: AC drive for the trim search, the noise source, then the echo EMF
 vrf_ac rf_ac VSS dc 0 ac 1
-brf_gate rf_echo rf_ac v = v(rf_noise)*u(time - noise_on)
 rrf rf_emf RFIN 50
 
 * Echo EMF: twice the matched amplitude, 2 ns triangular envelope on 4 GHz.
 .param fc=4g
-.func echo_at(t_start, amp, phase) {echo_on*amp*max(0, 1-abs((time-t_start-1n)/1n))*sin(2*pi*fc*(time-t_start)+phase)}
+.func echo_at(t_start, amp, phase) {amp*max(0, 1-abs((time-t_start-1n)/1n))*sin(2*pi*fc*(time-t_start)+phase)}
 
 vground VSS 0 dc 0

@@ -1,10 +1,40 @@
 #!/usr/bin/env tclsh
 # Receiver bench runner
 
-# Icarus runs once in an ngspice process, so the trim code and noise search
-# runs in a deck of its own, on the macro without its logic, before the deck
-# that counts DET. The threshold is trimmed inside the counting deck, on its
-# own mismatch sample.
+# Icarus runs once in an ngspice process, so each bench runs two decks. The
+# search deck holds the macro without its logic: it picks the trim code, sizes
+# the noise from .noise and, for a noisy bench, runs the frames once without
+# noise for the budget figures. The counting deck holds the logic and the
+# noise estimates and counts DET. Each deck trims the threshold in its own
+# first frame, which has no echo and no noise.
+
+# Frames after the threshold frame, each {kind delay_ns phase_deg}
+set frame_lists {
+    quick    {{echo 5 0} {none}}
+    frames   {{none} {echo 3 0} {strong 0 0} {echo 5 0} {strong 10 0} {echo 7 0}
+              {echo 3 90} {echo 5 90} {echo 7 90}}
+    frames45 {{weak 3 0} {weak 5 0} {weak 7 0} {weak 3 90} {weak 5 90} {weak 7 90}}
+    recovery {{strong 5 0} {echo 5 0} {none}}
+    powerup  {{echo 5 0} {none} {echo 5 90}}
+}
+
+# Source EMF of each kind, twice the matched amplitude (-40, -45 and -20 dBm)
+set emf_volts {echo 6.32e-3 weak 3.56e-3 strong 63.2e-3}
+
+set frame_period 50e-9
+set latch_offset 9.1e-9
+
+# Threshold margin over the no-echo AMP_OUT, one value for every corner
+set margin_volts 0.2
+
+# Noise grid steps. They stay off the 100 ps grid of the control edges,
+# because a breakpoint on an edge stalls the transient.
+set coarse_step 97.3e-12
+set medium_step 38.92e-12
+set fine_step 9.73e-12
+
+# Hold capacitor kT/C through the memory devices, differential, per frame
+set hold_ktc_amps 0
 
 proc fail {message} {
     return -code error "receiver: $message"
@@ -58,41 +88,7 @@ proc figure_lines {log} {
             lappend figures "$name = $value"
         }
     }
-    if {[llength $figures] == 0} {
-        fail "the run printed no figure"
-    }
     return $figures
-}
-
-# Thermal noise of the 10 kohm VTH source at 85 C, white to 1/(2 step).
-proc vth_sigma {step} {
-    return [expr {sqrt(4 * 1.380649e-23 * 358.15 * 10e3 / (2 * $step))}]
-}
-
-# Assemble a deck; with logic 0 the receiver is the macro without its logic.
-proc deck_text {root bench part control parameters logic} {
-    set receiver [read_file $root/benches/$part.spice]
-    set rx_file $::env(SIGNOFF_DIR)/moipul_rx.spice
-    if {$logic} {
-        write_file $rx_file [string map [list {$ROOT} $root] [read_file $root/spice/moipul_rx.spice]]
-    } else {
-        set receiver [regsub -all -line {moipul_rx$} $receiver afe_only]
-        write_file $rx_file "* moipul_rx is not used in this deck\n"
-    }
-    set lines [list "* Moipul $bench run" \
-        ".include $::env(SIGNOFF_HEADER)" \
-        ".include $::env(SIGNOFF_NETLIST)" \
-        ".include $root/spice/inductors.spice" \
-        ".include $root/spice/rx_core.spice" \
-        ".include $root/spice/moipul_afe.spice" \
-        ".include $rx_file" \
-        ".include $root/benches/afe_only.spice" \
-        ".param $parameters" \
-        ".include $root/benches/frame_drive.spice" \
-        $receiver \
-        $control \
-        ".end"]
-    return "[join $lines \n]\n"
 }
 
 # Refuse a log in which a measurement or a command failed, so that no
@@ -104,6 +100,417 @@ proc check_log {name log} {
             fail "$name: $line"
         }
     }
+}
+
+# Frame kinds
+proc expects_det {frame} {
+    lassign $frame kind delay
+    switch -- $kind {
+        none {return 0}
+        echo - weak {return 1}
+        strong {return [expr {$delay >= 3 && $delay <= 7}]}
+        default {fail "unknown frame kind $kind"}
+    }
+}
+
+proc is_quiet {frame} {
+    return [expr {[lindex $frame 0] eq "none"}]
+}
+
+# Behavioural source of the echo EMF for every frame
+proc echo_source {frames tx0} {
+    set terms {}
+    set k 0
+    foreach frame $frames {
+        incr k
+        lassign $frame kind delay phase
+        if {$kind eq "none"} {
+            continue
+        }
+        if {![dict exists $::emf_volts $kind]} {
+            fail "unknown frame kind $kind"
+        }
+        set start [expr {$tx0 + $k*$::frame_period + $delay*1e-9}]
+        lappend terms [format "echo_at(%.6g, %g, %.6g)" $start [dict get $::emf_volts $kind] \
+            [expr {$phase*acos(-1)/180.0}]]
+    }
+    if {[llength $terms] == 0} {
+        return "becho rf_emf rf_echo v = 0"
+    }
+    return "becho rf_emf rf_echo v = [join $terms " + "]"
+}
+
+# Grid of one frame, in ns from transmit: coarse steps through the auto-zero
+# from -5 ns, medium steps while the LNA is on (1.8 to 9.6 ns), and fine
+# steps wherever an echo brings RF (from 0.2 ns before it to 0.2 ns after).
+proc frame_windows {frame} {
+    set windows [list [list -5.0 1.8 $::coarse_step] [list 1.8 9.6 $::medium_step]]
+    lassign $frame kind delay
+    if {$kind ne "none"} {
+        lappend windows [list [expr {$delay - 0.2}] [expr {$delay + 2.2}] $::fine_step]
+    }
+    return $windows
+}
+
+# Step at an offset: the finest window that holds it, or none past them all
+proc grid_step {windows offset} {
+    set step {}
+    foreach window $windows {
+        lassign $window from to size
+        if {$offset >= $from && $offset <= $to && ($step eq {} || $size < $step)} {
+            set step $size
+        }
+    }
+    return $step
+}
+
+# Move an offset (ns) within 0.5 ps of the 100 ps grid of the control edges
+# 1.3 ps later, so no grid point falls on an edge.
+proc clear_of_edges {offset} {
+    set tenths [expr {$offset*10.0}]
+    if {abs($tenths - round($tenths)) < 0.005} {
+        return [expr {round($tenths)/10.0 + 0.0013}]
+    }
+    return $offset
+}
+
+# Grid points of one frame as {time step}
+proc frame_grid {tx frame} {
+    set windows [frame_windows $frame]
+    set starts {}
+    foreach window $windows {
+        lappend starts [lindex $window 0]
+    }
+    set points {}
+    set offset -5.0
+    set last [tcl::mathfunc::max {*}[lmap window $windows {lindex $window 1}]]
+    while {$offset <= $last} {
+        set offset [clear_of_edges $offset]
+        set step [grid_step $windows $offset]
+        if {$step eq {}} {
+            # between windows: go on at the next window's start
+            set later [lmap start $starts {expr {$start > $offset ? $start : [list]}}]
+            set offset [tcl::mathfunc::min {*}[concat {*}$later]]
+            continue
+        }
+        lappend points [list [expr {$tx + $offset*1e-9}] $step]
+        set next [expr {$offset + $step*1e9}]
+        # land on a finer window's start rather than step over it
+        foreach start $starts {
+            if {$start > $offset && $start < $next && [grid_step $windows $start] < $step} {
+                set next $start
+            }
+        }
+        set offset $next
+    }
+    return $points
+}
+
+# Standard normal deviate from the seeded generator (Box-Muller)
+proc normal {} {
+    set u [expr {rand()}]
+    while {$u <= 0.0} {
+        set u [expr {rand()}]
+    }
+    return [expr {sqrt(-2.0*log($u))*cos(2.0*acos(-1)*rand())}]
+}
+
+# Sample deviation of white noise of a one-sided density held over a step
+proc white_sigma {density step} {
+    return [expr {$density*sqrt(1.0/(2.0*$step))}]
+}
+
+# Linear interpolation between samples lowers the density at a frequency
+# by sinc^4; return the amplitude factor that restores it.
+proc interpolation_gain {frequency step} {
+    set x [expr {acos(-1)*$frequency*$step}]
+    if {$x == 0} {
+        return 1.0
+    }
+    return [expr {($x/sin($x))**2}]
+}
+
+# Thermal noise density of the 10 kohm VTH source at 85 C
+proc vth_density {} {
+    return [expr {sqrt(4*1.380649e-23*358.15*10e3)}]
+}
+
+# PWL text of one source from {time value} points
+proc pwl_source {name nodes points} {
+    set lines [list "$name $nodes dc 0 pwl("]
+    set row {}
+    foreach point $points {
+        lappend row [format "%.13g %.6g" {*}$point]
+        if {[llength $row] == 6} {
+            lappend lines "+ [join $row " "]"
+            set row {}
+        }
+    }
+    if {[llength $row]} {
+        lappend lines "+ [join $row " "]"
+    }
+    lappend lines "+ )"
+    return [join $lines "\n"]
+}
+
+# Seeded noise sources on the frame grid. Frame 0 is the threshold frame and
+# carries none. Each sample sits in its source's window and the last point
+# of every frame is zero, so the sources are silent between frames. With all
+# densities zero the grid still sets the same breakpoints.
+proc noise_sources {frames tx0 densities seed} {
+    expr {srand($seed)}
+    set rf {}
+    set squarer {}
+    set threshold {}
+    set all [linsert $frames 0 {none}]
+    for {set k 0} {$k < [llength $all]} {incr k} {
+        set frame [lindex $all $k]
+        set tx [expr {$tx0 + $k*$::frame_period}]
+        set on [expr {$k > 0}]
+        set hold [expr {$on*$::hold_ktc_amps*[normal]}]
+        set grid [frame_grid $tx $frame]
+        set last [expr {[llength $grid] - 1}]
+        set index 0
+        foreach point $grid {
+            lassign $point time step
+            set offset [expr {$time - $tx}]
+            set live [expr {$on && $index < $last}]
+            set rf_value 0
+            if {$live && $offset >= 1.8e-9 && $offset <= 9.6e-9} {
+                set rf_value [expr {[white_sigma [dict get $densities rf] $step]
+                    *[interpolation_gain 4e9 $step]*[normal]}]
+            }
+            set squarer_value 0
+            if {$live && $offset < 9.0e-9} {
+                set squarer_value [expr {[white_sigma [dict get $densities squarer] $step]*[normal]}]
+                if {$offset >= 2.0e-9} {
+                    set squarer_value [expr {$squarer_value + $hold}]
+                }
+            }
+            set threshold_value 0
+            if {$live} {
+                set threshold_value [expr {[white_sigma [dict get $densities threshold] $step]*[normal]}]
+            }
+            lappend rf [list $time $rf_value]
+            lappend squarer [list $time $squarer_value]
+            lappend threshold [list $time $threshold_value]
+            incr index
+        }
+    }
+    return [join [list \
+        "* Seeded noise estimates sized from .noise, on the frame grid" \
+        [pwl_source vrf_noise "rf_echo rf_ac" $rf] \
+        [pwl_source vvth_noise "vth_noise VSS" $threshold] \
+        [pwl_source isquarer_noise "xrx.xafe.corr_p xrx.xafe.corr_n" $squarer]] "\n"]
+}
+
+# Control lines that describe the frames to the measuring script
+proc frame_setup {frames tx0 noisy} {
+    set expected {0}
+    foreach frame $frames {
+        lappend expected [expects_det $frame]
+    }
+    return [join [list \
+        "set num_threads=1" \
+        [format "let first_tx = %.6g" $tx0] \
+        "let frames = [llength $expected]" \
+        "compose expects_det values [join $expected " "]" \
+        "let counting = $noisy" \
+        "let use_ic = 0" \
+        [format "let margin = %g" $::margin_volts]] "\n"]
+}
+
+# Per-frame records "frame K det D amp A vth V start S mid M hold H late L cm C"
+proc frame_records {log count} {
+    set records {}
+    foreach line [split $log "\n"] {
+        set line [string trim $line]
+        if {![string match "frame *" $line]} {
+            continue
+        }
+        set fields [lrange $line 2 end]
+        if {[llength $fields] != 16} {
+            fail "garbled frame line: $line"
+        }
+        set record [dict create index [lindex $line 1]]
+        foreach {name value} $fields {
+            if {![string is double -strict $value]} {
+                fail "frame value $name is not a number: $line"
+            }
+            dict set record $name $value
+        }
+        lappend records $record
+    }
+    if {[llength $records] != $count} {
+        fail "expected $count frame records, found [llength $records]"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        if {[dict get [lindex $records $k] index] != $k} {
+            fail "frame records out of order"
+        }
+    }
+    return $records
+}
+
+# DET counts of the counting run
+proc det_counts {frames records} {
+    set det_echo 0
+    set det_false 0
+    set echo_frames 0
+    set k 0
+    foreach frame $frames {
+        incr k
+        set hit [expr {[dict get [lindex $records $k] det] > 0.5}]
+        if {[expects_det $frame]} {
+            incr echo_frames
+            incr det_echo $hit
+        } else {
+            incr det_false $hit
+        }
+    }
+    set quiet_frames [expr {[llength $frames] - $echo_frames}]
+    return [dict create det_echo $det_echo det_false $det_false \
+        correct_frames [expr {$det_echo + $quiet_frames - $det_false}]]
+}
+
+proc mean {values} {
+    if {[llength $values] == 0} {
+        fail "mean of no values"
+    }
+    return [expr {[tcl::mathop::+ {*}$values]/double([llength $values])}]
+}
+
+proc deviation {values} {
+    if {[llength $values] < 2} {
+        fail "deviation needs two values"
+    }
+    set centre [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $centre)**2}]
+    }
+    return [expr {sqrt($sum/([llength $values] - 1))}]
+}
+
+# Budget figures of the noise-free run, in mV and percent
+proc budget_figures {frames records} {
+    set reference [dict get [lindex $records 0] amp]
+    set quiet [list $reference]
+    set steps [dict create]
+    set echo_margin {}
+    set quiet_margin {}
+    set hold_change 0.0
+    set k 0
+    foreach frame $frames {
+        incr k
+        set record [lindex $records $k]
+        set amp [dict get $record amp]
+        set over [expr {1e3*($amp - [dict get $record vth])}]
+        set change [expr {1e3*([dict get $record late] - [dict get $record hold])}]
+        if {abs($change) > abs($hold_change)} {
+            set hold_change $change
+        }
+        if {[is_quiet $frame]} {
+            lappend quiet $amp
+        }
+        if {[expects_det $frame]} {
+            lappend echo_margin $over
+        } else {
+            lappend quiet_margin [expr {-$over}]
+        }
+        lassign $frame kind delay
+        if {$kind eq "echo" || $kind eq "weak"} {
+            set step [expr {1e3*($amp - $reference)}]
+            dict lappend steps $delay $step
+            set integral [expr {1e3*([dict get $record hold] - [dict get $record start])}]
+            if {$delay == 3} {
+                set rise [expr {[dict get $record mid] - [dict get $record start]}]
+                if {$rise <= 0} {
+                    fail "no integral by 5.5 ns in frame $k"
+                }
+                dict lappend droops 3 [expr {100*([dict get $record mid] - [dict get $record hold])/$rise}]
+            }
+            if {$delay == 5} {
+                dict lappend integrals 5 $integral
+            }
+        }
+    }
+    set figures [dict create \
+        noecho_spread_mv [expr {1e3*([tcl::mathfunc::max {*}$quiet] - [tcl::mathfunc::min {*}$quiet])}] \
+        hold_change_mv $hold_change]
+    foreach delay [lsort -integer [dict keys $steps]] {
+        dict set figures step_${delay}ns_mv [tcl::mathfunc::min {*}[dict get $steps $delay]]
+    }
+    if {[info exists droops]} {
+        dict set figures droop_3ns_pct [tcl::mathfunc::max {*}[dict get $droops 3]]
+    }
+    if {[info exists integrals]} {
+        dict set figures integral_5ns_mv [tcl::mathfunc::min {*}[dict get $integrals 5]]
+    }
+    if {[llength $echo_margin]} {
+        dict set figures echo_over_vth_mv [tcl::mathfunc::min {*}$echo_margin]
+    }
+    if {[llength $quiet_margin]} {
+        dict set figures quiet_under_vth_mv [tcl::mathfunc::min {*}$quiet_margin]
+    }
+    return $figures
+}
+
+# Noise at AMP_OUT at the latch instant: the noisy run less the noise-free
+# one, frame by frame, over the frames after the threshold frame. A run of
+# fewer than six frames gives no estimate.
+set noise_frames_least 6
+
+proc noise_figures {frames quiet_records noisy_records budget} {
+    if {[llength $frames] < $::noise_frames_least} {
+        return [dict create]
+    }
+    set differences {}
+    for {set k 1} {$k <= [llength $frames]} {incr k} {
+        lappend differences [expr {1e3*([dict get [lindex $noisy_records $k] amp]
+            - [dict get [lindex $quiet_records $k] amp])}]
+    }
+    set noise [deviation $differences]
+    set figures [dict create noise_mv $noise]
+    set weakest {}
+    dict for {name value} $budget {
+        if {[regexp {^step_\d+ns_mv$} $name]} {
+            lappend weakest $value
+        }
+    }
+    if {[llength $weakest] && $noise > 0} {
+        dict set figures step_to_noise [expr {[tcl::mathfunc::min {*}$weakest]/$noise}]
+    }
+    return $figures
+}
+
+# Assemble a deck; with logic 0 the receiver is the macro without its logic.
+proc deck_text {root name frames options parameters control logic noise_file} {
+    set rx_file $::env(SIGNOFF_DIR)/moipul_rx.spice
+    set model [expr {$logic ? "moipul_rx" : "afe_only"}]
+    if {$logic} {
+        write_file $rx_file [string map [list {$ROOT} $root] [read_file $root/spice/moipul_rx.spice]]
+    } else {
+        write_file $rx_file "* moipul_rx is not used in this deck\n"
+    }
+    set tx0 [dict get $options tx0]
+    set lines [list "* Moipul $name run" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include $root/spice/inductors.spice" \
+        ".include $root/spice/rx_core.spice" \
+        ".include $root/spice/moipul_afe.spice" \
+        ".include $rx_file" \
+        ".include $root/benches/afe_only.spice" \
+        [format ".param tx0=%.6g margin=%g %s" $tx0 $::margin_volts $parameters] \
+        ".include $root/benches/frame_drive.spice" \
+        ".include $noise_file" \
+        [dict get $options supply] \
+        [echo_source $frames $tx0] \
+        "xrx RFIN PD EN_LNA EN_RX INT STB VTH TRIM0 TRIM1 CLK RST_N DET RX_DATA VDD VSS $model" \
+        $control \
+        ".end"]
+    return "[join $lines \n]\n"
 }
 
 proc run_deck {name text} {
@@ -119,51 +526,115 @@ proc run_deck {name text} {
     return $text
 }
 
+proc print_frames {label frames records} {
+    set all [linsert $frames 0 {threshold}]
+    set k 0
+    foreach record $records {
+        puts [format "receiver: %s frame %d %-14s det %s AMP_OUT %.4f V, AMP_OUT - VTH %+.1f mV, integral %+.1f mV, cm %.3f V" \
+            $label $k [join [lindex $all $k] " "] [dict get $record det] [dict get $record amp] \
+            [expr {1e3*([dict get $record amp] - [dict get $record vth])}] \
+            [expr {1e3*([dict get $record hold] - [dict get $record start])}] [dict get $record cm]]
+        incr k
+    }
+}
+
+proc bench_options {bench} {
+    set options [dict create tx0 5e-9 noisy 1 budget 0 uic 0 \
+        supply "vsupply VDD VSS dc {vdd}\nvpd pd_src VSS dc 0"]
+    if {$bench in {frames quick}} {
+        dict set options budget 1
+    }
+    if {$bench eq "powerup"} {
+        # The threshold frame ends 1 us after PD is released at 200 ns.
+        dict set options tx0 1.155e-6
+        dict set options noisy 0
+        dict set options uic 1
+        dict set options supply "vsupply VDD VSS dc {vdd} pwl(0 0 100n {vdd})\nvpd pd_src VSS dc 0 pwl(0 0 100n {vdd} 200n {vdd} {200n+edge} 0)"
+    }
+    return $options
+}
+
 proc main {bench} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($name)]} {
             fail "$name is not set"
         }
     }
-    set root [pwd]
-    set part $bench
-    if {$bench eq "powerup"} {
-        set part frames
+    if {![dict exists $::frame_lists $bench]} {
+        fail "unknown bench $bench"
     }
+    set root [pwd]
+    set frames [dict get $::frame_lists $bench]
+    set options [bench_options $bench]
+    set tx0 [dict get $options tx0]
+    set noisy [dict get $options noisy]
+    set seed 1
+    if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
+        set seed $::env(SIGNOFF_SEED)
+    }
+    set count [expr {[llength $frames] + 1}]
+    set measure [read_file $root/benches/frame_measure.control]
+    set setup [frame_setup $frames $tx0 0]
+    set quiet_file $::env(SIGNOFF_DIR)/noise_free.spice
+    write_file $quiet_file [noise_sources $frames $tx0 {rf 0 squarer 0 threshold 0} $seed]
 
-    # Noise steps off the 100 ps grid: a noise breakpoint on a control edge
-    # stalls the transient (timestep too small). Runs without noise take a
-    # one-second step, which sets no breakpoint at all.
-    set step 9.73e-12
-    set search_parameters "trim0_code=0 trim1_code=0 rf_sigma=0 vth_sigma=0 squarer_sigma=0 noise_step=1 echo_on=0"
-    set search_control [read_file $root/benches/search.control]
-    set log [run_deck search [deck_text $root $bench $part $search_control $search_parameters 0]]
-    set found [search_results $log {trim_code rf_sigma squarer_sigma}]
+    # search deck: trim code, noise densities, noise-free frames
+    set search [read_file $root/benches/search.control]
+    set budget [dict get $options budget]
+    if {$budget} {
+        set search [string map [list "* frame run" "$setup\n$measure"] $search]
+    }
+    set parameters "trim0_code=0 trim1_code=0"
+    set log [run_deck search [deck_text $root $bench $frames $options $parameters \
+        ".control\n$search\n.endc" 0 $quiet_file]]
+    set found [search_results $log {trim_code rf_density squarer_density}]
     set code [expr {int([dict get $found trim_code])}]
     puts "trim_code = $code"
-    puts "receiver: noise estimates sized from .noise: [dict get $found rf_sigma] V rms at RFIN, [dict get $found squarer_sigma] A rms across CORR"
+    set parameters [format "trim0_code=%d trim1_code=%d" [expr {$code % 2}] [expr {$code / 2}]]
 
-    # The power-up run is no frames bench and carries no noise estimate.
-    set rf_sigma [dict get $found rf_sigma]
-    set squarer_sigma [dict get $found squarer_sigma]
-    set threshold_sigma [vth_sigma $step]
-    set noise_step $step
-    if {$bench eq "powerup"} {
-        set rf_sigma 0
-        set squarer_sigma 0
-        set threshold_sigma 0
-        set noise_step 1
+    # counting deck with the logic
+    set densities [dict create rf 0 squarer 0 threshold 0]
+    if {$noisy} {
+        set densities [dict create rf [dict get $found rf_density] \
+            squarer [dict get $found squarer_density] threshold [vth_density]]
+        puts "receiver: noise estimates sized from .noise: [dict get $densities rf] V/rtHz at RFIN,\
+            [dict get $densities squarer] A/rtHz across CORR, [dict get $densities threshold] V/rtHz at VTH"
     }
-    set parameters [format "trim0_code=%d trim1_code=%d rf_sigma=%s vth_sigma=%s squarer_sigma=%s noise_step=%s echo_on=1" \
-        [expr {$code % 2}] [expr {$code / 2}] $rf_sigma $threshold_sigma $squarer_sigma $noise_step]
-    if {$bench eq "powerup"} {
-        set control [read_file $root/benches/powerup.control]
-    } else {
-        set control ".control\n[read_file $root/benches/$bench.setup]\n[read_file $root/benches/count.control]\n.endc"
+    set noise_file $::env(SIGNOFF_DIR)/noise.spice
+    write_file $noise_file [noise_sources $frames $tx0 $densities $seed]
+    set control ".control\n[frame_setup $frames $tx0 1]\n"
+    if {[dict get $options uic]} {
+        append control "let use_ic = 1\n"
     }
-    set log [run_deck $bench [deck_text $root $bench $bench $control $parameters 1]]
+    if {$bench eq "powerup"} {
+        append control "save @m.xrx.xafe.xbias.xmn2.msky130_fd_pr__nfet_01v8\[id\]\n"
+    }
+    append control "$measure\n"
+    if {$bench eq "powerup"} {
+        append control [read_file $root/benches/powerup.control]
+    }
+    append control ".endc"
+    set log [run_deck $bench [deck_text $root $bench $frames $options $parameters $control 1 $noise_file]]
+    set counted [frame_records $log $count]
+    print_frames counted $frames $counted
+    set figures [det_counts $frames $counted]
+    if {$bench eq "powerup"} {
+        # a DET in the silent frame fails both echo frames
+        dict set figures det_frames [expr {[dict get $figures det_false] > 0 ? 0 : [dict get $figures det_echo]}]
+    }
+    if {$budget} {
+        set quiet_records [frame_records [read_file $::env(SIGNOFF_DIR)/search.log] $count]
+        print_frames noise-free $frames $quiet_records
+        set budget_values [budget_figures $frames $quiet_records]
+        set figures [dict merge $figures $budget_values \
+            [noise_figures $frames $quiet_records $counted $budget_values]]
+    }
     foreach line [figure_lines $log] {
-        puts $line
+        lassign $line name equals value
+        dict set figures $name $value
+    }
+    dict for {name value} $figures {
+        puts "$name = $value"
     }
 }
 

@@ -27,26 +27,32 @@ proc refuses {name script} {
     }
 }
 
-# search results
-set log "noise\nresult trim_code 2\nresult rf_sigma 2.5e-4\nresult squarer_sigma 3e-9\n"
-set found [search_results $log {trim_code rf_sigma squarer_sigma}]
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+# Build a frame line as the measuring script prints it
+proc frame_line {k det amp vth start mid hold late cm} {
+    return "frame $k det $det amp $amp vth $vth start $start mid $mid hold $hold late $late cm $cm"
+}
+
+puts "tests: search results"
+set log "noise\nresult trim_code 2\nresult rf_density 1.6e-9\nresult squarer_density 3e-12\n"
+set found [search_results $log {trim_code rf_density squarer_density}]
 check "search reads the trim code" {[dict get $found trim_code] == 2}
-check "search reads the squarer noise" {abs([dict get $found squarer_sigma] - 3e-9) < 1e-20}
-check "search reads the noise" {abs([dict get $found rf_sigma] - 2.5e-4) < 1e-12}
-refuses "search without the squarer noise fails" {
-    search_results "result trim_code 1\nresult rf_sigma 1e-4\n" {trim_code rf_sigma squarer_sigma}
+check "search reads the squarer density" {[near [dict get $found squarer_density] 3e-12 1e-24]}
+check "search reads the input density" {[near [dict get $found rf_density] 1.6e-9 1e-21]}
+refuses "search without the squarer density fails" {
+    search_results "result trim_code 1\nresult rf_density 1e-9\n" {trim_code rf_density squarer_density}
 }
 refuses "search with an unset value fails" {
-    search_results "result trim_code 1\nresult rf_sigma \nresult squarer_sigma &squarer_noise\n" {trim_code rf_sigma squarer_sigma}
+    search_results "result trim_code 1\nresult rf_density \nresult squarer_density &squarer_density\n" {trim_code rf_density squarer_density}
 }
 
-# figure lines
-set figures [figure_lines "x\nfigure det_echo = 6\ndet_peak = 1.8 at= 2e-8\nfigure det_false = 0\n"]
-check "figures pass through in order" {$figures eq {{det_echo = 6} {det_false = 0}}}
-refuses "a figure of an unset vector fails" {figure_lines "figure det_echo = &det_echo\n"}
-refuses "a log without figures fails" {figure_lines "det_peak = 1.8\n"}
-
-# logs with a failed measurement
+puts "tests: figure lines and logs"
+set figures [figure_lines "x\nfigure iref_ua = 2.5\ndet_peak = 1.8 at= 2e-8\nfigure other = 0\n"]
+check "figures pass through in order" {$figures eq {{iref_ua = 2.5} {other = 0}}}
+refuses "a figure of an unset vector fails" {figure_lines "figure iref_ua = &iref_ua\n"}
 check "a clean log passes" {[catch {check_log run "No. of Data Rows : 12\ndet_peak = 1.8 at= 2e-8\n"}] == 0}
 refuses "a failed meas fails the run" {
     check_log run " meas tran amp_latch find v(xrx.xafe.amp_out) at=1.4e-08 failed!\n"
@@ -55,16 +61,174 @@ refuses "an ngspice error fails the run" {
     check_log run "Error: measure  amp_latch  find(AT) : out of interval\n"
 }
 
-# threshold noise: 4kTR at 85 C over 50 GHz is 3.14 mV rms
-set sigma [vth_sigma 10e-12]
-check "threshold noise is 3.14 mV at 10 ps steps" {abs($sigma - 3.142e-3) < 0.01e-3}
-check "threshold noise halves at four times the step" {abs([vth_sigma 40e-12] - $sigma/2) < 1e-9}
+puts "tests: frame kinds and echo source"
+check "an echo expects DET" {[expects_det {echo 3 0}] == 1}
+check "a weak echo expects DET" {[expects_det {weak 7 90}] == 1}
+check "a strong echo at 0 ns expects none" {[expects_det {strong 0 0}] == 0}
+check "a strong echo at 10 ns expects none" {[expects_det {strong 10 0}] == 0}
+check "a strong echo at 5 ns expects DET" {[expects_det {strong 5 0}] == 1}
+check "no input expects none" {[expects_det {none}] == 0}
+refuses "an unknown kind fails" {expects_det {loud 5 0}}
+set source [echo_source {{none} {echo 3 90}} 5e-9]
+check "the echo starts 3 ns after its frame's transmit" {[string match "*echo_at(1.08e-07, 0.00632, 1.5708)*" $source]}
+check "a frame with no input adds no term" {[llength [regexp -all -inline {echo_at} $source]] == 1}
 
-# deck assembly needs the files signoff gives
+puts "tests: noise sizes"
+check "white noise of 1 V/rtHz held for 0.5 s has a deviation of 1 V" {[near [white_sigma 1.0 0.5] 1.0 1e-12]}
+check "four times the step halves the deviation" {[near [white_sigma 2e-9 40e-12] [expr {[white_sigma 2e-9 10e-12]/2}] 1e-15]}
+# 4kTR at 85 C for 10 kohm is 14.06 nV/rtHz
+check "interpolation costs nothing at DC" {[interpolation_gain 0 10e-12] == 1.0}
+# 4 GHz over 38.92 ps: x = 0.489, (x/sin x)^2 = 1.084
+check "interpolation gain at 4 GHz and 38.92 ps is 1.084" {[near [interpolation_gain 4e9 38.92e-12] 1.0836 0.0005]}
+check "interpolation gain grows with the step" {[interpolation_gain 4e9 38.92e-12] > [interpolation_gain 4e9 9.73e-12]}
+check "VTH source density is 14.06 nV/rtHz" {[near [vth_density] 14.06e-9 0.01e-9]}
+
+puts "tests: frame grid"
+proc grid_ok {grid} {
+    set previous -1
+    foreach point $grid {
+        lassign $point time step
+        set tenths [expr {$time*1e10}]
+        if {$time <= $previous || abs($tenths - round($tenths)) < 0.005} {
+            return 0
+        }
+        set previous $time
+    }
+    return 1
+}
+set grid [frame_grid 5e-9 {echo 5 0}]
+check "grid times rise and stay off the control edges" {[grid_ok $grid]}
+check "grid starts at the auto-zero" {[near [lindex $grid 0 0] 0.0 2e-12]}
+check "grid ends with the LNA" {[near [lindex $grid end 0] 14.6e-9 25e-12]}
+set steps [lsort -unique -real [lmap point $grid {lindex $point 1}]]
+check "grid uses the three steps" {$steps eq [lsort -real [list $fine_step $medium_step $coarse_step]]}
+set fine_points [lmap point $grid {expr {[lindex $point 1] == $fine_step ? [lindex $point 0] : [list]}}]
+set fine_points [concat {*}$fine_points]
+check "fine steps cover the echo" {[lindex $fine_points 0] <= 9.8e-9 + 2e-12 && [lindex $fine_points end] >= 12.2e-9 - 10e-12}
+set late [frame_grid 0 {strong 10 0}]
+check "a late strong echo extends the grid" {[lindex $late end 0] > 12.1e-9 && [grid_ok $late]}
+check "a silent frame has no fine step" {[lsearch -index 1 -real [frame_grid 0 {none}] $fine_step] < 0}
+
+puts "tests: noise sources"
+set frames {{echo 5 0} {none}}
+set densities {rf 1e-9 squarer 3e-12 threshold 14e-9}
+set first [noise_sources $frames 5e-9 $densities 7]
+check "the same seed gives the same noise" {$first eq [noise_sources $frames 5e-9 $densities 7]}
+check "another seed gives other noise" {$first ne [noise_sources $frames 5e-9 $densities 8]}
+# squarer samples of the frames after the threshold frame, from the PWL text
+proc source_values {text name} {
+    set start [string first "$name " $text]
+    set end [string first "+ )" $text $start]
+    set values {}
+    foreach {time value} [string map {"+" ""} [string range $text [string first "pwl(" $text $start]+4 $end-1]] {
+        lappend values [list $time $value]
+    }
+    return $values
+}
+set silent [noise_sources $frames 5e-9 {rf 0 squarer 0 threshold 0} 7]
+foreach name {vrf_noise vvth_noise isquarer_noise} {
+    set values [lmap point [source_values $silent $name] {lindex $point 1}]
+    check "zero densities give $name a grid of zeros" {[llength $values] > 500 && [lsort -unique -real $values] eq {0}}
+}
+set samples [source_values $first isquarer_noise]
+set threshold_frame [lmap point $samples {expr {[lindex $point 0] < 45e-9 ? [lindex $point 1] : [list]}}]
+check "the threshold frame carries no noise" {[lsort -unique -real [concat {*}$threshold_frame]] eq {0}}
+set live {}
+set after_hold {}
+foreach point $samples {
+    lassign $point time value
+    if {$time >= 50e-9 && $time < 56.8e-9} {
+        lappend live $value
+    }
+    if {$time > 64.0e-9 && $time < 64.6e-9} {
+        lappend after_hold $value
+    }
+}
+# coarse-step deviation for 3 pA/rtHz over 97.3 ps is 0.215 uA
+check "squarer noise deviation matches its density" {[near [deviation $live] [white_sigma 3e-12 $coarse_step] 0.03e-6]}
+check "squarer noise stops at the hold" {[lsort -unique -real $after_hold] eq {0}}
+
+puts "tests: frame records"
+set lines [join [list \
+    [frame_line 0 -1 0.90 0.93 0.001 0.001 0.002 0.002 0.9] \
+    [frame_line 1 1 1.50 0.93 0.001 0.050 0.060 0.060 0.9] \
+    [frame_line 2 0 0.91 0.93 0.001 0.001 0.002 0.003 0.9]] "\n"]
+set records [frame_records $lines 3]
+check "records read every frame" {[llength $records] == 3 && [dict get [lindex $records 1] amp] == 1.50}
+refuses "a missing frame fails" {frame_records $lines 4}
+refuses "a garbled value fails" {frame_records [string map {"amp 1.50" "amp &amp_latch"} $lines] 3}
+refuses "a short frame line fails" {frame_records [string map {" cm 0.9" ""} $lines] 3}
+refuses "frames out of order fail" {frame_records [string map {"frame 2" "frame 5"} $lines] 3}
+
+puts "tests: DET counts"
+set counts [det_counts {{echo 5 0} {none}} $records]
+check "an echo frame with DET counts" {[dict get $counts det_echo] == 1}
+check "a silent frame without DET is correct" {[dict get $counts det_false] == 0 && [dict get $counts correct_frames] == 2}
+set missed [frame_records [string map {"frame 1 det 1" "frame 1 det 0" "frame 2 det 0" "frame 2 det 1"} $lines] 3]
+set counts [det_counts {{echo 5 0} {none}} $missed]
+check "a missed echo and a false DET count as such" {[dict get $counts det_echo] == 0 && [dict get $counts det_false] == 1 && [dict get $counts correct_frames] == 0}
+
+puts "tests: budget figures"
+# threshold frame at 0.90 V, echoes at 3 and 5 ns, one silent frame at 0.92 V
+set frames {{echo 3 0} {echo 5 0} {none} {echo 3 90}}
+set budget_lines [join [list \
+    [frame_line 0 -1 0.900 0.930 0.000 0.000 0.000 0.000 0.90] \
+    [frame_line 1 -1 1.400 0.930 0.000 0.100 0.090 0.091 0.90] \
+    [frame_line 2 -1 1.300 0.930 0.000 0.050 0.080 0.079 0.90] \
+    [frame_line 3 -1 0.920 0.930 0.000 0.000 0.001 0.004 0.90] \
+    [frame_line 4 -1 1.200 0.930 0.000 0.100 0.080 0.080 0.90]] "\n"]
+set budget [budget_figures $frames [frame_records $budget_lines 5]]
+check "spread is the widest no-echo difference" {[near [dict get $budget noecho_spread_mv] 20.0 1e-9]}
+check "step is the smaller of two frames of one delay" {[near [dict get $budget step_3ns_mv] 300.0 1e-9]}
+check "step of the 5 ns echo" {[near [dict get $budget step_5ns_mv] 400.0 1e-9]}
+check "droop is the larger of two frames" {[near [dict get $budget droop_3ns_pct] 20.0 1e-9]}
+check "integral of the 5 ns echo" {[near [dict get $budget integral_5ns_mv] 80.0 1e-9]}
+check "hold change keeps its sign" {[near [dict get $budget hold_change_mv] 3.0 1e-9]}
+check "echo over VTH is the smallest" {[near [dict get $budget echo_over_vth_mv] 270.0 1e-9]}
+check "silent frame under VTH" {[near [dict get $budget quiet_under_vth_mv] 10.0 1e-9]}
+# the same frames in the other order pick the same worst values
+set reversed_lines [join [list \
+    [frame_line 0 -1 0.900 0.930 0.000 0.000 0.000 0.000 0.90] \
+    [frame_line 1 -1 1.200 0.930 0.000 0.100 0.080 0.080 0.90] \
+    [frame_line 2 -1 0.920 0.930 0.000 0.000 0.001 0.004 0.90] \
+    [frame_line 3 -1 1.300 0.930 0.000 0.050 0.080 0.079 0.90] \
+    [frame_line 4 -1 1.400 0.930 0.000 0.100 0.090 0.091 0.90]] "\n"]
+set reversed [budget_figures {{echo 3 90} {none} {echo 5 0} {echo 3 0}} [frame_records $reversed_lines 5]]
+check "worst values do not depend on the order" {
+    [dict get $reversed step_3ns_mv] == [dict get $budget step_3ns_mv]
+    && [dict get $reversed droop_3ns_pct] == [dict get $budget droop_3ns_pct]
+    && [dict get $reversed echo_over_vth_mv] == [dict get $budget echo_over_vth_mv]}
+refuses "an echo with no integral by 5.5 ns fails" {
+    budget_figures {{echo 3 0}} [frame_records [join [list \
+        [frame_line 0 -1 0.9 0.93 0 0 0 0 0.9] [frame_line 1 -1 0.9 0.93 0.01 0.005 0.004 0.004 0.9]] "\n"] 2]
+}
+
+puts "tests: noise figures"
+# noisy minus quiet: +10, -10, +10, -10 mV has a sample deviation of 11.55 mV
+set quiet [frame_records $budget_lines 5]
+set noisy [frame_records [join [list \
+    [frame_line 0 0 0.900 0.930 0 0 0 0 0.9] \
+    [frame_line 1 1 1.410 0.930 0 0.1 0.09 0.091 0.9] \
+    [frame_line 2 1 1.290 0.930 0 0.05 0.08 0.079 0.9] \
+    [frame_line 3 0 0.930 0.930 0 0 0.001 0.004 0.9] \
+    [frame_line 4 1 1.190 0.930 0 0.1 0.08 0.08 0.9]] "\n"] 5]
+set noise [noise_figures $frames $quiet $noisy $budget]
+check "four frames give no noise estimate" {[dict size $noise] == 0}
+set noise_frames_least 4
+set noise [noise_figures $frames $quiet $noisy $budget]
+check "noise is the deviation of the differences" {[near [dict get $noise noise_mv] 11.547 0.001]}
+check "step to noise takes the weakest echo" {[near [dict get $noise step_to_noise] [expr {300.0/11.547}] 0.01]}
+refuses "one frame gives no deviation" {deviation {1.0}}
+
+puts "tests: runner"
 set saved [array get ::env]
 unset -nocomplain ::env(SIGNOFF_HEADER)
 refuses "a run without a header fails" {main quick}
 array set ::env $saved
+set ::env(SIGNOFF_HEADER) /nonexistent
+set ::env(SIGNOFF_NETLIST) /nonexistent
+set ::env(SIGNOFF_DIR) /nonexistent
+refuses "an unknown bench fails" {main nokit}
 
-puts "tests: $passed passed, $failed failed"
+puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
