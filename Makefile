@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 LOGIC_VVP := $(BUILD)/rtl/moipul_logic_cosim.vvp
 
-.PHONY: all netlists rtl demo test clean
+.PHONY: all netlists rtl demo test crossed clean
 
 all: netlists rtl
 
@@ -42,6 +42,13 @@ test: all
 	@cat signoff/pending
 	@echo "test: signoff run"
 	@signoff run signoff/moipul.toml
+
+# Run each block's shortest bench at crossed corners, outside CI.
+crossed: all
+	@for bench in lna_ac lna_stab corr_az kickback powerup; do \
+		echo "crossed: $$bench"; \
+		signoff sim benches/crossed/crossed.toml $$bench | grep -E '^(row|[a-z_]+ [a-z_]+:)' || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -494,11 +494,17 @@ proc deck_text {root name frames options parameters control logic noise_file} {
         write_file $rx_file "* moipul_rx is not used in this deck\n"
     }
     set tx0 [dict get $options tx0]
+    # A drawn rx_core comes extracted in the cell netlist; its schematic
+    # level is included only when it does not.
+    set core ".include $root/spice/rx_core.spice"
+    if {[regexp -nocase -line {^\.subckt rx_core\s} [read_file $::env(SIGNOFF_NETLIST)]]} {
+        set core "* rx_core comes from the cell netlist"
+    }
     set lines [list "* Moipul $name run" \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include $root/spice/inductors.spice" \
-        ".include $root/spice/rx_core.spice" \
+        $core \
         ".include $root/spice/moipul_afe.spice" \
         ".include $rx_file" \
         ".include $root/benches/afe_only.spice" \

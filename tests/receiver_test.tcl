@@ -220,6 +220,23 @@ check "noise is the deviation of the differences" {[near [dict get $noise noise_
 check "step to noise takes the weakest echo" {[near [dict get $noise step_to_noise] [expr {300.0/11.547}] 0.01]}
 refuses "one frame gives no deviation" {deviation {1.0}}
 
+puts "tests: deck assembly"
+set work [file join [pwd] build test_receiver]
+file mkdir $work
+set ::env(SIGNOFF_DIR) $work
+set ::env(SIGNOFF_HEADER) $work/header.spice
+set ::env(SIGNOFF_NETLIST) $work/cells.spice
+write_file $work/cells.spice ".subckt lna A B\n.ends lna\n"
+set options [bench_options quick]
+set deck [deck_text $root quick {{echo 5 0}} $options "trim0_code=0" "" 0 $work/noise.spice]
+check "a schematic core is included from its level" {[string match "*spice/rx_core.spice*" $deck]}
+check "the deck without logic holds afe_only" {[string match "*DET RX_DATA VDD VSS afe_only*" $deck]}
+write_file $work/cells.spice ".subckt lna A B\n.ends lna\n.SUBCKT rx_core A B\n.ends\n"
+set deck [deck_text $root quick {{echo 5 0}} $options "trim0_code=0" "" 1 $work/noise.spice]
+check "an extracted core is not included twice" {![string match "*spice/rx_core.spice*" $deck]}
+check "the counting deck holds the logic" {[string match "*DET RX_DATA VDD VSS moipul_rx*" $deck]}
+file delete -force $work
+
 puts "tests: runner"
 set saved [array get ::env]
 unset -nocomplain ::env(SIGNOFF_HEADER)
