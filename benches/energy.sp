@@ -3,11 +3,12 @@
 .include spice/rx_core.spice
 .include spice/moipul_afe.spice
 .include benches/afe_only.spice
-.param trim0_code=0 trim1_code=0 rf_sigma=0 vth_sigma=0 squarer_sigma=0 noise_step=1 echo_on=1
+.param trim0_code=0 trim1_code=0 margin=0.2
 .include benches/frame_drive.spice
+.include benches/no_noise.spice
 
 * One frame with a -40 dBm echo at 5 ns
-.param tx0=5n noise_on=1 a40=6.32m
+.param tx0=5n a40=6.32m
 vsupply VDD VSS dc {vdd}
 vpd pd_src VSS dc 0
 becho rf_emf rf_echo v = echo_at(tx0+5n, a40, 0)

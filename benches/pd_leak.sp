@@ -3,9 +3,10 @@
 .include spice/rx_core.spice
 .include spice/moipul_afe.spice
 .include benches/afe_only.spice
-.param trim0_code=0 trim1_code=0 rf_sigma=0 vth_sigma=0 squarer_sigma=0 noise_step=1 echo_on=0
-.param tx0=5n noise_on=1
+.param trim0_code=0 trim1_code=0 margin=0.2
+.param tx0=5n
 .include benches/frame_drive.spice
+.include benches/no_noise.spice
 
 * PD high, every enable low
 vsupply VDD VSS dc {vdd}
