@@ -52,36 +52,36 @@ C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M5 W=160.0 L=0.5 nf=40 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=TAIL}
+C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=SWITCHED}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=IB_AMP}
-C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=SWITCHED}
+C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VSS}
-T {tail, 40 x reference} 1220 50 0 0 0.2 0.2 {}
+T {tail, 160 x reference} 1220 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M6 W=160.0 L=0.15 nf=40 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=SWITCHED}
+C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=TAIL}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=EN_RX}
-C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=SWITCHED}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=VSS}
-T {enable switch, small drop} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=M7 W=4.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {enable switch on the drain side, small drop} 1540 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=M7 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1940 -30 0 1 {name=l25 lab=IB_AMP}
+C {lab_pin.sym} 1940 -30 0 1 {name=l25 lab=REFERENCE}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=IB_AMP}
-C {lab_pin.sym} 1940 30 0 1 {name=l27 lab=REFERENCE}
+C {lab_pin.sym} 1940 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1940 0 0 1 {name=l28 lab=VSS}
-T {IB_AMP diode, one tail unit} 1860 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 0 0 0 {name=M8 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {IB_AMP reference, 1/160 of the tail} 1860 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 0 0 0 {name=M8 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2260 -30 0 1 {name=l29 lab=REFERENCE}
+C {lab_pin.sym} 2260 -30 0 1 {name=l29 lab=IB_AMP}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=VDD}
-C {lab_pin.sym} 2260 30 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 2260 30 0 1 {name=l31 lab=REFERENCE}
 C {lab_pin.sym} 2260 0 0 1 {name=l32 lab=VSS}
 T {copies the enable switch drop} 2180 50 0 0 0.2 0.2 {}
 C {capa.sym} 0 320 0 0 {name=CW1 value=2f}
