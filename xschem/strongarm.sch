@@ -4,388 +4,416 @@ K {}
 V {}
 S {}
 E {}
-T {StrongARM comparator with preamplifier} -600 -520 0 0 0.5 0.5 {}
-C {ipin.sym} -600 -200 0 0 {name=p1 lab=AMP_OUT}
-C {ipin.sym} -600 -240 0 0 {name=p2 lab=VTH}
-C {ipin.sym} -600 -280 0 0 {name=p3 lab=STB}
-C {opin.sym} -600 -320 0 0 {name=p4 lab=COMP}
-C {iopin.sym} -600 -360 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -600 -400 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS1N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {StrongARM comparator with preamplifier} -1800 -860 0 0 0.5 0.5 {}
+T {The latch clock lags the preamplifier enable by about 0.3 ns, so AMP_OUT recovers from the preamplifier turn-on charge before the decision.} -1800 -820 0 0 0.25 0.25 {}
+T {MK1 and MK2 return the charge that the preamplifier pair draws at turn-on. Their width was tuned with the kickback bench at all four corners.} -1800 -795 0 0 0.25 0.25 {}
+N -1680 -200 -1680 -170 {lab=VSS}
+N -1680 -400 -1680 -430 {lab=VDD}
+N -1440 -200 -1440 -170 {lab=VSS}
+N -1440 -400 -1440 -430 {lab=VDD}
+N -1200 -200 -1200 -170 {lab=VSS}
+N -1200 -400 -1200 -430 {lab=VDD}
+N -960 -200 -960 -170 {lab=VSS}
+N -960 -400 -960 -430 {lab=VDD}
+N -720 -200 -720 -170 {lab=VSS}
+N -720 -400 -720 -430 {lab=VDD}
+N -480 -200 -480 -170 {lab=VSS}
+N -480 -400 -480 -430 {lab=VDD}
+N 300 220 300 250 {lab=VSS}
+N 20 -400 20 -430 {lab=VDD}
+N 580 -400 580 -430 {lab=VDD}
+N 1350 280 1350 310 {lab=VSS}
+N 1120 -400 1120 -430 {lab=VDD}
+N 1580 -400 1580 -430 {lab=VDD}
+N 1230 -400 1230 -430 {lab=VDD}
+N 1470 -400 1470 -430 {lab=VDD}
+N 1230 -150 1230 -180 {lab=VDD}
+N 1470 -150 1470 -180 {lab=VDD}
+N 1970 -200 1970 -170 {lab=VSS}
+N 1970 -400 1970 -430 {lab=VDD}
+N 2270 -200 2270 -170 {lab=VSS}
+N 2270 -400 2270 -430 {lab=VDD}
+N 1120 -370 1120 -290 {lab=OUT_A}
+N 1120 -180 1120 -290 {lab=OUT_A}
+N 1230 -370 1230 -290 {lab=OUT_A}
+N 1620 -400 1620 -290 {lab=OUT_A}
+N 1620 -150 1620 -290 {lab=OUT_A}
+N 2230 -400 2230 -290 {lab=OUT_A}
+N 2230 -200 2230 -290 {lab=OUT_A}
+N 1120 -290 2230 -290 {lab=OUT_A}
+N 1080 -400 1080 -300 {lab=OUT_T}
+N 1080 -150 1080 -300 {lab=OUT_T}
+N 1470 -370 1470 -300 {lab=OUT_T}
+N 1580 -370 1580 -300 {lab=OUT_T}
+N 1580 -180 1580 -300 {lab=OUT_T}
+N 1930 -400 1930 -300 {lab=OUT_T}
+N 1930 -200 1930 -300 {lab=OUT_T}
+N 1080 -300 1930 -300 {lab=OUT_T}
+N -1440 -370 -1440 -210 {lab=PRE_ON}
+N -1440 -230 -1440 -210 {lab=PRE_ON}
+N -1240 -400 -1240 -210 {lab=PRE_ON}
+N -1240 -200 -1240 -210 {lab=PRE_ON}
+N 260 220 260 -210 {lab=PRE_ON}
+N -1440 -210 260 -210 {lab=PRE_ON}
+N -1680 -370 -1580 -370 {lab=STROBE_B}
+N -1680 -230 -1580 -230 {lab=STROBE_B}
+N -1480 -400 -1580 -400 {lab=STROBE_B}
+N -1480 -200 -1580 -200 {lab=STROBE_B}
+N -1580 -400 -1580 -200 {lab=STROBE_B}
+N -1200 -370 -1100 -370 {lab=DELAY1}
+N -1200 -230 -1100 -230 {lab=DELAY1}
+N -1000 -400 -1100 -400 {lab=DELAY1}
+N -1000 -200 -1100 -200 {lab=DELAY1}
+N -1100 -400 -1100 -200 {lab=DELAY1}
+N -720 -370 -620 -370 {lab=DELAY3}
+N -720 -230 -620 -230 {lab=DELAY3}
+N -520 -400 -620 -400 {lab=DELAY3}
+N -520 -200 -620 -200 {lab=DELAY3}
+N -620 -400 -620 -200 {lab=DELAY3}
+N -20 -400 10 -400 {lab=PRE_A}
+N 20 -370 10 -370 {lab=PRE_A}
+N 20 -230 10 -230 {lab=PRE_A}
+N 1080 80 10 80 {lab=PRE_A}
+N 10 -400 10 80 {lab=PRE_A}
+N 620 0 840 0 {lab=VTH}
+N 760 0 840 0 {lab=VTH}
+N 800 90 840 90 {lab=VTH}
+N 870 250 840 250 {lab=VTH}
+N 840 0 840 250 {lab=VTH}
+N -1800 -300 -1750 -300 {lab=STB}
+N -1720 -400 -1750 -400 {lab=STB}
+N -1720 -200 -1750 -200 {lab=STB}
+N -1750 -400 -1750 -200 {lab=STB}
+N -270 250 -240 250 {lab=AMP_OUT}
+N -200 0 -240 0 {lab=AMP_OUT}
+N -20 0 -240 0 {lab=AMP_OUT}
+N -240 0 -240 250 {lab=AMP_OUT}
+N 20 30 300 30 {lab=PRE_TAIL}
+N 580 30 300 30 {lab=PRE_TAIL}
+N 300 30 300 190 {lab=PRE_TAIL}
+N 1120 -120 1160 -120 {lab=SIDE_A}
+N 1120 50 1160 50 {lab=SIDE_A}
+N 1230 -120 1160 -120 {lab=SIDE_A}
+N 1160 -120 1160 50 {lab=SIDE_A}
+N 1120 110 1350 110 {lab=LATCH_TAIL}
+N 1580 110 1350 110 {lab=LATCH_TAIL}
+N 1350 110 1350 250 {lab=LATCH_TAIL}
+N 1470 -120 1540 -120 {lab=SIDE_T}
+N 1580 -120 1540 -120 {lab=SIDE_T}
+N 1580 50 1540 50 {lab=SIDE_T}
+N 1540 -120 1540 50 {lab=SIDE_T}
+N 1970 -370 2010 -370 {lab=COMP}
+N 1970 -230 2010 -230 {lab=COMP}
+N 2080 -300 2010 -300 {lab=COMP}
+N 2010 -370 2010 -230 {lab=COMP}
+N 20 -170 20 -30 {lab=CASCODE_A}
+N 580 -170 580 -30 {lab=CASCODE_T}
+N 2270 -370 2270 -230 {lab=COMP_B}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 -200 0 0 {name=MS1N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=STROBE_B}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=STB}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {strobe input, light load on the 1 k source} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MS1P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {strobe input, light load on the 1 k source} -1770 -158 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1700 -400 0 0 {name=MS1P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 340 30 0 1 {name=l5 lab=STROBE_B}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=STB}
-C {lab_pin.sym} 340 -30 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VDD}
-T {strobe input, light load on the 1 k source} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MS2N W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {strobe input, light load on the 1 k source} -1770 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1460 -200 0 0 {name=MS2N W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=PRE_ON}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=STROBE_B}
-C {lab_pin.sym} 660 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 660 0 0 1 {name=l12 lab=VSS}
-T {drives preamp tail and compensation} 580 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MS2P W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {drives preamp tail and compensation} -1530 -158 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1460 -400 0 0 {name=MS2P W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 980 30 0 1 {name=l13 lab=PRE_ON}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=STROBE_B}
-C {lab_pin.sym} 980 -30 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VDD}
-T {drives preamp tail and compensation} 900 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=MD1N W=0.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {drives preamp tail and compensation} -1530 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1220 -200 0 0 {name=MD1N W=0.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=DELAY1}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=PRE_ON}
-C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VSS}
-T {latch delay, lets the preamp settle} 1220 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MD1P W=1 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {latch delay, lets the preamp settle} -1290 -158 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1220 -400 0 0 {name=MD1P W=1 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 30 0 1 {name=l21 lab=DELAY1}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=PRE_ON}
-C {lab_pin.sym} 1620 -30 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=VDD}
-T {latch delay, lets the preamp settle} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=MD2N W=0.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {latch delay, lets the preamp settle} -1290 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -980 -200 0 0 {name=MD2N W=0.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1940 -30 0 1 {name=l25 lab=DELAY2}
-C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=DELAY1}
-C {lab_pin.sym} 1940 30 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 1940 0 0 1 {name=l28 lab=VSS}
-T {latch delay, lets the preamp settle} 1860 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=MD2P W=1 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {latch delay, lets the preamp settle} -1050 -158 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -980 -400 0 0 {name=MD2P W=1 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2260 30 0 1 {name=l29 lab=DELAY2}
-C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=DELAY1}
-C {lab_pin.sym} 2260 -30 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 2260 0 0 1 {name=l32 lab=VDD}
-T {latch delay, lets the preamp settle} 2180 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MD3N W=0.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {latch delay, lets the preamp settle} -1050 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -740 -200 0 0 {name=MD3N W=0.5 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 290 0 1 {name=l33 lab=DELAY3}
-C {lab_pin.sym} -20 320 0 0 {name=l34 lab=DELAY2}
-C {lab_pin.sym} 20 350 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 20 320 0 1 {name=l36 lab=VSS}
-T {latch delay, lets the preamp settle} -60 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 320 0 0 {name=MD3P W=1 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {latch delay, lets the preamp settle} -810 -158 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -740 -400 0 0 {name=MD3P W=1 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 340 350 0 1 {name=l37 lab=DELAY3}
-C {lab_pin.sym} 300 320 0 0 {name=l38 lab=DELAY2}
-C {lab_pin.sym} 340 290 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 340 320 0 1 {name=l40 lab=VDD}
-T {latch delay, lets the preamp settle} 260 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 320 0 0 {name=MD4N W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {latch delay, lets the preamp settle} -810 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 -200 0 0 {name=MD4N W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 660 290 0 1 {name=l41 lab=LATCH_CLOCK}
-C {lab_pin.sym} 620 320 0 0 {name=l42 lab=DELAY3}
-C {lab_pin.sym} 660 350 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 660 320 0 1 {name=l44 lab=VSS}
-T {drives latch tail and resets} 580 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 320 0 0 {name=MD4P W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {drives latch tail and resets} -570 -158 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -400 0 0 {name=MD4P W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 980 350 0 1 {name=l45 lab=LATCH_CLOCK}
-C {lab_pin.sym} 940 320 0 0 {name=l46 lab=DELAY3}
-C {lab_pin.sym} 980 290 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 980 320 0 1 {name=l48 lab=VDD}
-T {drives latch tail and resets} 900 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 320 0 0 {name=MA6 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {drives latch tail and resets} -570 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MA6 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1300 290 0 1 {name=l49 lab=PRE_A}
-C {lab_pin.sym} 1260 320 0 0 {name=l50 lab=VDD}
-C {lab_pin.sym} 1300 350 0 1 {name=l51 lab=CASCODE_A}
-C {lab_pin.sym} 1300 320 0 1 {name=l52 lab=VSS}
-T {cascode, blocks latch kickback} 1220 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=MA7 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {cascode, blocks latch kickback} -70 -158 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 1 {name=MA7 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 290 0 1 {name=l53 lab=PRE_T}
-C {lab_pin.sym} 1580 320 0 0 {name=l54 lab=VDD}
-C {lab_pin.sym} 1620 350 0 1 {name=l55 lab=CASCODE_T}
-C {lab_pin.sym} 1620 320 0 1 {name=l56 lab=VSS}
-T {cascode, blocks latch kickback} 1540 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 320 0 0 {name=MA1 W=4.0 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {cascode, blocks latch kickback} 530 -158 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MA1 W=4.0 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1940 290 0 1 {name=l57 lab=CASCODE_A}
-C {lab_pin.sym} 1900 320 0 0 {name=l58 lab=AMP_OUT}
-C {lab_pin.sym} 1940 350 0 1 {name=l59 lab=PRE_TAIL}
-C {lab_pin.sym} 1940 320 0 1 {name=l60 lab=VSS}
-T {preamp pair, area for offset} 1860 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 320 0 0 {name=MA2 W=4.0 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {preamp pair, area for offset} -70 42 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 1 {name=MA2 W=4.0 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2260 290 0 1 {name=l61 lab=CASCODE_T}
-C {lab_pin.sym} 2220 320 0 0 {name=l62 lab=VTH}
-C {lab_pin.sym} 2260 350 0 1 {name=l63 lab=PRE_TAIL}
-C {lab_pin.sym} 2260 320 0 1 {name=l64 lab=VSS}
-T {preamp pair, area for offset} 2180 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MA3 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {preamp pair, area for offset} 530 42 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 280 220 0 0 {name=MA3 W=1.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 610 0 1 {name=l65 lab=PRE_TAIL}
-C {lab_pin.sym} -20 640 0 0 {name=l66 lab=PRE_ON}
-C {lab_pin.sym} 20 670 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 20 640 0 1 {name=l68 lab=VSS}
-T {preamp switch, sets its current} -60 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 640 0 0 {name=MA4 W=4.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {preamp switch, sets its current} 210 262 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MA4 W=4.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 340 670 0 1 {name=l69 lab=PRE_A}
-C {lab_pin.sym} 300 640 0 0 {name=l70 lab=PRE_A}
-C {lab_pin.sym} 340 610 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 340 640 0 1 {name=l72 lab=VDD}
-T {diode load, gain near 3} 260 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 640 0 0 {name=MA5 W=4.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {diode load, gain near 3} -70 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 1 {name=MA5 W=4.0 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 660 670 0 1 {name=l73 lab=PRE_T}
-C {lab_pin.sym} 620 640 0 0 {name=l74 lab=PRE_T}
-C {lab_pin.sym} 660 610 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 660 640 0 1 {name=l76 lab=VDD}
-T {diode load, gain near 3} 580 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 640 0 0 {name=MK1 W=1.15 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {diode load, gain near 3} 530 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -250 250 0 0 {name=MK1 W=1.15 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 980 610 0 1 {name=l77 lab=DELAY2}
-C {lab_pin.sym} 940 640 0 0 {name=l78 lab=AMP_OUT}
-C {lab_pin.sym} 980 670 0 1 {name=l79 lab=DELAY2}
-C {lab_pin.sym} 980 640 0 1 {name=l80 lab=VSS}
-T {cancels preamp turn-on charge} 900 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 640 0 0 {name=MK2 W=1.15 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {cancels preamp turn-on charge} -320 292 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 850 250 0 1 {name=MK2 W=1.15 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1300 610 0 1 {name=l81 lab=DELAY2}
-C {lab_pin.sym} 1260 640 0 0 {name=l82 lab=VTH}
-C {lab_pin.sym} 1300 670 0 1 {name=l83 lab=DELAY2}
-C {lab_pin.sym} 1300 640 0 1 {name=l84 lab=VSS}
-T {cancels preamp turn-on charge} 1220 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 640 0 0 {name=ML1 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {cancels preamp turn-on charge} 780 292 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 80 0 0 {name=ML1 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 610 0 1 {name=l85 lab=SIDE_A}
-C {lab_pin.sym} 1580 640 0 0 {name=l86 lab=PRE_A}
-C {lab_pin.sym} 1620 670 0 1 {name=l87 lab=LATCH_TAIL}
-C {lab_pin.sym} 1620 640 0 1 {name=l88 lab=VSS}
-T {latch input pair} 1540 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 640 0 0 {name=ML2 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {latch input pair} 1030 122 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 80 0 1 {name=ML2 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1940 610 0 1 {name=l89 lab=SIDE_T}
-C {lab_pin.sym} 1900 640 0 0 {name=l90 lab=PRE_T}
-C {lab_pin.sym} 1940 670 0 1 {name=l91 lab=LATCH_TAIL}
-C {lab_pin.sym} 1940 640 0 1 {name=l92 lab=VSS}
-T {latch input pair} 1860 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 640 0 0 {name=ML3 W=8.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {latch input pair} 1530 122 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1330 280 0 0 {name=ML3 W=8.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2260 610 0 1 {name=l93 lab=LATCH_TAIL}
-C {lab_pin.sym} 2220 640 0 0 {name=l94 lab=LATCH_CLOCK}
-C {lab_pin.sym} 2260 670 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 2260 640 0 1 {name=l96 lab=VSS}
-T {latch tail} 2180 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=ML4 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {latch tail} 1260 322 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -150 0 0 {name=ML4 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 930 0 1 {name=l97 lab=OUT_A}
-C {lab_pin.sym} -20 960 0 0 {name=l98 lab=OUT_T}
-C {lab_pin.sym} 20 990 0 1 {name=l99 lab=SIDE_A}
-C {lab_pin.sym} 20 960 0 1 {name=l100 lab=VSS}
-T {cross-coupled pair} -60 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 960 0 0 {name=ML5 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {cross-coupled pair} 1030 -108 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 1 {name=ML5 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 340 930 0 1 {name=l101 lab=OUT_T}
-C {lab_pin.sym} 300 960 0 0 {name=l102 lab=OUT_A}
-C {lab_pin.sym} 340 990 0 1 {name=l103 lab=SIDE_T}
-C {lab_pin.sym} 340 960 0 1 {name=l104 lab=VSS}
-T {cross-coupled pair} 260 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 960 0 0 {name=ML6 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {cross-coupled pair} 1530 -108 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=ML6 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 660 990 0 1 {name=l105 lab=OUT_A}
-C {lab_pin.sym} 620 960 0 0 {name=l106 lab=OUT_T}
-C {lab_pin.sym} 660 930 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 660 960 0 1 {name=l108 lab=VDD}
-T {cross-coupled pair} 580 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 960 0 0 {name=ML7 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {cross-coupled pair} 1030 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 1 {name=ML7 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 980 990 0 1 {name=l109 lab=OUT_T}
-C {lab_pin.sym} 940 960 0 0 {name=l110 lab=OUT_A}
-C {lab_pin.sym} 980 930 0 1 {name=l111 lab=VDD}
-C {lab_pin.sym} 980 960 0 1 {name=l112 lab=VDD}
-T {cross-coupled pair} 900 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 960 0 0 {name=ML8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {cross-coupled pair} 1530 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 -400 0 1 {name=ML8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1300 990 0 1 {name=l113 lab=OUT_A}
-C {lab_pin.sym} 1260 960 0 0 {name=l114 lab=LATCH_CLOCK}
-C {lab_pin.sym} 1300 930 0 1 {name=l115 lab=VDD}
-C {lab_pin.sym} 1300 960 0 1 {name=l116 lab=VDD}
-T {reset} 1220 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 960 0 0 {name=ML9 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {reset} 1180 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -400 0 0 {name=ML9 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 990 0 1 {name=l117 lab=OUT_T}
-C {lab_pin.sym} 1580 960 0 0 {name=l118 lab=LATCH_CLOCK}
-C {lab_pin.sym} 1620 930 0 1 {name=l119 lab=VDD}
-C {lab_pin.sym} 1620 960 0 1 {name=l120 lab=VDD}
-T {reset} 1540 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 960 0 0 {name=ML10 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {reset} 1380 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 -150 0 1 {name=ML10 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1940 990 0 1 {name=l121 lab=SIDE_A}
-C {lab_pin.sym} 1900 960 0 0 {name=l122 lab=LATCH_CLOCK}
-C {lab_pin.sym} 1940 930 0 1 {name=l123 lab=VDD}
-C {lab_pin.sym} 1940 960 0 1 {name=l124 lab=VDD}
-T {reset} 1860 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 960 0 0 {name=ML11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {reset} 1180 -108 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -150 0 0 {name=ML11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2260 990 0 1 {name=l125 lab=SIDE_T}
-C {lab_pin.sym} 2220 960 0 0 {name=l126 lab=LATCH_CLOCK}
-C {lab_pin.sym} 2260 930 0 1 {name=l127 lab=VDD}
-C {lab_pin.sym} 2260 960 0 1 {name=l128 lab=VDD}
-T {reset} 2180 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MO1N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {reset} 1380 -108 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1950 -200 0 0 {name=MO1N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1250 0 1 {name=l129 lab=COMP}
-C {lab_pin.sym} -20 1280 0 0 {name=l130 lab=OUT_T}
-C {lab_pin.sym} 20 1310 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 20 1280 0 1 {name=l132 lab=VSS}
-T {output driver} -60 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1280 0 0 {name=MO1P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {output driver} 1880 -158 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1950 -400 0 0 {name=MO1P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 340 1310 0 1 {name=l133 lab=COMP}
-C {lab_pin.sym} 300 1280 0 0 {name=l134 lab=OUT_T}
-C {lab_pin.sym} 340 1250 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 340 1280 0 1 {name=l136 lab=VDD}
-T {output driver} 260 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1280 0 0 {name=MO2N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {output driver} 1880 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 -200 0 0 {name=MO2N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 660 1250 0 1 {name=l137 lab=COMP_B}
-C {lab_pin.sym} 620 1280 0 0 {name=l138 lab=OUT_A}
-C {lab_pin.sym} 660 1310 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 660 1280 0 1 {name=l140 lab=VSS}
-T {balances the latch load} 580 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1280 0 0 {name=MO2P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {balances the latch load} 2180 -158 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2250 -400 0 0 {name=MO2P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 980 1310 0 1 {name=l141 lab=COMP_B}
-C {lab_pin.sym} 940 1280 0 0 {name=l142 lab=OUT_A}
-C {lab_pin.sym} 980 1250 0 1 {name=l143 lab=VDD}
-C {lab_pin.sym} 980 1280 0 1 {name=l144 lab=VDD}
-T {balances the latch load} 900 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1280 0 0 {name=C1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1280 1250 0 1 {name=l145 lab=VTH}
-C {lab_pin.sym} 1280 1310 0 1 {name=l146 lab=VSS}
-T {threshold decoupling, 1 pF} 1220 1330 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1280 0 0 {name=CW1 value=2f}
-C {lab_pin.sym} 1600 1250 0 1 {name=l147 lab=STROBE_B}
-C {lab_pin.sym} 1600 1310 0 1 {name=l148 lab=VSS}
-T {wire load estimate} 1540 1330 0 0 0.2 0.2 {}
-C {capa.sym} 1920 1280 0 0 {name=CW2 value=2f}
-C {lab_pin.sym} 1920 1250 0 1 {name=l149 lab=PRE_ON}
-C {lab_pin.sym} 1920 1310 0 1 {name=l150 lab=VSS}
-T {wire load estimate} 1860 1330 0 0 0.2 0.2 {}
-C {capa.sym} 2240 1280 0 0 {name=CW3 value=2f}
-C {lab_pin.sym} 2240 1250 0 1 {name=l151 lab=LATCH_CLOCK}
-C {lab_pin.sym} 2240 1310 0 1 {name=l152 lab=VSS}
-T {wire load estimate} 2180 1330 0 0 0.2 0.2 {}
-C {capa.sym} 0 1600 0 0 {name=CW4 value=2f}
-C {lab_pin.sym} 0 1570 0 1 {name=l153 lab=PRE_A}
-C {lab_pin.sym} 0 1630 0 1 {name=l154 lab=VSS}
-T {wire load estimate} -60 1650 0 0 0.2 0.2 {}
-C {capa.sym} 320 1600 0 0 {name=CW5 value=2f}
-C {lab_pin.sym} 320 1570 0 1 {name=l155 lab=PRE_T}
-C {lab_pin.sym} 320 1630 0 1 {name=l156 lab=VSS}
-T {wire load estimate} 260 1650 0 0 0.2 0.2 {}
-C {capa.sym} 640 1600 0 0 {name=CW6 value=2f}
-C {lab_pin.sym} 640 1570 0 1 {name=l157 lab=PRE_TAIL}
-C {lab_pin.sym} 640 1630 0 1 {name=l158 lab=VSS}
-T {wire load estimate} 580 1650 0 0 0.2 0.2 {}
-C {capa.sym} 960 1600 0 0 {name=CW7 value=2f}
-C {lab_pin.sym} 960 1570 0 1 {name=l159 lab=LATCH_TAIL}
-C {lab_pin.sym} 960 1630 0 1 {name=l160 lab=VSS}
-T {wire load estimate} 900 1650 0 0 0.2 0.2 {}
-C {capa.sym} 1280 1600 0 0 {name=CW8 value=2f}
-C {lab_pin.sym} 1280 1570 0 1 {name=l161 lab=SIDE_A}
-C {lab_pin.sym} 1280 1630 0 1 {name=l162 lab=VSS}
-T {wire load estimate} 1220 1650 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1600 0 0 {name=CW9 value=2f}
-C {lab_pin.sym} 1600 1570 0 1 {name=l163 lab=SIDE_T}
-C {lab_pin.sym} 1600 1630 0 1 {name=l164 lab=VSS}
-T {wire load estimate} 1540 1650 0 0 0.2 0.2 {}
-C {capa.sym} 1920 1600 0 0 {name=CW10 value=2f}
-C {lab_pin.sym} 1920 1570 0 1 {name=l165 lab=OUT_A}
-C {lab_pin.sym} 1920 1630 0 1 {name=l166 lab=VSS}
-T {wire load estimate} 1860 1650 0 0 0.2 0.2 {}
-C {capa.sym} 2240 1600 0 0 {name=CW11 value=2f}
-C {lab_pin.sym} 2240 1570 0 1 {name=l167 lab=OUT_T}
-C {lab_pin.sym} 2240 1630 0 1 {name=l168 lab=VSS}
-T {wire load estimate} 2180 1650 0 0 0.2 0.2 {}
-C {capa.sym} 0 1920 0 0 {name=CW12 value=2f}
-C {lab_pin.sym} 0 1890 0 1 {name=l169 lab=COMP_B}
-C {lab_pin.sym} 0 1950 0 1 {name=l170 lab=VSS}
-T {wire load estimate} -60 1970 0 0 0.2 0.2 {}
-T {The latch clock lags the preamplifier enable by about 0.3 ns, so AMP_OUT recovers from the preamplifier turn-on charge before the decision.} -600 -480 0 0 0.25 0.25 {}
-T {MK1 and MK2 return the charge that the preamplifier pair draws at turn-on. Their width was tuned with the kickback bench at all four corners.} -600 -450 0 0 0.25 0.25 {}
+T {balances the latch load} 2180 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 120 0 0 {name=C1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+T {threshold decoupling, 1 pF} 845 130 0 0 0.2 0.2 {}
+C {capa.sym} -1700 650 0 0 {name=CW1 value=2f}
+T {wire load estimate} -1655 660 0 0 0.2 0.2 {}
+C {capa.sym} -1500 650 0 0 {name=CW2 value=2f}
+T {wire load estimate} -1455 660 0 0 0.2 0.2 {}
+C {capa.sym} -1300 650 0 0 {name=CW3 value=2f}
+T {wire load estimate} -1255 660 0 0 0.2 0.2 {}
+C {capa.sym} -1100 650 0 0 {name=CW4 value=2f}
+T {wire load estimate} -1055 660 0 0 0.2 0.2 {}
+C {capa.sym} -900 650 0 0 {name=CW5 value=2f}
+T {wire load estimate} -855 660 0 0 0.2 0.2 {}
+C {capa.sym} -700 650 0 0 {name=CW6 value=2f}
+T {wire load estimate} -655 660 0 0 0.2 0.2 {}
+C {capa.sym} -500 650 0 0 {name=CW7 value=2f}
+T {wire load estimate} -455 660 0 0 0.2 0.2 {}
+C {capa.sym} -300 650 0 0 {name=CW8 value=2f}
+T {wire load estimate} -255 660 0 0 0.2 0.2 {}
+C {capa.sym} -100 650 0 0 {name=CW9 value=2f}
+T {wire load estimate} -55 660 0 0 0.2 0.2 {}
+C {capa.sym} 100 650 0 0 {name=CW10 value=2f}
+T {wire load estimate} 145 660 0 0 0.2 0.2 {}
+C {capa.sym} 300 650 0 0 {name=CW11 value=2f}
+T {wire load estimate} 345 660 0 0 0.2 0.2 {}
+C {capa.sym} 500 650 0 0 {name=CW12 value=2f}
+T {wire load estimate} 545 660 0 0 0.2 0.2 {}
+C {ipin.sym} -1800 -300 0 0 {name=p_stb lab=STB}
+C {ipin.sym} -200 0 0 0 {name=p_amp_out lab=AMP_OUT}
+C {ipin.sym} 760 0 0 0 {name=p_vth lab=VTH}
+C {opin.sym} 2080 -300 0 0 {name=p_comp lab=COMP}
+C {iopin.sym} -1800 -700 0 0 {name=p_vdd lab=VDD}
+C {iopin.sym} -1800 -660 0 0 {name=p_vss lab=VSS}
+C {lab_pin.sym} -1680 -170 0 1 {name=l1 lab=VSS}
+C {lab_pin.sym} -1680 -430 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} -1440 -170 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} -1440 -430 0 1 {name=l4 lab=VDD}
+C {lab_pin.sym} -1200 -170 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} -1200 -430 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} -960 -170 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} -960 -430 0 1 {name=l8 lab=VDD}
+C {lab_pin.sym} -720 -170 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} -720 -430 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} -480 -230 0 1 {name=l11 lab=LATCH_CLOCK}
+C {lab_pin.sym} -480 -170 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} -480 -430 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} -480 -370 0 1 {name=l14 lab=LATCH_CLOCK}
+C {lab_pin.sym} -20 -200 0 0 {name=l15 lab=VDD}
+C {lab_pin.sym} 20 -200 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 620 -200 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 580 -200 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 580 0 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 300 250 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 20 -430 0 1 {name=l22 lab=VDD}
+C {lab_pin.sym} 580 -430 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} -230 250 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 830 250 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 1120 80 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} 1580 80 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 1310 280 0 0 {name=l28 lab=LATCH_CLOCK}
+C {lab_pin.sym} 1350 310 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 1120 -150 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 1580 -150 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 1120 -430 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} 1580 -430 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 1230 -430 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 1270 -400 0 1 {name=l35 lab=LATCH_CLOCK}
+C {lab_pin.sym} 1470 -430 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 1430 -400 0 0 {name=l37 lab=LATCH_CLOCK}
+C {lab_pin.sym} 1230 -180 0 0 {name=l38 lab=VDD}
+C {lab_pin.sym} 1270 -150 0 1 {name=l39 lab=LATCH_CLOCK}
+C {lab_pin.sym} 1470 -180 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 1430 -150 0 0 {name=l41 lab=LATCH_CLOCK}
+C {lab_pin.sym} 1970 -170 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 1970 -430 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 2270 -170 0 1 {name=l44 lab=VSS}
+C {lab_pin.sym} 2270 -430 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 800 150 0 1 {name=l46 lab=VSS}
+C {lab_pin.sym} -1700 620 0 1 {name=l47 lab=STROBE_B}
+C {lab_pin.sym} -1700 680 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} -1500 620 0 1 {name=l49 lab=PRE_ON}
+C {lab_pin.sym} -1500 680 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} -1300 620 0 1 {name=l51 lab=LATCH_CLOCK}
+C {lab_pin.sym} -1300 680 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} -1100 620 0 1 {name=l53 lab=PRE_A}
+C {lab_pin.sym} -1100 680 0 1 {name=l54 lab=VSS}
+C {lab_pin.sym} -900 620 0 1 {name=l55 lab=PRE_T}
+C {lab_pin.sym} -900 680 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} -700 620 0 1 {name=l57 lab=PRE_TAIL}
+C {lab_pin.sym} -700 680 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} -500 620 0 1 {name=l59 lab=LATCH_TAIL}
+C {lab_pin.sym} -500 680 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} -300 620 0 1 {name=l61 lab=SIDE_A}
+C {lab_pin.sym} -300 680 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} -100 620 0 1 {name=l63 lab=SIDE_T}
+C {lab_pin.sym} -100 680 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 100 620 0 1 {name=l65 lab=OUT_A}
+C {lab_pin.sym} 100 680 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 300 620 0 1 {name=l67 lab=OUT_T}
+C {lab_pin.sym} 300 680 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 500 620 0 1 {name=l69 lab=COMP_B}
+C {lab_pin.sym} 500 680 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} -960 -230 0 1 {name=l71 lab=DELAY2}
+C {lab_pin.sym} -960 -370 0 1 {name=l72 lab=DELAY2}
+C {lab_pin.sym} -760 -200 0 1 {name=l73 lab=DELAY2}
+C {lab_pin.sym} -760 -400 0 1 {name=l74 lab=DELAY2}
+C {lab_pin.sym} -230 220 0 1 {name=l75 lab=DELAY2}
+C {lab_pin.sym} -230 280 0 1 {name=l76 lab=DELAY2}
+C {lab_pin.sym} 830 220 0 1 {name=l77 lab=DELAY2}
+C {lab_pin.sym} 830 280 0 1 {name=l78 lab=DELAY2}
+C {lab_pin.sym} 1120 -180 0 1 {name=l79 lab=OUT_A}
+C {lab_pin.sym} 1080 -150 0 1 {name=l80 lab=OUT_T}
+C {lab_pin.sym} -1440 -230 0 1 {name=l81 lab=PRE_ON}
+C {lab_pin.sym} -1680 -230 0 1 {name=l82 lab=STROBE_B}
+C {lab_pin.sym} -1200 -230 0 1 {name=l83 lab=DELAY1}
+C {lab_pin.sym} -720 -230 0 1 {name=l84 lab=DELAY3}
+C {lab_pin.sym} 20 -230 0 1 {name=l85 lab=PRE_A}
+C {lab_pin.sym} 580 -230 0 1 {name=l86 lab=PRE_T}
+C {lab_pin.sym} 620 -400 0 1 {name=l87 lab=PRE_T}
+C {lab_pin.sym} 580 -370 0 1 {name=l88 lab=PRE_T}
+C {lab_pin.sym} 1620 80 0 1 {name=l89 lab=PRE_T}
+C {lab_pin.sym} 20 30 0 1 {name=l90 lab=PRE_TAIL}
+C {lab_pin.sym} 1120 50 0 1 {name=l91 lab=SIDE_A}
+C {lab_pin.sym} 1120 110 0 1 {name=l92 lab=LATCH_TAIL}
+C {lab_pin.sym} 1580 50 0 1 {name=l93 lab=SIDE_T}
+C {lab_pin.sym} 20 -170 0 1 {name=l94 lab=CASCODE_A}
+C {lab_pin.sym} 580 -170 0 1 {name=l95 lab=CASCODE_T}
+C {lab_pin.sym} 2270 -230 0 1 {name=l96 lab=COMP_B}
