@@ -7,7 +7,7 @@
 * supplies and bias
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-IREF VDD VB_LNA 30u
+IREF VDD VB_LNA 33u
 XMREF VB_LNA VB_LNA VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 IB_CORR VDD IB_CORR 10u
 VVCM VCM_SRC 0 {vdd/2}

@@ -5,7 +5,9 @@ The receiver plan was reviewed before any design work. Each finding below was
 worked as a concrete case at the worst corner, and the plan was changed before
 the first circuit was drawn. The table gives the case, its severity, the fix, and
 the test or run that covers it in this project. Cases R1 to R5 come from a second
-review of the plan and were checked against the first-cut circuits.
+review of the plan and were checked against the first-cut circuits. Cases F1 to F6
+come from a review of the first cut's netlists and of the logs of its whole run,
+and G1 to G5 from a further review of the revised plan against the same logs.
 
 .. list-table::
    :header-rows: 1
@@ -126,4 +128,84 @@ review of the plan and were checked against the first-cut circuits.
      - corr_az starts the auto-zero with both nodes 0.2 V above and below VCM and
        prints the residual current of each; the memory cell is a first-order
        loop. A differential step is not built yet.
-     - auto_zero_step_up and auto_zero_step_down at every corner
+     - auto_zero_step_up and auto_zero_step_down at every corner; the
+       differential step is added with F3 below
+   * - F1
+     - The decision is noise-bound: the squarer's output current noise over the
+       6 ns window gave about 70 mV at AMP_OUT against a 30 mV margin.
+     - fatal
+     - The step-to-noise ratio is bought with tank swing: 5.5 nH tank halves, 60 um
+       input devices at 2.5 mA and a smaller trim raise the LNA gain by 8.5 dB,
+       which multiplies the ratio by about 7. The margin is set from the noise,
+       offset, spread and kickback allocation.
+     - frames prints noise_mv (an estimate from injected noise sized by .noise) and
+       step_to_noise at every corner and sample; detect and no_false_detect
+   * - F2
+     - At ss_hot the 3 ns and 5 ns steps missed the 80 mV floor, and droop was read
+       from a single noisy draw.
+     - fatal
+     - Tank swing as in F1; budget figures are read from a noise-free run of the
+       same frames.
+     - frames prints step_3ns_mv, step_5ns_mv, step_7ns_mv, droop_3ns_pct and
+       integral_5ns_mv from its noise-free run; detect at ss_hot
+   * - F3
+     - Over mismatch the no-echo AMP_OUT moved by up to 150 mV from frame to frame,
+       because the auto-zero did not settle and slow bias nodes carried state.
+     - fatal
+     - Auto-zero sized with the integrating capacitance; bias outputs that settle
+       within a frame.
+     - noecho_spread and noecho_spread_mismatch (at most 10 mV, noise-free run);
+       corr_az differential and common-mode steps
+   * - F4
+     - The integral moved 8 to 10 mV from 9.0 to 9.3 ns, so the decision was not
+       taken on the level the trim read.
+     - serious
+     - Hold steering sized so that the integral stops at the strobe.
+     - frames prints hold_change_mv and, for every frame, AMP_OUT minus VTH at the
+       latch instant
+   * - F5
+     - The leaf schematics were grids of labelled devices without wires.
+     - serious
+     - Every leaf redrawn in its topology with wires and port labels.
+     - the schematics; netlists compared as sorted device lines before and after
+       each redraw
+   * - F6
+     - The whole sign-off took 324 CPU minutes because noise sources set a 10 ps
+       breakpoint over the whole run.
+     - serious
+     - Noise only where it reaches the decision, on a grid of 9.73 ps steps while
+       an echo is present, 38.92 ps while the LNA is on and 97.3 ps through the
+       auto-zero.
+     - the user time of the whole run, recorded in the README
+   * - G1
+     - Squarer current cannot buy the step-to-noise ratio in moderate inversion,
+       and a wider squarer loads the tank.
+     - fatal
+     - Tank swing as in F1; the squarer's load on the tank is not increased.
+     - frames (noise_mv, step_to_noise); energy at tt
+   * - G2
+     - A first-order memory auto-zero freezes about T/(2 tau) of the window's noise
+       variance, plus kT/C of its hold capacitors.
+     - serious
+     - The frames benches inject the squarer noise through the auto-zero as well,
+       so the memory freezes it as the circuit would; the hold capacitors' kT/C
+       enters as a per-frame current.
+     - frames noise_mv, which includes the frozen term
+   * - G3
+     - The auto-zero's time constant on several hundred fF left half of its start
+       error, and the reset switch settled only 60 to 87%.
+     - serious
+     - Memory gm, hold capacitance and reset switch sized with the node
+       capacitance.
+     - auto_zero_step rows and the differential step at every corner
+   * - G4
+     - The 30 mV margin was over-allocated once the comparator's own offset stays
+       after the trim.
+     - serious
+     - Margin of 0.2 V from the allocation; the spread is read without noise.
+     - no_false_detect and its mismatch row; noecho_spread
+   * - G5
+     - The plan's timing text still closed the reset during auto-zero.
+     - serious
+     - Reset closed only from 2 to 3 ns, as built.
+     - corr_az and frames
