@@ -6,18 +6,18 @@ These notes describe the first-cut transistor design of the receiver, where it s
 
 ### LNA
 
-The LNA is two common-source devices, M1 and M3 (nfet_01v8, 36/0.15 in 6 fingers, sources on VSS), each under a cascode (M2 and M4, 36/0.15) into one side of the centre-tapped tank. M1 takes the signal through the 2.05 pF MIM DC block Cblk. M3's gate sits on the bias node BIAS, which is decoupled by 1.8 pF (Cby), so M3 carries the same current and the turn-on stays common mode. The input match is a 122 fF MIM in series resonance with the 8 nH L1 and a 1.37 kohm poly resistor that gives the real part, both returned to BIAS rather than to VSS. BIAS comes from VB_LNA through 2.4 kohm and is pulled to VSS in power-down.
+The LNA is two common-source devices, M1 and M3 (nfet_01v8, 60/0.15 in 10 fingers, sources on VSS), each under a cascode (M2 and M4, 36/0.15) into one side of the centre-tapped tank. M1 takes the signal through the 2.05 pF MIM DC block Cblk. M3's gate sits on the bias node BIAS, which is decoupled by 1.8 pF (Cby), so M3 carries the same current and the turn-on stays common mode. The input match is a 63 fF MIM (Cmatch) that, with M1's gate capacitance, resonates with the 8 nH L1, and a 1.37 kohm poly resistor that gives the real part, both returned to BIAS rather than to VSS. BIAS comes from VB_LNA through 2.4 kohm and is pulled to VSS in power-down. VB_LNA is the gate of a 0.42/0.15 diode in bias_gen at 33 uA/um, so M1 and M3 run at about 2.8 mA each at tt.
 
-EN_LNA drives the cascode gates through two inverters (2/4 and 8/16). The cascode gates reach 50% 0.13 ns after the EN_LNA edge at tt. A MOS capacitor (Mcomp, nfet 6.5/0.15) driven from the inverted cascode gate cancels the charge that M1's drain step couples into its gate (see failure 2 below). The tank is the LCT (3.5 nH per half, k = 0.6) loaded by 1.94 kohm of res_high_po, with a fixed 45 fF and two switched MIM pairs (23 fF and 54 fF per side) for the 2-bit trim. There is no feedback capacitor C1: the match's real part comes from the shunt resistor, which keeps the input impedance the same whether the LNA is on or off.
+EN_LNA drives the cascode gates through two inverters (2/4 and 8/16). A MOS capacitor (Mcomp, nfet 10.8/0.15) driven from the inverted cascode gate cancels the charge that M1's drain step couples into its gate (see failure 2 below). The tank is the LCT (5.5 nH per half, k = 0.6) loaded by 3.0 kohm of res_high_po, with a 2x2 um MIM across it and two switched MIM pairs (2.4 and 3.4 um square per side, switches 5 and 10 um) for the 2-bit trim. There is no feedback capacitor C1: the match's real part comes from the shunt resistor, which keeps the input impedance the same whether the LNA is on or off.
 
-| figure (block benches, schematic) | tt | ss_hot | ss_cold | ff_cold |
+The decision's step-to-noise ratio grows with the square of the tank swing, so the second design raised the LNA gain by 8.5 dB over the first cut. The larger inductance (5.5 against 3.5 nH per half) raises the tank's parallel resistance at the same loaded Q, and the removed 45 fF centring capacitor and smaller trim capacitors make room for it. The wider input devices at 2.4 times the current add transconductance, and Cmatch shrinks by the added gate capacitance.
+
+| figure (lna_ac and wake, schematic) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| trim code, peak frequency | 1, 4.07 GHz | 0, 4.03 GHz | 0, 4.03 GHz | 2, 4.10 GHz |
-| gain at 4 GHz, matched input to tank | 24.8 dB | 24.7 dB | 25.7 dB | 27.2 dB |
-| M1 drain current | 1.17 mA | 1.13 mA | 1.18 mA | 1.73 mA |
-| loaded Q at the chosen code | 3.54 | 3.98 | 3.85 | 3.15 |
-
-The tank frequencies of the four codes at tt are 4.29, 4.14, 3.95 and 3.83 GHz, steps of about 4% and a span of 11.4%. The inductor model takes Q 10 as the differential Q of the tank, so each half of LCT carries R = 2 pi f L (1 + k) / 10.
+| trim code, peak frequency | 1, 4.04 GHz | 0, 4.05 GHz | 0, 4.03 GHz | 2, 4.02 GHz |
+| gain at 4 GHz, matched input to tank | 33.5 dB | 33.6 dB | 34.6 dB | 34.3 dB |
+| M1 drain current | 2.76 mA | 2.78 mA | 2.80 mA | 3.81 mA |
+| wake-up, longest of four carrier phases | 0.74 ns | 0.87 ns | 0.81 ns | 0.74 ns |
 
 ### Correlator
 
