@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 LOGIC_VVP := $(BUILD)/rtl/moipul_logic_cosim.vvp
 
-.PHONY: all netlists rtl demo test clean
+.PHONY: all netlists rtl demo test clean layout layout-doc
 
 all: netlists rtl
 
@@ -20,7 +20,7 @@ $(LOGIC_VVP): rtl/moipul_logic.sv rtl/moipul_logic_cosim.sv
 	@echo "compile logic"
 	@iverilog -g2012 -o $@ $^
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/xschem/rx_core.spice
 
 # Netlist each leaf schematic as a subcircuit in the symbol's pin order.
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -29,6 +29,30 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(abspath $(BUILD)/xschem) $< >$(BUILD)/xschem/$*.log 2>&1 || { cat $(BUILD)/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+# rx_core for LVS: the lna and correlator netlists and spice/rx_core.spice.
+# The leaf netlists still carry ideal wire-load estimates (instances CW*), which
+# LVS refuses; this rule drops exactly those lines until the schematics lose them.
+$(BUILD)/xschem/rx_core.spice: $(BUILD)/xschem/lna.spice $(BUILD)/xschem/correlator.spice spice/rx_core.spice
+	@echo "netlist rx_core"
+	@cat spice/rx_core.spice $(BUILD)/xschem/lna.spice $(BUILD)/xschem/correlator.spice | grep -v '^CW' >$@
+
+# Draw rx_core with Magic from the kit's device generators.
+layout: $(BUILD)/layout/rx_core.gds
+
+$(BUILD)/layout/rx_core.gds: layout/rx_core.tcl $(BUILD)/xschem/rx_core.spice
+	@mkdir -p $(BUILD)/layout
+	@echo "layout rx_core"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/rx_core.tcl \
+		>$(BUILD)/layout/rx_core.log 2>&1 </dev/null || { tail -40 $(BUILD)/layout/rx_core.log; exit 1; }
+	@test -s $@ || { tail -40 $(BUILD)/layout/rx_core.log; echo "rx_core.gds not written"; exit 1; }
+
+# Picture of the rx_core layout for the documents.
+layout-doc: doc/rx_core_layout.png
+
+doc/rx_core_layout.png: layout/picture.py $(BUILD)/layout/rx_core.gds
+	@echo "picture rx_core"
+	@klayout -zz -r layout/picture.py -rd gds=$(BUILD)/layout/rx_core.gds -rd png=$@
 
 # Run the receiver at tt on an echo frame and a silent frame.
 demo: all

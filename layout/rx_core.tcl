@@ -1,0 +1,883 @@
+# rx_core layout: LNA and correlator
+#
+# Run headless from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_core.tcl
+# Writes build/layout/rx_core.gds.
+#
+# Devices come from the kit's generators and sit in rows. Each row has a
+# channel of metal3 tracks above it: every terminal rises on metal2 to its
+# net's track, and every MIM of the row above drops on metal4 to it. Nets
+# that meet in more than one channel run on metal4 spines at the right.
+
+# Device sizes, named after the schematic's devices.
+# MOS:  type W L fingers   (W is the total width; fingers is the layout's)
+#       type n nfet_01v8, nl nfet_01v8_lvt, p pfet_01v8, pl pfet_01v8_lvt
+# RES:  type L segments    (res_high_po; r035, r069, r141 give W; the
+#                           segments are drawn in series, an even count)
+# MIM:  mim W L            (cap_mim_m3_1)
+# A device split for common centroid is listed once; its parts (NAME.a,
+# NAME.b) each take half of W and of the fingers.
+set sizes {
+    lna.Cblk       {mim 32 32}
+    lna.Cmatch     {mim 7.8 7.8}
+    lna.Rmatch     {r069 1.8 2}
+    lna.Rbias      {r069 4 2}
+    lna.Cby        {mim 30 30}
+    lna.Mpd        {n 1 0.15 1}
+    lna.M1         {n 36 0.15 6}
+    lna.M2         {n 36 0.15 6}
+    lna.M3         {n 36 0.15 6}
+    lna.M4         {n 36 0.15 6}
+    lna.Rload      {r141 7.2 2}
+    lna.C0         {mim 4.75 4.75}
+    lna.Mdrv1n     {n 2 0.15 1}
+    lna.Mdrv1p     {p 4 0.15 1}
+    lna.Mdrv2n     {n 8 0.15 2}
+    lna.Mdrv2p     {p 16 0.15 4}
+    lna.Mcomp_n    {n 6 0.15 1}
+    lna.Mcomp_p    {p 12 0.15 2}
+    lna.Mcomp      {n 6.5 0.15 1}
+    lna.Ctrim0p    {mim 3.4 3.4}
+    lna.Mtrim0p    {n 10 0.15 2}
+    lna.Ctrim0n    {mim 3.4 3.4}
+    lna.Mtrim0n    {n 10 0.15 2}
+    lna.Ctrim1p    {mim 5.2 5.2}
+    lna.Mtrim1p    {n 20 0.15 4}
+    lna.Ctrim1n    {mim 5.2 5.2}
+    lna.Mtrim1n    {n 20 0.15 4}
+    correlator.M1  {n 0.42 0.15 1}
+    correlator.M2  {p 0.84 0.15 1}
+    correlator.M3  {n 0.42 0.15 1}
+    correlator.M4  {p 0.84 0.15 1}
+    correlator.M5  {n 0.42 0.15 1}
+    correlator.M6  {n 0.42 0.15 1}
+    correlator.M7  {n 0.42 0.15 1}
+    correlator.M8  {p 1.26 0.15 1}
+    correlator.M9  {p 1.26 0.15 1}
+    correlator.M10 {p 1.26 0.15 1}
+    correlator.M11 {n 0.42 0.15 1}
+    correlator.M12 {n 0.42 0.15 1}
+    correlator.M13 {p 0.84 0.15 1}
+    correlator.M14 {p 0.84 0.15 1}
+    correlator.M15 {n 0.42 0.15 1}
+    correlator.M16 {p 0.84 0.15 1}
+    correlator.M17 {n 0.42 1 1}
+    correlator.M18 {p 0.42 1 1}
+    correlator.C1  {mim 4 4}
+    correlator.M19 {n 0.42 0.15 1}
+    correlator.M20 {p 0.84 0.15 1}
+    correlator.M21 {n 0.42 0.15 1}
+    correlator.M22 {n 0.42 0.15 1}
+    correlator.M23 {n 0.42 0.15 1}
+    correlator.M24 {n 0.42 0.15 1}
+    correlator.M25 {p 1.68 0.15 1}
+    correlator.M26 {p 1.68 0.15 1}
+    correlator.M27 {p 1.68 0.15 1}
+    correlator.M28 {p 1.68 0.15 1}
+    correlator.M29 {n 0.42 0.15 1}
+    correlator.M30 {n 0.42 0.15 1}
+    correlator.M31 {p 0.84 0.15 1}
+    correlator.M32 {p 0.84 0.15 1}
+    correlator.M33 {n 0.42 0.15 1}
+    correlator.M34 {p 0.84 0.15 1}
+    correlator.M35 {n 0.42 0.15 1}
+    correlator.M36 {p 0.84 0.15 1}
+    correlator.M37 {n 0.42 0.15 1}
+    correlator.M38 {p 0.84 0.15 1}
+    correlator.M39 {n 3 0.15 1}
+    correlator.M40 {n 3 0.15 1}
+    correlator.M41 {p 2 0.15 1}
+    correlator.M42 {p 2 0.15 1}
+    correlator.M43 {n 2 0.15 1}
+    correlator.M44 {p 4 0.15 1}
+    correlator.M45 {nl 4 0.5 1}
+    correlator.C2  {mim 30 30}
+    correlator.R1  {r035 30 4}
+    correlator.R2  {r035 21 2}
+    correlator.R3  {r035 14 2}
+    correlator.C3  {mim 10 10}
+    correlator.M46 {nl 1.2 0.5 1}
+    correlator.M47 {p 4 0.15 1}
+    correlator.R4  {r035 230 20}
+    correlator.C4  {mim 30 30}
+    correlator.R5  {r035 136 16}
+    correlator.R6  {r035 57 6}
+    correlator.R7  {r035 4 2}
+    correlator.C5  {mim 10 10}
+    correlator.C6  {mim 9 9}
+    correlator.C7  {mim 9 9}
+    correlator.C8  {mim 6 6}
+    correlator.C9  {mim 6 6}
+    correlator.R8  {r035 20 2}
+    correlator.R9  {r035 20 2}
+    correlator.R10 {r035 20 2}
+    correlator.R11 {r035 20 2}
+    correlator.C10 {mim 9 9}
+    correlator.C11 {mim 9 9}
+    correlator.C12 {mim 6 6}
+    correlator.C13 {mim 6 6}
+    correlator.R12 {r035 20 2}
+    correlator.R13 {r035 20 2}
+    correlator.R14 {r035 20 2}
+    correlator.R15 {r035 20 2}
+    correlator.M48 {nl 18 0.5 4}
+    correlator.M49 {n 8 0.15 2}
+    correlator.M50 {nl 4 0.15 2}
+    correlator.M51 {nl 4 0.15 2}
+    correlator.M52 {nl 4 0.15 1}
+    correlator.M53 {nl 4 0.15 1}
+    correlator.M54 {nl 4 0.15 1}
+    correlator.M55 {nl 4 0.15 1}
+    correlator.M56 {nl 12 0.5 2}
+    correlator.M57 {nl 12 0.5 2}
+    correlator.M58 {n 4 0.15 2}
+    correlator.M59 {n 4 0.15 2}
+    correlator.M60 {n 1 0.15 1}
+    correlator.M61 {n 1 0.15 1}
+    correlator.M62 {p 129 0.15 30}
+    correlator.M63 {p 20 0.15 4}
+    correlator.M64 {p 16 0.15 4}
+    correlator.M65 {p 16 0.15 4}
+    correlator.M66 {p 8 0.15 2}
+    correlator.M67 {p 8 0.15 2}
+    correlator.M68 {p 8 0.15 2}
+    correlator.M69 {p 8 0.15 2}
+    correlator.M70 {pl 20 0.5 4}
+    correlator.M71 {pl 20 0.5 4}
+    correlator.M72 {p 8 0.15 2}
+    correlator.M73 {p 8 0.15 2}
+    correlator.M74 {p 2 0.15 1}
+    correlator.M75 {p 2 0.15 1}
+    correlator.M76 {p 25.8 0.15 6}
+    correlator.M77 {p 6.4 0.15 2}
+    correlator.M78 {nl 3.2 0.5 1}
+    correlator.M79 {n 1 0.15 1}
+    correlator.M80 {nl 1.6 0.5 1}
+    correlator.M81 {nl 1.6 0.5 1}
+    correlator.M82 {n 1 0.15 1}
+    correlator.M83 {nl 0.5 0.5 1}
+    correlator.M84 {nl 0.5 0.5 1}
+    correlator.M85 {nl 1 0.5 1}
+    correlator.M86 {nl 5 0.5 1}
+    correlator.M87 {n 4 0.15 1}
+    correlator.M88 {n 2 0.5 1}
+    correlator.M89 {n 2 0.5 1}
+    correlator.M90 {p 1 0.15 1}
+    correlator.M91 {n 2 0.15 1}
+    correlator.M92 {n 1 0.15 1}
+    correlator.M93 {n 1 0.15 1}
+    correlator.M94 {n 0.42 0.15 1}
+    correlator.M95 {p 0.42 0.15 1}
+    correlator.M96 {n 0.42 0.15 1}
+    correlator.M97 {p 0.42 0.15 1}
+    correlator.M98 {n 0.42 0.15 1}
+    correlator.M99 {p 0.42 0.15 1}
+    correlator.C14 {mim 2 2}
+    correlator.M100 {n 1 0.15 1}
+    correlator.M101 {p 1 0.15 1}
+    correlator.M102 {nl 5 0.5 1}
+    correlator.M103 {n 4 0.15 1}
+    correlator.M104 {n 2 0.5 1}
+    correlator.M105 {n 2 0.5 1}
+    correlator.M106 {p 1 0.15 1}
+    correlator.M107 {n 2 0.15 1}
+    correlator.M108 {n 1 0.15 1}
+    correlator.M109 {n 1 0.15 1}
+    correlator.M110 {n 0.42 0.15 1}
+    correlator.M111 {p 0.42 0.15 1}
+    correlator.M112 {n 0.42 0.15 1}
+    correlator.M113 {p 0.42 0.15 1}
+    correlator.M114 {n 0.42 0.15 1}
+    correlator.M115 {p 0.42 0.15 1}
+    correlator.C15 {mim 2 2}
+    correlator.M116 {n 1 0.15 1}
+    correlator.M117 {p 1 0.15 1}
+    dummy.n        {nl 4 0.15 1}
+    dummy.p        {p 8 0.15 2}
+}
+
+# Rows, bottom to top. Each entry is a device (or a part NAME.a, NAME.b)
+# and its nets: MOS drain gate source, resistor ends, MIM top bottom.
+# The LNA's internal nets carry the prefix l_, the correlator's none.
+set rows {
+    resistors {
+        lna.Rload {TANK_N TANK_P}
+        lna.Rmatch {l_BIAS l_GATE}
+        lna.Rbias {l_BIAS VB_LNA}
+        correlator.R1 {VBN VBN1}
+        correlator.R2 {VBN1 VBN2}
+        correlator.R3 {VBN2 IB_CORR}
+        correlator.R8 {VBN1 GNP_P}
+        correlator.R12 {VBN1 GNP_N}
+        correlator.R9 {VBN2 GNQ_P}
+        correlator.R13 {VBN2 GNQ_N}
+        correlator.R10 {VBP1 GPP_P}
+        correlator.R14 {VBP1 GPP_N}
+        correlator.R11 {VBP2 GPQ_P}
+        correlator.R15 {VBP2 GPQ_N}
+        correlator.R7 {VBP2 VCP}
+        correlator.R6 {VCP VBP1}
+        correlator.R5 {VBP1 VBP}
+        correlator.R4 {VBP VBP_D}
+    }
+    lna_n {
+        lna.Mpd {l_BIAS PD VSS}
+        lna.Mdrv1n {l_EN_B EN_LNA VSS}
+        lna.Mdrv2n {l_CASCODE l_EN_B VSS}
+        lna.Mcomp_n {l_CASCODE_B l_CASCODE VSS}
+        lna.Mcomp {l_GATE l_CASCODE_B l_GATE}
+        lna.Mtrim1p {l_TRIM1_P TRIM1 VSS}
+        lna.Mtrim0p {l_TRIM0_P TRIM0 VSS}
+        lna.M2 {TANK_P l_CASCODE l_MID_P}
+        lna.M1 {l_MID_P l_GATE VSS}
+        lna.M3 {l_MID_N l_BIAS VSS}
+        lna.M4 {TANK_N l_CASCODE l_MID_N}
+        lna.Mtrim0n {l_TRIM0_N TRIM0 VSS}
+        lna.Mtrim1n {l_TRIM1_N TRIM1 VSS}
+    }
+    bias_p {
+        lna.Mdrv1p {l_EN_B EN_LNA VDD}
+        lna.Mdrv2p {l_CASCODE l_EN_B VDD}
+        lna.Mcomp_p {l_CASCODE_B l_CASCODE VDD}
+        correlator.M47 {VBP_D VBP VDD}
+        correlator.M77 {VBP_T VBP1 VBP_TY}
+        correlator.M76 {VBP_TY VBP_T VDD}
+        correlator.M62 {PT VBP_T VDD}
+        correlator.M63 {PTAIL EN_RX_B PT}
+    }
+    squarer_n {
+        correlator.M45 {VBN VBN VSS}
+        correlator.M46 {VBP2 VBN VSS}
+        correlator.M78 {CMF_S VBN VSS}
+        correlator.M80 {VBP_T VBN VSS}
+        correlator.M81 {CMS_T VBN VSS}
+        correlator.M79 {VBP_T EN_RX CMF_S}
+        correlator.M82 {CMS EN_RX CMS_T}
+        correlator.M83 {VDD CORR_P CMS}
+        correlator.M84 {VDD CORR_N CMS}
+        correlator.M85 {VBP_T VCM CMS}
+        correlator.M48 {NT VBN VSS}
+        correlator.M49 {NTAIL EN_RX NT}
+        correlator.M60 {VCM LINK_B NCA}
+        correlator.M58 {CORR_N LINK NCA}
+        correlator.M56 {NCA IB_CORR NA}
+        dummy.n {VSS VSS VSS}
+        correlator.M50.a {NS1 GNP_P NTAIL}
+        correlator.M52 {NA GNQ_P NS1}
+        correlator.M53 {NB GNQ_N NS1}
+        correlator.M51.a {NS2 GNP_N NTAIL}
+        correlator.M51.b {NS2 GNP_N NTAIL}
+        correlator.M54 {NB GNQ_P NS2}
+        correlator.M55 {NA GNQ_N NS2}
+        correlator.M50.b {NS1 GNP_P NTAIL}
+        dummy.n {VSS VSS VSS}
+        correlator.M57 {NCB IB_CORR NB}
+        correlator.M59 {CORR_P LINK NCB}
+        correlator.M61 {VCM LINK_B NCB}
+    }
+    squarer_p {
+        correlator.M74 {VCM LINK PCA}
+        correlator.M72 {CORR_P LINK_B PCA}
+        correlator.M70 {PCA VCP PA}
+        dummy.p {VDD VDD VDD}
+        correlator.M64.a {PS1 GPP_P PTAIL}
+        correlator.M66 {PA GPQ_P PS1}
+        correlator.M67 {PB GPQ_N PS1}
+        correlator.M65.a {PS2 GPP_N PTAIL}
+        correlator.M65.b {PS2 GPP_N PTAIL}
+        correlator.M68 {PB GPQ_P PS2}
+        correlator.M69 {PA GPQ_N PS2}
+        correlator.M64.b {PS1 GPP_P PTAIL}
+        dummy.p {VDD VDD VDD}
+        correlator.M71 {PCB VCP PB}
+        correlator.M73 {CORR_N LINK_B PCB}
+        correlator.M75 {VCM LINK PCB}
+    }
+    memory_n {
+        correlator.M100 {CORR_P RESET VCM}
+        correlator.M98 {CORR_P IDLE VCM}
+        correlator.M96 {VCM IDLE MG_P}
+        correlator.M94 {CORR_P ZERO MG_P}
+        correlator.M93 {VCM LINK_B MC_P}
+        correlator.M92 {CORR_P LINK MC_P}
+        correlator.M91 {MC_P IB_CORR MD_P}
+        correlator.M89 {MR_P VCM MS_P}
+        correlator.M88 {MD_P MG_P MS_P}
+        correlator.M87 {MS_P EN_RX MT_P}
+        correlator.M86 {MT_P VBN VSS}
+        correlator.M102 {MT_N VBN VSS}
+        correlator.M103 {MS_N EN_RX MT_N}
+        correlator.M104 {MD_N MG_N MS_N}
+        correlator.M105 {MR_N VCM MS_N}
+        correlator.M107 {MC_N IB_CORR MD_N}
+        correlator.M108 {CORR_N LINK MC_N}
+        correlator.M109 {VCM LINK_B MC_N}
+        correlator.M110 {CORR_N ZERO MG_N}
+        correlator.M112 {VCM IDLE MG_N}
+        correlator.M114 {CORR_N IDLE VCM}
+        correlator.M116 {CORR_N RESET VCM}
+    }
+    memory_p {
+        correlator.M101 {CORR_P RESET_B VCM}
+        correlator.M99 {CORR_P IDLE_B VCM}
+        correlator.M97 {VCM IDLE_B MG_P}
+        correlator.M95 {CORR_P ZERO_B MG_P}
+        correlator.M90 {MR_P EN_RX_B VDD}
+        correlator.M106 {MR_N EN_RX_B VDD}
+        correlator.M111 {CORR_N ZERO_B MG_N}
+        correlator.M113 {VCM IDLE_B MG_N}
+        correlator.M115 {CORR_N IDLE_B VCM}
+        correlator.M117 {CORR_N RESET_B VCM}
+    }
+    logic_n {
+        correlator.M1 {EN_RX_B EN_RX VSS}
+        correlator.M3 {EN_LNA_B EN_LNA VSS}
+        correlator.M5 {QUIET EN_LNA VSS}
+        correlator.M6 {QUIET INT VSS}
+        correlator.M7 {QUIET STB VSS}
+        correlator.M11 {ZERO_B EN_RX ZERO_B_S}
+        correlator.M12 {ZERO_B_S QUIET VSS}
+        correlator.M15 {ZERO ZERO_B VSS}
+        correlator.M17 {INT_SLOW_B INT VSS}
+        correlator.M19 {INT_LATE INT_SLOW_B VSS}
+        correlator.M21 {RESET EN_LNA_B VSS}
+        correlator.M22 {RESET STB VSS}
+        correlator.M23 {RESET INT VSS}
+        correlator.M24 {RESET INT_LATE VSS}
+        correlator.M29 {IDLE EN_RX VSS}
+        correlator.M30 {IDLE STB VSS}
+        correlator.M33 {IDLE_B IDLE VSS}
+        correlator.M35 {RESET_B RESET VSS}
+        correlator.M37 {INT_B INT VSS}
+        correlator.M39 {LINK STB LINK_S}
+        correlator.M40 {LINK_S INT_B VSS}
+        correlator.M43 {LINK_B LINK VSS}
+    }
+    logic_p {
+        correlator.M2 {EN_RX_B EN_RX VDD}
+        correlator.M4 {EN_LNA_B EN_LNA VDD}
+        correlator.M8 {QUIET_P1 EN_LNA VDD}
+        correlator.M9 {QUIET_P2 INT QUIET_P1}
+        correlator.M10 {QUIET STB QUIET_P2}
+        correlator.M13 {ZERO_B EN_RX VDD}
+        correlator.M14 {ZERO_B QUIET VDD}
+        correlator.M16 {ZERO ZERO_B VDD}
+        correlator.M18 {INT_SLOW_B INT VDD}
+        correlator.M20 {INT_LATE INT_SLOW_B VDD}
+        correlator.M25 {RESET_P1 EN_LNA_B VDD}
+        correlator.M26 {RESET_P2 STB RESET_P1}
+        correlator.M27 {RESET_P3 INT RESET_P2}
+        correlator.M28 {RESET INT_LATE RESET_P3}
+        correlator.M31 {IDLE_P1 EN_RX VDD}
+        correlator.M32 {IDLE STB IDLE_P1}
+        correlator.M34 {IDLE_B IDLE VDD}
+        correlator.M36 {RESET_B RESET VDD}
+        correlator.M38 {INT_B INT VDD}
+        correlator.M41 {LINK STB VDD}
+        correlator.M42 {LINK INT_B VDD}
+        correlator.M44 {LINK_B LINK VDD}
+    }
+    small_mims {
+        correlator.C14 {MG_P VSS}
+        correlator.C15 {MG_N VSS}
+        correlator.C1 {INT_SLOW_B VSS}
+        lna.Ctrim0p {TANK_P l_TRIM0_P}
+        lna.Ctrim1p {TANK_P l_TRIM1_P}
+        lna.C0 {TANK_P TANK_N}
+        lna.Ctrim1n {TANK_N l_TRIM1_N}
+        lna.Ctrim0n {TANK_N l_TRIM0_N}
+        lna.Cmatch {l_GATE l_BIAS}
+        correlator.C3 {IB_CORR VSS}
+        correlator.C5 {VCP VSS}
+    }
+    coupling_mims {
+        correlator.C6 {GNP_P TANK_P}
+        correlator.C10 {GNP_N TANK_N}
+        correlator.C7 {GNQ_P TANK_P}
+        correlator.C11 {GNQ_N TANK_N}
+        correlator.C8 {GPP_P TANK_P}
+        correlator.C12 {GPP_N TANK_N}
+        correlator.C9 {GPQ_P TANK_P}
+        correlator.C13 {GPQ_N TANK_N}
+    }
+    large_mims {
+        lna.Cblk {l_GATE RF_G}
+        lna.Cby {l_BIAS VSS}
+        correlator.C2 {VBN VSS}
+        correlator.C4 {VBP VDD}
+    }
+}
+
+# Ports in the schematic's order
+set ports {RF_G TANK_P TANK_N CORR_P CORR_N EN_LNA EN_RX INT STB TRIM0 TRIM1 PD VB_LNA IB_CORR VCM VDD VSS}
+
+# Pitches and margins (um)
+set track_pitch 0.7
+set track_width 0.4
+set spine_pitch 0.8
+set spine_width 0.4
+set device_gap 0.35
+set mim_gap 1.6
+set channel_margin 1.0
+set power_width 2.0
+set vdd_x -6.0
+set vss_x -3.0
+set left_edge -8.0
+
+# ---------------------------------------------------------------- drawing
+
+proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
+proc um {v} {return "[grid $v]um"}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# A square centred on (x, y)
+proc square {layer x y half {halfy ""}} {
+    if {$halfy eq ""} {set halfy $half}
+    rect $layer [expr {$x - $half}] [expr {$y - $halfy}] [expr {$x + $half}] [expr {$y + $halfy}]
+}
+
+proc via1 {x y} {
+    square metal1 $x $y 0.13 0.165
+    square metal2 $x $y 0.14 0.165
+    square via1 $x $y 0.13
+}
+proc via2 {x y} {
+    square metal2 $x $y 0.14 0.2
+    square metal3 $x $y 0.2
+    square via2 $x $y 0.14
+}
+proc via3 {x y} {
+    square metal3 $x $y 0.2
+    square metal4 $x $y 0.2
+    square via3 $x $y 0.16
+}
+
+# Vertical and horizontal wires of a given width
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+proc hwire {layer y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+# ---------------------------------------------------------------- devices
+
+proc size_of {name} {
+    global sizes
+    set base $name
+    set part 1.0
+    if {[regexp {^(.*)\.([ab])$} $name -> stem letter] && [dict exists $sizes $stem]} {
+        set base $stem
+        set part 0.5
+    }
+    set s [dict get $sizes $base]
+    if {$part < 1.0} {
+        lassign $s type w l nf
+        set s [list $type [expr {$w / 2.0}] $l [expr {$nf / 2}]]
+    }
+    return $s
+}
+
+proc generator {type} {
+    return [dict get {
+        n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt
+        p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt
+        r035 sky130_fd_pr__res_high_po_0p35 r069 sky130_fd_pr__res_high_po_0p69
+        r141 sky130_fd_pr__res_high_po_1p41 mim sky130_fd_pr__cap_mim_m3_1
+    } $type]
+}
+
+set cell_count 0
+
+# Draw one device in a cell of its own and place its origin at (x, y).
+proc place {name gen params x y} {
+    global cell_count
+    incr cell_count
+    set cell [string map {. _} "d${cell_count}_$name"]
+    cellname create $cell
+    pushstack $cell
+    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
+    popstack
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+# MOS geometry relative to the device origin, from the generator's rules:
+# the fingers' contact stripes, the gate contacts and the bounding box.
+proc mos_geometry {type w l nf} {
+    set pol [string index $type 0]
+    set wf [expr {double($w) / $nf}]
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    if {$alternate} {
+        set pitch 0.48
+        set offset 0.0
+        set bottom_margin [expr {$pol eq "n" ? 0.995 : 1.095}]
+    } else {
+        set pitch [expr {$l + 0.29}]
+        set offset [expr {$pol eq "n" ? -0.155 : -0.18}]
+        set bottom_margin [expr {$pol eq "n" ? 0.685 : 0.74}]
+    }
+    set top [expr {$offset + $wf / 2.0}]
+    set bot [expr {$offset - $wf / 2.0}]
+    set gap [expr {$pol eq "n" ? 0.16 : 0.205}]
+    set half_width [expr {$nf * $pitch / 2.0 + 0.115 + ($pol eq "n" ? 0.665 : 0.72)}]
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend stripes [expr {($i - $nf / 2.0) * $pitch}]
+    }
+    set top_gates {}
+    set bottom_gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {($k - ($nf - 1) / 2.0) * $pitch}]
+        if {$alternate && $k % 2 == 0} {lappend bottom_gates $x} else {lappend top_gates $x}
+    }
+    set pad [expr {$l < 0.26 ? 0.145 : $l / 2.0 - 0.02}]
+    set ring [expr {$pol eq "n" ? 0.095 : 0.15}]
+    return [dict create wf $wf alternate $alternate top $top bot $bot gap $gap \
+        half_width $half_width stripes $stripes top_gates $top_gates \
+        bottom_gates $bottom_gates pad $pad \
+        bottom [expr {$bot - $bottom_margin}] ring $ring \
+        height [expr {($top - $bot) + $bottom_margin + ($pol eq "n" ? 0.995 : 1.1)}]]
+}
+
+# Resistor geometry: segments in series, both ends at the top.
+proc res_geometry {type l segments} {
+    set w [dict get {r035 0.35 r069 0.69 r141 1.41} $type]
+    set ls [expr {double($l) / $segments}]
+    set pitch [expr {$w + 0.48}]
+    set half_width [expr {($segments - 1) * $pitch / 2.0 + $w / 2.0 + 0.775}]
+    set xs {}
+    for {set i 0} {$i < $segments} {incr i} {
+        lappend xs [expr {($i - ($segments - 1) / 2.0) * $pitch}]
+    }
+    return [dict create w $w ls $ls xs $xs half_width $half_width \
+        head [expr {$w / 2.0 - 0.05}] \
+        bottom [expr {-($ls / 2.0 + 2.855)}] height [expr {$ls + 5.71}]]
+}
+
+proc mim_geometry {w l} {
+    return [dict create half_width [expr {$w / 2.0 + 0.93}] \
+        bottom [expr {-$l / 2.0 - 0.2}] height [expr {$l + 0.4}] \
+        top_x [expr {-0.73}] top_y [expr {-$l / 2.0 + 0.195}] \
+        bottom_x [expr {$w / 2.0 + 0.67}] bottom_y [expr {-$l / 2.0 + 0.14}]]
+}
+
+# Connections met while drawing: channel -> net -> list of {x layer}
+set taps [dict create]
+proc tap {channel net x layer y} {
+    global taps
+    set item [list $x $layer $y]
+    if {[dict exists $taps $channel $net]} {
+        dict set taps $channel $net [linsert [dict get $taps $channel $net] end $item]
+    } else {
+        dict set taps $channel $net [list $item]
+    }
+}
+
+# A row of MOS devices with its guard-ring rail; terminals rise to channel.
+proc mos_row {row channel y0} {
+    global device_gap
+    set x 0.0
+    set top_y $y0
+    set pol ""
+    foreach {name nets} $row {
+        lassign [size_of $name] type w l nf
+        set g [mos_geometry $type $w $l $nf]
+        set pol [string index $type 0]
+        set hw [dict get $g half_width]
+        set cx [expr {$x + $hw}]
+        set cy [expr {$y0 - [dict get $g bottom]}]
+        place $name [generator $type] [list w [dict get $g wf] l $l nf $nf \
+            topc 1 botc [dict get $g alternate] viagb 100] $cx $cy
+        lassign $nets drain gate source
+        # source and drain stripes
+        set i 0
+        foreach sx [dict get $g stripes] {
+            set net [expr {$i % 2 == 0 ? $source : $drain}]
+            set xs [expr {$cx + $sx}]
+            set ys [expr {$cy + [dict get $g top] - 0.165}]
+            via1 $xs $ys
+            tap $channel $net $xs metal2 $ys
+            incr i
+        }
+        # gate contacts joined on metal1, taken out on the right
+        set xg [expr {$cx + $hw + $device_gap}]
+        set pad [dict get $g pad]
+        set ytop [expr {$cy + [dict get $g top] + [dict get $g gap] + 0.115}]
+        set first [lindex [dict get $g top_gates] 0]
+        hwire metal1 $ytop [expr {$cx + $first - $pad}] $xg 0.23
+        via1 $xg $ytop
+        set ygate $ytop
+        if {[dict get $g alternate]} {
+            set ybot [expr {$cy + [dict get $g bot] - [dict get $g gap] - 0.115}]
+            set first [lindex [dict get $g bottom_gates] 0]
+            hwire metal1 $ybot [expr {$cx + $first - $pad}] $xg 0.23
+            via1 $xg $ybot
+            vwire metal2 $xg $ybot $ytop 0.28
+        }
+        tap $channel $gate $xg metal2 $ygate
+        set x [expr {$xg + $device_gap}]
+        set top_y [expr {max($top_y, $y0 + [dict get $g height])}]
+    }
+    return [list $x $top_y $pol]
+}
+
+proc res_row {row channel y0} {
+    global device_gap
+    set x 0.0
+    set top_y $y0
+    foreach {name nets} $row {
+        lassign [size_of $name] type l segments
+        set g [res_geometry $type $l $segments]
+        set hw [dict get $g half_width]
+        set cx [expr {$x + $hw}]
+        set cy [expr {$y0 - [dict get $g bottom]}]
+        set ls [dict get $g ls]
+        place $name [generator $type] [list w [dict get $g w] l $ls nx $segments viagb 100] $cx $cy
+        set xs [dict get $g xs]
+        set head [dict get $g head]
+        set yt [expr {$cy + $ls / 2.0 + 1.775}]
+        set yb [expr {$cy - $ls / 2.0 - 1.775}]
+        # series links: bottom between 0-1, 2-3, ...; top between 1-2, 3-4, ...
+        for {set i 0} {$i < $segments - 1} {incr i} {
+            set xa [expr {$cx + [lindex $xs $i] - $head}]
+            set xb [expr {$cx + [lindex $xs [expr {$i + 1}]] + $head}]
+            set y [expr {$i % 2 == 0 ? $yb : $yt}]
+            hwire metal1 $y $xa $xb 0.55
+        }
+        lassign $nets a b
+        set xa [expr {$cx + [lindex $xs 0]}]
+        set xb [expr {$cx + [lindex $xs end]}]
+        via1 $xa $yt
+        via1 $xb $yt
+        tap $channel $a $xa metal2 $yt
+        tap $channel $b $xb metal2 $yt
+        set x [expr {$cx + $hw + $device_gap}]
+        set top_y [expr {max($top_y, $y0 + [dict get $g height])}]
+    }
+    return [list $x $top_y r]
+}
+
+proc mim_row {row channel y0} {
+    global mim_gap
+    set x 0.0
+    set top_y $y0
+    foreach {name nets} $row {
+        lassign [size_of $name] type w l
+        set g [mim_geometry $w $l]
+        set hw [dict get $g half_width]
+        set cx [expr {$x + $hw}]
+        set cy [expr {$y0 - [dict get $g bottom]}]
+        place $name [generator mim] [list w $w l $l] $cx $cy
+        lassign $nets top bottom
+        set xt [expr {$cx + [dict get $g top_x]}]
+        set xb [expr {$cx + [dict get $g bottom_x]}]
+        tap $channel $top $xt metal4 [expr {$cy + [dict get $g top_y] + 0.5}]
+        tap $channel $bottom $xb metal4 [expr {$cy + [dict get $g bottom_y] + 0.5}]
+        set x [expr {$cx + $hw + $mim_gap}]
+        set top_y [expr {max($top_y, $y0 + [dict get $g height])}]
+    }
+    return [list $x $top_y m]
+}
+
+# ---------------------------------------------------------------- rx_core
+
+puts "rx_core: drawing devices"
+cellname create rx_core
+load rx_core
+snap internal
+
+# Channel k lies above row k; a MIM row drops into the channel below it.
+set row_names {}
+foreach {row_name row} $rows {lappend row_names $row_name}
+proc row_kind {row_name} {
+    if {[string match *mims $row_name]} {return mim}
+    if {$row_name eq "resistors"} {return res}
+    return mos
+}
+set track_nets [dict create]
+set k 0
+foreach {row_name row} $rows {
+    set ch [expr {[row_kind $row_name] eq "mim" ? $k - 1 : $k}]
+    foreach {name nets} $row {
+        foreach net [lsort -unique $nets] {
+            if {![dict exists $track_nets $ch] || [lsearch -exact [dict get $track_nets $ch] $net] < 0} {
+                dict lappend track_nets $ch $net
+            }
+        }
+    }
+    incr k
+}
+
+# Rows and channels, bottom to top
+set y 0.0
+set k 0
+set rails {}
+set track_y [dict create]
+set row_right 0.0
+foreach {row_name row} $rows {
+    switch [row_kind $row_name] {
+        mim {lassign [mim_row $row [expr {$k - 1}] $y] right top pol}
+        res {lassign [res_row $row $k $y] right top pol}
+        mos {lassign [mos_row $row $k $y] right top pol}
+    }
+    puts "rx_core: row $row_name from y = [grid $y] to [grid $top] um, [grid $right] um wide"
+    set row_right [expr {max($row_right, $right)}]
+    if {$pol eq "p"} {
+        rect nwell [expr {-0.2}] $y $right $top
+        lappend rails VDD [expr {$y + 0.265}] $right
+    } elseif {$pol ne "m"} {
+        lappend rails VSS [expr {$y + 0.21}] $right
+    }
+    set y [expr {$top + $channel_margin}]
+    if {[dict exists $track_nets $k]} {
+        foreach net [dict get $track_nets $k] {
+            dict set track_y $k $net [expr {$y + $track_width / 2.0}]
+            set y [expr {$y + $track_pitch}]
+        }
+        set y [expr {$y + $channel_margin}]
+    }
+    incr k
+}
+set top_edge [expr {$y + 1.0}]
+
+# Nets that meet in more than one channel, on metal4 spines at the right,
+# in this order from left to right
+set spines {
+    TANK_P TANK_N l_GATE l_BIAS l_CASCODE l_CASCODE_B l_EN_B
+    l_TRIM1_P l_TRIM0_P l_TRIM0_N l_TRIM1_N EN_LNA
+    VBN IB_CORR VBP1 VBP2 VCP VBP VBP_D VBP_T
+    GNP_P GNP_N GNQ_P GNQ_N GPP_P GPP_N GPQ_P GPQ_N
+    PTAIL EN_RX_B EN_RX CORR_P CORR_N VCM LINK LINK_B
+    RESET RESET_B IDLE IDLE_B ZERO ZERO_B MG_P MG_N MR_P MR_N
+    EN_LNA_B QUIET INT STB INT_SLOW_B INT_LATE INT_B
+}
+
+# ---------------------------------------------------------------- wiring
+
+puts "rx_core: wiring"
+set spine_x [dict create]
+set x [expr {$row_right + 2.0}]
+foreach net $spines {
+    dict set spine_x $net $x
+    set x [expr {$x + $spine_pitch}]
+}
+set right_edge [expr {$x + 1.0}]
+set power_x [dict create VDD $vdd_x VSS $vss_x]
+
+# Nets and their channels, to find any that would need a spine
+set net_channels [dict create]
+dict for {ch nets} $track_nets {
+    foreach net $nets {dict lappend net_channels $net $ch}
+}
+set missing {}
+dict for {net chs} $net_channels {
+    if {[llength $chs] > 1 && ![dict exists $spine_x $net] && ![dict exists $power_x $net]} {
+        lappend missing $net
+    }
+}
+if {[llength $missing] > 0} {
+    puts "rx_core: nets in more than one channel without a spine: $missing"
+}
+
+set spine_span [dict create]
+dict for {ch nets} $track_nets {
+    foreach net $nets {
+        set ty [dict get $track_y $ch $net]
+        set xs {}
+        foreach t [dict get $taps $ch $net] {
+            lassign $t tx layer y0
+            if {$layer eq "metal2"} {
+                vwire metal2 $tx $y0 $ty 0.28
+                via2 $tx $ty
+            } else {
+                vwire metal4 $tx $y0 $ty 0.4
+                via3 $tx $ty
+            }
+            lappend xs $tx
+        }
+        if {[dict exists $spine_x $net]} {
+            set sx [dict get $spine_x $net]
+            via3 $sx $ty
+            lappend xs $sx
+            dict lappend spine_span $net $ty
+        } elseif {[dict exists $power_x $net]} {
+            set sx [dict get $power_x $net]
+            via3 $sx $ty
+            lappend xs $sx
+        } elseif {$net eq "RF_G"} {
+            lappend xs $left_edge
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        hwire metal3 $ty $x1 $x2 $track_width
+    }
+}
+
+# Spines; the tank's run to the top edge
+dict for {net ys} $spine_span {
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    if {$net in {TANK_P TANK_N}} {set y2 $top_edge}
+    vwire metal4 [dict get $spine_x $net] $y1 $y2 $spine_width
+}
+
+# Power: metal4 spines at the left, guard-ring rails on metal1
+foreach net {VDD VSS} {
+    set px [dict get $power_x $net]
+    vwire metal4 $px 0 $top_edge $power_width
+}
+foreach {net ry right} $rails {
+    set px [dict get $power_x $net]
+    hwire metal1 $ry [expr {$px - 0.8}] $right 0.23
+    via1 [expr {$px - 0.6}] $ry
+    hwire metal2 $ry [expr {$px - 0.6}] $px 0.33
+    via2 $px $ry
+    hwire metal3 $ry $px [expr {$px + 0.6}] 0.4
+    via3 [expr {$px + 0.6}] $ry
+}
+
+# ---------------------------------------------------------------- ports
+
+puts "rx_core: labels"
+set index 0
+foreach net $ports {
+    incr index
+    if {[dict exists $power_x $net]} {
+        set px [dict get $power_x $net]
+        set lx $px
+        set ly [expr {$top_edge - 0.5}]
+        set layer metal4
+    } elseif {[dict exists $spine_x $net]} {
+        set lx [dict get $spine_x $net]
+        set ly [expr {[tcl::mathfunc::max {*}[dict get $spine_span $net]]}]
+        if {$net in {TANK_P TANK_N}} {set ly [expr {$top_edge - 0.2}]}
+        set layer metal4
+    } else {
+        set ch [lindex [dict get $net_channels $net] 0]
+        set ly [dict get $track_y $ch $net]
+        set lx [lindex [lindex [dict get $taps $ch $net] 0] 0]
+        if {$net eq "RF_G"} {set lx [expr {$left_edge + 0.2}]}
+        set layer metal3
+    }
+    box [um [expr {$lx - 0.1}]] [um [expr {$ly - 0.1}]] [um [expr {$lx + 0.1}]] [um [expr {$ly + 0.1}]]
+    label $net c $layer
+    port make $index
+}
+
+# Outline and output
+select top cell
+puts "rx_core: bounding box [grid $left_edge] 0 [grid $right_edge] [grid $top_edge] um, \
+[expr {round(($right_edge - $left_edge) * $top_edge)}] um2"
+puts "rx_core: $cell_count devices drawn"
+file mkdir build/layout
+gds write build/layout/rx_core.gds
+puts "rx_core: wrote build/layout/rx_core.gds"
+quit -noprompt
