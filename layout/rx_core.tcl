@@ -200,45 +200,58 @@ set sizes {
 # and its nets: MOS drain gate source, resistor ends, MIM top bottom.
 # The LNA's internal nets carry the prefix l_, the correlator's none.
 set rows {
-    resistors {
-        lna.Rload {TANK_N TANK_P}
-        lna.Rmatch {l_BIAS l_GATE}
-        lna.Rbias {l_BIAS VB_LNA}
-        correlator.R1 {VBN VBN1}
-        correlator.R2 {VBN1 VBN2}
-        correlator.R3 {VBN2 IB_CORR}
-        correlator.R8 {VBN1 GNP_P}
-        correlator.R12 {VBN1 GNP_N}
-        correlator.R9 {VBN2 GNQ_P}
-        correlator.R13 {VBN2 GNQ_N}
-        correlator.R10 {VBP1 GPP_P}
-        correlator.R14 {VBP1 GPP_N}
-        correlator.R11 {VBP2 GPQ_P}
-        correlator.R15 {VBP2 GPQ_N}
-        correlator.R7 {VBP2 VCP}
-        correlator.R6 {VCP VBP1}
-        correlator.R5 {VBP1 VBP}
-        correlator.R4 {VBP VBP_D}
+    lna_p {
+        lna.Mdrv1p {l_EN_B EN_LNA VDD}
+        lna.Mdrv2p {l_CASCODE l_EN_B VDD}
+        lna.Mcomp_p {l_CASCODE_B l_CASCODE VDD}
     }
-    lna_n {
+    lna {
         lna.Mpd {l_BIAS PD VSS}
+        lna.Rbias {l_BIAS VB_LNA}
         lna.Mdrv1n {l_EN_B EN_LNA VSS}
         lna.Mdrv2n {l_CASCODE l_EN_B VSS}
         lna.Mcomp_n {l_CASCODE_B l_CASCODE VSS}
         lna.Mcomp {l_GATE l_CASCODE_B l_GATE}
+        lna.Rmatch {l_BIAS l_GATE}
+        gap 40
         lna.Mtrim1p {l_TRIM1_P TRIM1 VSS}
         lna.Mtrim0p {l_TRIM0_P TRIM0 VSS}
-        lna.M2 {TANK_P l_CASCODE l_MID_P}
         lna.M1 {l_MID_P l_GATE VSS}
-        lna.M3 {l_MID_N l_BIAS VSS}
+        lna.M2 {TANK_P l_CASCODE l_MID_P}
+        lna.Rload {TANK_N TANK_P}
         lna.M4 {TANK_N l_CASCODE l_MID_N}
+        lna.M3 {l_MID_N l_BIAS VSS}
         lna.Mtrim0n {l_TRIM0_N TRIM0 VSS}
         lna.Mtrim1n {l_TRIM1_N TRIM1 VSS}
     }
+    tank_mims {
+        slot {EN_LNA}
+        lna.Cblk {l_GATE RF_G}
+        lna.Cmatch {l_GATE l_BIAS}
+        correlator.C9 {GPQ_P TANK_P}
+        slot {GPQ_P}
+        correlator.C8 {GPP_P TANK_P}
+        slot {GPP_P}
+        correlator.C7 {GNQ_P TANK_P}
+        slot {GNQ_P}
+        correlator.C6 {GNP_P TANK_P}
+        slot {GNP_P}
+        lna.Ctrim1p {TANK_P l_TRIM1_P}
+        lna.Ctrim0p {TANK_P l_TRIM0_P}
+        lna.C0 {TANK_P TANK_N}
+        lna.Ctrim0n {TANK_N l_TRIM0_N}
+        lna.Ctrim1n {TANK_N l_TRIM1_N}
+        slot {GNP_N}
+        correlator.C10 {GNP_N TANK_N}
+        slot {GNQ_N}
+        correlator.C11 {GNQ_N TANK_N}
+        slot {GPP_N}
+        correlator.C12 {GPP_N TANK_N}
+        slot {GPQ_N}
+        correlator.C13 {GPQ_N TANK_N}
+        lna.Cby {l_BIAS VSS}
+    }
     bias_p {
-        lna.Mdrv1p {l_EN_B EN_LNA VDD}
-        lna.Mdrv2p {l_CASCODE l_EN_B VDD}
-        lna.Mcomp_p {l_CASCODE_B l_CASCODE VDD}
         correlator.M47 {VBP_D VBP VDD}
         correlator.M77 {VBP_T VBP1 VBP_TY}
         correlator.M76 {VBP_TY VBP_T VDD}
@@ -258,6 +271,8 @@ set rows {
         correlator.M85 {VBP_T VCM CMS}
         correlator.M48 {NT VBN VSS}
         correlator.M49 {NTAIL EN_RX NT}
+        correlator.R8 {VBN1 GNP_P}
+        correlator.R9 {VBN2 GNQ_P}
         correlator.M60 {VCM LINK_B NCA}
         correlator.M58 {CORR_N LINK NCA}
         correlator.M56 {NCA IB_CORR NA}
@@ -274,6 +289,8 @@ set rows {
         correlator.M57 {NCB IB_CORR NB}
         correlator.M59 {CORR_P LINK NCB}
         correlator.M61 {VCM LINK_B NCB}
+        correlator.R12 {VBN1 GNP_N}
+        correlator.R13 {VBN2 GNQ_N}
     }
     squarer_p {
         correlator.M74 {VCM LINK PCA}
@@ -292,6 +309,19 @@ set rows {
         correlator.M71 {PCB VCP PB}
         correlator.M73 {CORR_N LINK_B PCB}
         correlator.M75 {VCM LINK PCB}
+    }
+    bias_resistors {
+        correlator.R10 {VBP1 GPP_P}
+        correlator.R11 {VBP2 GPQ_P}
+        correlator.R1 {VBN VBN1}
+        correlator.R2 {VBN1 VBN2}
+        correlator.R3 {VBN2 IB_CORR}
+        correlator.R7 {VBP2 VCP}
+        correlator.R6 {VCP VBP1}
+        correlator.R5 {VBP1 VBP}
+        correlator.R4 {VBP VBP_D}
+        correlator.R14 {VBP1 GPP_N}
+        correlator.R15 {VBP2 GPQ_N}
     }
     memory_n {
         correlator.M100 {CORR_P RESET VCM}
@@ -328,6 +358,10 @@ set rows {
         correlator.M113 {VCM IDLE_B MG_N}
         correlator.M115 {CORR_N IDLE_B VCM}
         correlator.M117 {CORR_N RESET_B VCM}
+    }
+    memory_mims {
+        correlator.C14 {MG_P VSS}
+        correlator.C15 {MG_N VSS}
     }
     logic_n {
         correlator.M1 {EN_RX_B EN_RX VSS}
@@ -377,35 +411,19 @@ set rows {
         correlator.M42 {LINK INT_B VDD}
         correlator.M44 {LINK_B LINK VDD}
     }
-    small_mims {
-        correlator.C14 {MG_P VSS}
-        correlator.C15 {MG_N VSS}
+    bias_mims {
         correlator.C1 {INT_SLOW_B VSS}
-        lna.Ctrim0p {TANK_P l_TRIM0_P}
-        lna.Ctrim1p {TANK_P l_TRIM1_P}
-        lna.C0 {TANK_P TANK_N}
-        lna.Ctrim1n {TANK_N l_TRIM1_N}
-        lna.Ctrim0n {TANK_N l_TRIM0_N}
-        lna.Cmatch {l_GATE l_BIAS}
         correlator.C3 {IB_CORR VSS}
         correlator.C5 {VCP VSS}
-    }
-    coupling_mims {
-        correlator.C6 {GNP_P TANK_P}
-        correlator.C10 {GNP_N TANK_N}
-        correlator.C7 {GNQ_P TANK_P}
-        correlator.C11 {GNQ_N TANK_N}
-        correlator.C8 {GPP_P TANK_P}
-        correlator.C12 {GPP_N TANK_N}
-        correlator.C9 {GPQ_P TANK_P}
-        correlator.C13 {GPQ_N TANK_N}
-    }
-    large_mims {
-        lna.Cblk {l_GATE RF_G}
-        lna.Cby {l_BIAS VSS}
         correlator.C2 {VBN VSS}
         correlator.C4 {VBP VDD}
     }
+}
+
+# Where each row starts (um)
+set row_origin {
+    lna_p 8 lna 0 tank_mims 0 bias_p 60 squarer_n 40 squarer_p 60 bias_resistors 40
+    memory_n 60 memory_p 60 memory_mims 60 logic_n 60 logic_p 60 bias_mims 60
 }
 
 # Ports in the schematic's order
@@ -419,10 +437,13 @@ set spine_width 0.4
 set device_gap 0.35
 set mim_gap 1.6
 set channel_margin 1.0
+# MIM bottom plates keep 1.34 um from other metal3 (capm.11)
+set mim_margin 1.6
 set power_width 2.0
-set vdd_x -6.0
-set vss_x -3.0
-set left_edge -8.0
+set vdd_x -9.0
+set vss_x -6.0
+set left_edge -11.0
+set pin_at [dict create]
 
 # ---------------------------------------------------------------- drawing
 
@@ -565,7 +586,7 @@ proc res_geometry {type l segments} {
 proc mim_geometry {w l} {
     return [dict create half_width [expr {$w / 2.0 + 0.93}] \
         bottom [expr {-$l / 2.0 - 0.2}] height [expr {$l + 0.4}] \
-        top_x [expr {-0.73}] top_y [expr {-$l / 2.0 + 0.195}] \
+        top_x [expr {$w / 2.0 - 1.33}] top_y [expr {-$l / 2.0 + 0.195}] \
         bottom_x [expr {$w / 2.0 + 0.67}] bottom_y [expr {-$l / 2.0 + 0.14}]]
 }
 
@@ -581,95 +602,126 @@ proc tap {channel net x layer y} {
     }
 }
 
-# A row of MOS devices with its guard-ring rail; terminals rise to channel.
-proc mos_row {row channel y0} {
+# Spine slots met while drawing: net -> x
+set slots [dict create]
+
+# Row entries that are no device: a gap of a given width, or a slot where
+# the listed nets' metal4 spines pass through the row.
+proc spacer {name value x} {
+    global slots spine_pitch
+    if {$name eq "gap"} {return [expr {$x + $value}]}
+    set x [expr {$x + 1.0}]
+    foreach net $value {
+        dict set slots $net $x
+        set x [expr {$x + $spine_pitch}]
+    }
+    return [expr {$x - $spine_pitch + 1.0}]
+}
+
+# One MOS device with its left edge at x and its box's bottom at y0;
+# returns its right edge and top.
+proc mos_device {name nets channel x y0} {
     global device_gap
-    set x 0.0
+    lassign [size_of $name] type w l nf
+    set g [mos_geometry $type $w $l $nf]
+    set hw [dict get $g half_width]
+    set cx [expr {$x + $hw}]
+    set cy [expr {$y0 - [dict get $g bottom]}]
+    place $name [generator $type] [list w [dict get $g wf] l $l nf $nf \
+        topc 1 botc [dict get $g alternate] viagb 100] $cx $cy
+    lassign $nets drain gate source
+    # source and drain stripes
+    set i 0
+    foreach sx [dict get $g stripes] {
+        set net [expr {$i % 2 == 0 ? $source : $drain}]
+        set xs [expr {$cx + $sx}]
+        set ys [expr {$cy + [dict get $g top] - 0.165}]
+        via1 $xs $ys
+        tap $channel $net $xs metal2 $ys
+        incr i
+    }
+    # gate contacts joined on metal1, taken out on the right
+    set xg [expr {$cx + $hw + $device_gap}]
+    set pad [dict get $g pad]
+    set ytop [expr {$cy + [dict get $g top] + [dict get $g gap] + 0.115}]
+    set first [lindex [dict get $g top_gates] 0]
+    hwire metal1 $ytop [expr {$cx + $first - $pad}] $xg 0.23
+    via1 $xg $ytop
+    if {[dict get $g alternate]} {
+        set ybot [expr {$cy + [dict get $g bot] - [dict get $g gap] - 0.115}]
+        set first [lindex [dict get $g bottom_gates] 0]
+        hwire metal1 $ybot [expr {$cx + $first - $pad}] $xg 0.23
+        via1 $xg $ybot
+        vwire metal2 $xg $ybot $ytop 0.28
+    }
+    tap $channel $gate $xg metal2 $ytop
+    return [list [expr {$xg + $device_gap}] [expr {$y0 + [dict get $g height]}]]
+}
+
+# One resistor: segments in series, both ends rise from the top.
+proc res_device {name nets channel x y0} {
+    global device_gap
+    lassign [size_of $name] type l segments
+    set g [res_geometry $type $l $segments]
+    set hw [dict get $g half_width]
+    set cx [expr {$x + $hw}]
+    set cy [expr {$y0 - [dict get $g bottom]}]
+    set ls [dict get $g ls]
+    place $name [generator $type] [list w [dict get $g w] l $ls nx $segments viagb 100] $cx $cy
+    set xs [dict get $g xs]
+    set head [dict get $g head]
+    set yt [expr {$cy + $ls / 2.0 + 1.775}]
+    set yb [expr {$cy - $ls / 2.0 - 1.775}]
+    # series links: bottom between 0-1, 2-3, ...; top between 1-2, 3-4, ...
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set xa [expr {$cx + [lindex $xs $i] - $head}]
+        set xb [expr {$cx + [lindex $xs [expr {$i + 1}]] + $head}]
+        set y [expr {$i % 2 == 0 ? $yb : $yt}]
+        hwire metal1 $y $xa $xb 0.55
+    }
+    lassign $nets a b
+    set xa [expr {$cx + [lindex $xs 0]}]
+    set xb [expr {$cx + [lindex $xs end]}]
+    via1 $xa $yt
+    via1 $xb $yt
+    tap $channel $a $xa metal2 $yt
+    tap $channel $b $xb metal2 $yt
+    return [list [expr {$cx + $hw + $device_gap}] [expr {$y0 + [dict get $g height]}]]
+}
+
+# A row of MOS devices and resistors on one guard-ring rail; terminals rise
+# to the channel above.
+proc device_row {row channel x0 y0} {
+    set x $x0
     set top_y $y0
-    set pol ""
+    set pol n
     foreach {name nets} $row {
-        lassign [size_of $name] type w l nf
-        set g [mos_geometry $type $w $l $nf]
-        set pol [string index $type 0]
-        set hw [dict get $g half_width]
-        set cx [expr {$x + $hw}]
-        set cy [expr {$y0 - [dict get $g bottom]}]
-        place $name [generator $type] [list w [dict get $g wf] l $l nf $nf \
-            topc 1 botc [dict get $g alternate] viagb 100] $cx $cy
-        lassign $nets drain gate source
-        # source and drain stripes
-        set i 0
-        foreach sx [dict get $g stripes] {
-            set net [expr {$i % 2 == 0 ? $source : $drain}]
-            set xs [expr {$cx + $sx}]
-            set ys [expr {$cy + [dict get $g top] - 0.165}]
-            via1 $xs $ys
-            tap $channel $net $xs metal2 $ys
-            incr i
+        if {$name in {gap slot}} {
+            set x [spacer $name $nets $x]
+            continue
         }
-        # gate contacts joined on metal1, taken out on the right
-        set xg [expr {$cx + $hw + $device_gap}]
-        set pad [dict get $g pad]
-        set ytop [expr {$cy + [dict get $g top] + [dict get $g gap] + 0.115}]
-        set first [lindex [dict get $g top_gates] 0]
-        hwire metal1 $ytop [expr {$cx + $first - $pad}] $xg 0.23
-        via1 $xg $ytop
-        set ygate $ytop
-        if {[dict get $g alternate]} {
-            set ybot [expr {$cy + [dict get $g bot] - [dict get $g gap] - 0.115}]
-            set first [lindex [dict get $g bottom_gates] 0]
-            hwire metal1 $ybot [expr {$cx + $first - $pad}] $xg 0.23
-            via1 $xg $ybot
-            vwire metal2 $xg $ybot $ytop 0.28
+        set type [lindex [size_of $name] 0]
+        if {[string match r* $type]} {
+            lassign [res_device $name $nets $channel $x $y0] x top
+        } else {
+            lassign [mos_device $name $nets $channel $x $y0] x top
+            set pol [string index $type 0]
         }
-        tap $channel $gate $xg metal2 $ygate
-        set x [expr {$xg + $device_gap}]
-        set top_y [expr {max($top_y, $y0 + [dict get $g height])}]
+        set top_y [expr {max($top_y, $top)}]
     }
     return [list $x $top_y $pol]
 }
 
-proc res_row {row channel y0} {
-    global device_gap
-    set x 0.0
-    set top_y $y0
-    foreach {name nets} $row {
-        lassign [size_of $name] type l segments
-        set g [res_geometry $type $l $segments]
-        set hw [dict get $g half_width]
-        set cx [expr {$x + $hw}]
-        set cy [expr {$y0 - [dict get $g bottom]}]
-        set ls [dict get $g ls]
-        place $name [generator $type] [list w [dict get $g w] l $ls nx $segments viagb 100] $cx $cy
-        set xs [dict get $g xs]
-        set head [dict get $g head]
-        set yt [expr {$cy + $ls / 2.0 + 1.775}]
-        set yb [expr {$cy - $ls / 2.0 - 1.775}]
-        # series links: bottom between 0-1, 2-3, ...; top between 1-2, 3-4, ...
-        for {set i 0} {$i < $segments - 1} {incr i} {
-            set xa [expr {$cx + [lindex $xs $i] - $head}]
-            set xb [expr {$cx + [lindex $xs [expr {$i + 1}]] + $head}]
-            set y [expr {$i % 2 == 0 ? $yb : $yt}]
-            hwire metal1 $y $xa $xb 0.55
-        }
-        lassign $nets a b
-        set xa [expr {$cx + [lindex $xs 0]}]
-        set xb [expr {$cx + [lindex $xs end]}]
-        via1 $xa $yt
-        via1 $xb $yt
-        tap $channel $a $xa metal2 $yt
-        tap $channel $b $xb metal2 $yt
-        set x [expr {$cx + $hw + $device_gap}]
-        set top_y [expr {max($top_y, $y0 + [dict get $g height])}]
-    }
-    return [list $x $top_y r]
-}
-
-proc mim_row {row channel y0} {
+# A row of MIMs; both plates drop on metal4 to the channel below.
+proc mim_row {row channel x0 y0} {
     global mim_gap
-    set x 0.0
+    set x $x0
     set top_y $y0
     foreach {name nets} $row {
+        if {$name in {gap slot}} {
+            set x [spacer $name $nets $x]
+            continue
+        }
         lassign [size_of $name] type w l
         set g [mim_geometry $w $l]
         set hw [dict get $g half_width]
@@ -695,18 +747,18 @@ load rx_core
 snap internal
 
 # Channel k lies above row k; a MIM row drops into the channel below it.
+proc row_kind {row_name} {
+    if {[string match *mims* $row_name]} {return mim}
+    return devices
+}
 set row_names {}
 foreach {row_name row} $rows {lappend row_names $row_name}
-proc row_kind {row_name} {
-    if {[string match *mims $row_name]} {return mim}
-    if {$row_name eq "resistors"} {return res}
-    return mos
-}
 set track_nets [dict create]
 set k 0
 foreach {row_name row} $rows {
     set ch [expr {[row_kind $row_name] eq "mim" ? $k - 1 : $k}]
     foreach {name nets} $row {
+        if {$name in {gap slot}} continue
         foreach net [lsort -unique $nets] {
             if {![dict exists $track_nets $ch] || [lsearch -exact [dict get $track_nets $ch] $net] < 0} {
                 dict lappend track_nets $ch $net
@@ -716,63 +768,92 @@ foreach {row_name row} $rows {
     incr k
 }
 
+# The tank's tracks lie lowest in their channel, so that its pins can drop
+# to the bottom edge without meeting another MIM's drop.
+dict for {ch nets} $track_nets {
+    set first {}
+    foreach net {TANK_P TANK_N} {
+        if {$net in $nets} {lappend first $net}
+    }
+    set rest {}
+    foreach net $nets {
+        if {$net ni $first} {lappend rest $net}
+    }
+    dict set track_nets $ch [concat $first $rest]
+}
+
 # Rows and channels, bottom to top
 set y 0.0
 set k 0
 set rails {}
+set mim_boxes {}
 set track_y [dict create]
 set row_right 0.0
+set upper_right 0.0
 foreach {row_name row} $rows {
-    switch [row_kind $row_name] {
-        mim {lassign [mim_row $row [expr {$k - 1}] $y] right top pol}
-        res {lassign [res_row $row $k $y] right top pol}
-        mos {lassign [mos_row $row $k $y] right top pol}
+    set x0 [dict get $row_origin $row_name]
+    if {[row_kind $row_name] eq "mim"} {
+        lassign [mim_row $row [expr {$k - 1}] $x0 $y] right top pol
+        lappend mim_boxes [list $x0 $y $right $top]
+    } else {
+        lassign [device_row $row $k $x0 $y] right top pol
     }
-    puts "rx_core: row $row_name from y = [grid $y] to [grid $top] um, [grid $right] um wide"
+    puts "rx_core: row $row_name from x = [grid $x0] to [grid $right], y = [grid $y] to [grid $top] um"
     set row_right [expr {max($row_right, $right)}]
+    if {$k > [lsearch $row_names tank_mims]} {set upper_right [expr {max($upper_right, $right)}]}
     if {$pol eq "p"} {
-        rect nwell [expr {-0.2}] $y $right $top
+        rect nwell [expr {$x0 - 0.2}] $y $right $top
         lappend rails VDD [expr {$y + 0.265}] $right
-    } elseif {$pol ne "m"} {
+    } elseif {$pol eq "n"} {
         lappend rails VSS [expr {$y + 0.21}] $right
     }
-    set y [expr {$top + $channel_margin}]
+    set next [lindex $row_names [expr {$k + 1}]]
+    set margin [expr {[row_kind $row_name] eq "mim" ? $mim_margin : $channel_margin}]
+    set y [expr {$top + $margin}]
     if {[dict exists $track_nets $k]} {
         foreach net [dict get $track_nets $k] {
             dict set track_y $k $net [expr {$y + $track_width / 2.0}]
             set y [expr {$y + $track_pitch}]
         }
-        set y [expr {$y + $channel_margin}]
+        set y [expr {$y + ([row_kind $next] eq "mim" ? $mim_margin : $channel_margin)}]
     }
     incr k
 }
 set top_edge [expr {$y + 1.0}]
-
-# Nets that meet in more than one channel, on metal4 spines at the right,
-# in this order from left to right
-set spines {
-    TANK_P TANK_N l_GATE l_BIAS l_CASCODE l_CASCODE_B l_EN_B
-    l_TRIM1_P l_TRIM0_P l_TRIM0_N l_TRIM1_N EN_LNA
-    VBN IB_CORR VBP1 VBP2 VCP VBP VBP_D VBP_T
-    GNP_P GNP_N GNQ_P GNQ_N GPP_P GPP_N GPQ_P GPQ_N
-    PTAIL EN_RX_B EN_RX CORR_P CORR_N VCM LINK LINK_B
-    RESET RESET_B IDLE IDLE_B ZERO ZERO_B MG_P MG_N MR_P MR_N
-    EN_LNA_B QUIET INT STB INT_SLOW_B INT_LATE INT_B
-}
+set bottom_edge -1.0
 
 # ---------------------------------------------------------------- wiring
 
 puts "rx_core: wiring"
-set spine_x [dict create]
-set x [expr {$row_right + 2.0}]
+# Spines: in their slots, or else right of the rows above the tank's MIMs
+# in the order listed
+set spines {
+    VBN IB_CORR VBP1 VBP2 VCP VBP VBP_D VBP_T PTAIL EN_RX_B EN_RX
+    CORR_P CORR_N VCM LINK LINK_B RESET RESET_B IDLE IDLE_B ZERO ZERO_B
+    MG_P MG_N MR_P MR_N EN_LNA_B QUIET INT STB INT_SLOW_B INT_LATE INT_B
+    VBN1 VBN2
+}
+# The LNA's own, left of the rows
+set left_spines {l_EN_B l_CASCODE l_CASCODE_B}
+set spine_x $slots
+set x -1.0
+foreach net $left_spines {
+    dict set spine_x $net $x
+    set x [expr {$x - $spine_pitch}]
+}
+set x [expr {$upper_right + 2.0}]
 foreach net $spines {
+    if {[dict exists $spine_x $net]} continue
+    # step over the slots' spines
+    while {[dict size [dict filter $slots script {n sx} {expr {abs($sx - $x) < $spine_pitch}}]] > 0} {
+        set x [expr {$x + $spine_pitch}]
+    }
     dict set spine_x $net $x
     set x [expr {$x + $spine_pitch}]
 }
-set right_edge [expr {$x + 1.0}]
+set right_edge [expr {max($x, $row_right) + 1.0}]
 set power_x [dict create VDD $vdd_x VSS $vss_x]
 
-# Nets and their channels, to find any that would need a spine
 set net_channels [dict create]
 dict for {ch nets} $track_nets {
     foreach net $nets {dict lappend net_channels $net $ch}
@@ -803,7 +884,7 @@ dict for {ch nets} $track_nets {
             }
             lappend xs $tx
         }
-        if {[dict exists $spine_x $net]} {
+        if {[dict exists $spine_x $net] && [llength [dict get $net_channels $net]] > 1} {
             set sx [dict get $spine_x $net]
             via3 $sx $ty
             lappend xs $sx
@@ -816,23 +897,43 @@ dict for {ch nets} $track_nets {
             lappend xs $left_edge
         }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        # at least the metal3 minimum area
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x1 + 0.8)}]
         hwire metal3 $ty $x1 $x2 $track_width
     }
 }
 
-# Spines; the tank's run to the top edge
+# Spines must not cross a MIM
 dict for {net ys} $spine_span {
+    puts "rx_core: spine $net at x = [grid [dict get $spine_x $net]]"
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    if {$net in {TANK_P TANK_N}} {set y2 $top_edge}
-    vwire metal4 [dict get $spine_x $net] $y1 $y2 $spine_width
+    set sx [dict get $spine_x $net]
+    foreach b $mim_boxes {
+        lassign $b bx1 by1 bx2 by2
+        if {$sx > $bx1 - 1.0 && $sx < $bx2 + 1.0 && $y2 > $by1 && $y1 < $by2 && ![dict exists $slots $net]} {
+            puts "rx_core: spine $net crosses a MIM row"
+        }
+    }
+    vwire metal4 $sx $y1 $y2 $spine_width
+}
+
+# The tank's pins: metal4 from its tracks down to the bottom edge
+foreach net {TANK_P TANK_N} {
+    set ch [lindex [dict get $net_channels $net] 0]
+    set ty [dict get $track_y $ch $net]
+    set tx [lindex [lindex [dict get $taps $ch $net] end] 0]
+    set px [expr {$tx + ($net eq "TANK_P" ? -1.5 : 1.5)}]
+    via3 $px $ty
+    hwire metal3 $ty [expr {min($px, $tx)}] [expr {max($px, $tx)}] $track_width
+    vwire metal4 $px $bottom_edge $ty 0.6
+    dict set pin_at $net [list $px [expr {$bottom_edge + 0.3}]]
 }
 
 # Power: metal4 spines at the left, guard-ring rails on metal1
 foreach net {VDD VSS} {
     set px [dict get $power_x $net]
-    vwire metal4 $px 0 $top_edge $power_width
+    vwire metal4 $px $bottom_edge $top_edge $power_width
 }
 foreach {net ry right} $rails {
     set px [dict get $power_x $net]
@@ -855,10 +956,12 @@ foreach net $ports {
         set lx $px
         set ly [expr {$top_edge - 0.5}]
         set layer metal4
-    } elseif {[dict exists $spine_x $net]} {
+    } elseif {[dict exists $pin_at $net]} {
+        lassign [dict get $pin_at $net] lx ly
+        set layer metal4
+    } elseif {[dict exists $spine_span $net]} {
         set lx [dict get $spine_x $net]
         set ly [expr {[tcl::mathfunc::max {*}[dict get $spine_span $net]]}]
-        if {$net in {TANK_P TANK_N}} {set ly [expr {$top_edge - 0.2}]}
         set layer metal4
     } else {
         set ch [lindex [dict get $net_channels $net] 0]
@@ -874,8 +977,8 @@ foreach net $ports {
 
 # Outline and output
 select top cell
-puts "rx_core: bounding box [grid $left_edge] 0 [grid $right_edge] [grid $top_edge] um, \
-[expr {round(($right_edge - $left_edge) * $top_edge)}] um2"
+puts "rx_core: bounding box [grid $left_edge] [grid $bottom_edge] [grid $right_edge] [grid $top_edge] um, \
+[expr {round(($right_edge - $left_edge) * ($top_edge - $bottom_edge))}] um2"
 puts "rx_core: $cell_count devices drawn"
 file mkdir build/layout
 gds write build/layout/rx_core.gds
