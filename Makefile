@@ -10,7 +10,7 @@ LOGIC_VVP := $(BUILD)/rtl/moipul_logic_cosim.vvp
 
 .PHONY: all netlists rtl demo test clean layout layout-doc
 
-all: netlists rtl
+all: netlists rtl layout
 
 rtl: $(LOGIC_VVP)
 

@@ -200,20 +200,18 @@ set sizes {
 # and its nets: MOS drain gate source, resistor ends, MIM top bottom.
 # The LNA's internal nets carry the prefix l_, the correlator's none.
 set rows {
-    lna_p {
-        lna.Mdrv1p {l_EN_B EN_LNA VDD}
-        lna.Mdrv2p {l_CASCODE l_EN_B VDD}
-        lna.Mcomp_p {l_CASCODE_B l_CASCODE VDD}
-    }
     lna {
         lna.Mpd {l_BIAS PD VSS}
         lna.Rbias {l_BIAS VB_LNA}
+        gap 63.3
+        lna.Mcomp {l_GATE l_CASCODE_B l_GATE}
+        lna.Rmatch {l_BIAS l_GATE}
         lna.Mdrv1n {l_EN_B EN_LNA VSS}
         lna.Mdrv2n {l_CASCODE l_EN_B VSS}
         lna.Mcomp_n {l_CASCODE_B l_CASCODE VSS}
-        lna.Mcomp {l_GATE l_CASCODE_B l_GATE}
-        lna.Rmatch {l_BIAS l_GATE}
-        gap 40
+        lna.Mdrv1p {l_EN_B EN_LNA VDD}
+        lna.Mdrv2p {l_CASCODE l_EN_B VDD}
+        lna.Mcomp_p {l_CASCODE_B l_CASCODE VDD}
         lna.Mtrim1p {l_TRIM1_P TRIM1 VSS}
         lna.Mtrim0p {l_TRIM0_P TRIM0 VSS}
         lna.M1 {l_MID_P l_GATE VSS}
@@ -225,9 +223,9 @@ set rows {
         lna.Mtrim1n {l_TRIM1_N TRIM1 VSS}
     }
     tank_mims {
-        slot {EN_LNA}
         lna.Cblk {l_GATE RF_G}
         lna.Cmatch {l_GATE l_BIAS}
+        slot {EN_LNA}
         correlator.C9 {GPQ_P TANK_P}
         slot {GPQ_P}
         correlator.C8 {GPP_P TANK_P}
@@ -251,28 +249,13 @@ set rows {
         correlator.C13 {GPQ_N TANK_N}
         lna.Cby {l_BIAS VSS}
     }
-    bias_p {
-        correlator.M47 {VBP_D VBP VDD}
-        correlator.M77 {VBP_T VBP1 VBP_TY}
-        correlator.M76 {VBP_TY VBP_T VDD}
-        correlator.M62 {PT VBP_T VDD}
-        correlator.M63 {PTAIL EN_RX_B PT}
-    }
     squarer_n {
-        correlator.M45 {VBN VBN VSS}
-        correlator.M46 {VBP2 VBN VSS}
-        correlator.M78 {CMF_S VBN VSS}
-        correlator.M80 {VBP_T VBN VSS}
-        correlator.M81 {CMS_T VBN VSS}
-        correlator.M79 {VBP_T EN_RX CMF_S}
-        correlator.M82 {CMS EN_RX CMS_T}
-        correlator.M83 {VDD CORR_P CMS}
-        correlator.M84 {VDD CORR_N CMS}
-        correlator.M85 {VBP_T VCM CMS}
         correlator.M48 {NT VBN VSS}
         correlator.M49 {NTAIL EN_RX NT}
-        correlator.R8 {VBN1 GNP_P}
+        correlator.R11 {VBP2 GPQ_P}
+        correlator.R10 {VBP1 GPP_P}
         correlator.R9 {VBN2 GNQ_P}
+        correlator.R8 {VBN1 GNP_P}
         correlator.M60 {VCM LINK_B NCA}
         correlator.M58 {CORR_N LINK NCA}
         correlator.M56 {NCA IB_CORR NA}
@@ -291,6 +274,8 @@ set rows {
         correlator.M61 {VCM LINK_B NCB}
         correlator.R12 {VBN1 GNP_N}
         correlator.R13 {VBN2 GNQ_N}
+        correlator.R14 {VBP1 GPP_N}
+        correlator.R15 {VBP2 GPQ_N}
     }
     squarer_p {
         correlator.M74 {VCM LINK PCA}
@@ -310,9 +295,26 @@ set rows {
         correlator.M73 {CORR_N LINK_B PCB}
         correlator.M75 {VCM LINK PCB}
     }
+    bias_p {
+        correlator.M47 {VBP_D VBP VDD}
+        correlator.M77 {VBP_T VBP1 VBP_TY}
+        correlator.M76 {VBP_TY VBP_T VDD}
+        correlator.M62 {PT VBP_T VDD}
+        correlator.M63 {PTAIL EN_RX_B PT}
+    }
+    bias_n {
+        correlator.M45 {VBN VBN VSS}
+        correlator.M46 {VBP2 VBN VSS}
+        correlator.M78 {CMF_S VBN VSS}
+        correlator.M80 {VBP_T VBN VSS}
+        correlator.M81 {CMS_T VBN VSS}
+        correlator.M79 {VBP_T EN_RX CMF_S}
+        correlator.M82 {CMS EN_RX CMS_T}
+        correlator.M83 {VDD CORR_P CMS}
+        correlator.M84 {VDD CORR_N CMS}
+        correlator.M85 {VBP_T VCM CMS}
+    }
     bias_resistors {
-        correlator.R10 {VBP1 GPP_P}
-        correlator.R11 {VBP2 GPQ_P}
         correlator.R1 {VBN VBN1}
         correlator.R2 {VBN1 VBN2}
         correlator.R3 {VBN2 IB_CORR}
@@ -320,8 +322,6 @@ set rows {
         correlator.R6 {VCP VBP1}
         correlator.R5 {VBP1 VBP}
         correlator.R4 {VBP VBP_D}
-        correlator.R14 {VBP1 GPP_N}
-        correlator.R15 {VBP2 GPQ_N}
     }
     memory_n {
         correlator.M100 {CORR_P RESET VCM}
@@ -422,7 +422,7 @@ set rows {
 
 # Where each row starts (um)
 set row_origin {
-    lna_p 8 lna 0 tank_mims 0 bias_p 60 squarer_n 40 squarer_p 60 bias_resistors 40
+    lna 0 tank_mims 0 squarer_n 75.5 squarer_p 91.5 bias_p 60 bias_n 60 bias_resistors 40
     memory_n 60 memory_p 60 memory_mims 60 logic_n 60 logic_p 60 bias_mims 60
 }
 
@@ -436,6 +436,8 @@ set spine_pitch 0.8
 set spine_width 0.4
 set device_gap 0.35
 set mim_gap 1.6
+# between a run of NMOS and one of PMOS in a row
+set group_gap 2.0
 set channel_margin 1.0
 # MIM bottom plates keep 1.34 um from other metal3 (capm.11)
 set mim_margin 1.6
@@ -689,27 +691,52 @@ proc res_device {name nets channel x y0} {
     return [list [expr {$cx + $hw + $device_gap}] [expr {$y0 + [dict get $g height]}]]
 }
 
-# A row of MOS devices and resistors on one guard-ring rail; terminals rise
-# to the channel above.
+proc polarity {name} {
+    set type [lindex [size_of $name] 0]
+    return [expr {[string index $type 0] eq "p" ? "p" : "n"}]
+}
+
+# A row of MOS devices and resistors; terminals rise to the channel above.
+# Like devices in a run share a guard-ring rail on metal1 (VSS for NMOS and
+# resistors, VDD in an n-well for PMOS) that rises to its power track at the
+# run's left end.
 proc device_row {row channel x0 y0} {
+    global group_gap
     set x $x0
     set top_y $y0
-    set pol n
+    set pol ""
+    set groups {}
     foreach {name nets} $row {
         if {$name in {gap slot}} {
             set x [spacer $name $nets $x]
             continue
         }
-        set type [lindex [size_of $name] 0]
-        if {[string match r* $type]} {
+        if {[polarity $name] ne $pol} {
+            if {$pol ne ""} {
+                lappend groups [list $pol $start $x]
+                set x [expr {$x + $group_gap}]
+            }
+            set pol [polarity $name]
+            set start $x
+        }
+        if {[string match r* [lindex [size_of $name] 0]]} {
             lassign [res_device $name $nets $channel $x $y0] x top
         } else {
             lassign [mos_device $name $nets $channel $x $y0] x top
-            set pol [string index $type 0]
         }
         set top_y [expr {max($top_y, $top)}]
     }
-    return [list $x $top_y $pol]
+    lappend groups [list $pol $start $x]
+    foreach group $groups {
+        lassign $group pol x1 x2
+        set net [expr {$pol eq "p" ? "VDD" : "VSS"}]
+        set ry [expr {$y0 + ($pol eq "p" ? 0.265 : 0.21)}]
+        hwire metal1 $ry [expr {$x1 - 1.0}] $x2 0.23
+        via1 [expr {$x1 - 0.7}] $ry
+        tap $channel $net [expr {$x1 - 0.7}] metal2 $ry
+        if {$pol eq "p"} {rect nwell [expr {$x1 - 0.2}] $y0 $x2 $top_y}
+    }
+    return [list $x $top_y]
 }
 
 # A row of MIMs; both plates drop on metal4 to the channel below.
@@ -759,6 +786,9 @@ foreach {row_name row} $rows {
     set ch [expr {[row_kind $row_name] eq "mim" ? $k - 1 : $k}]
     foreach {name nets} $row {
         if {$name in {gap slot}} continue
+        if {[row_kind $row_name] ne "mim"} {
+            lappend nets [expr {[polarity $name] eq "p" ? "VDD" : "VSS"}]
+        }
         foreach net [lsort -unique $nets] {
             if {![dict exists $track_nets $ch] || [lsearch -exact [dict get $track_nets $ch] $net] < 0} {
                 dict lappend track_nets $ch $net
@@ -796,17 +826,11 @@ foreach {row_name row} $rows {
         lassign [mim_row $row [expr {$k - 1}] $x0 $y] right top pol
         lappend mim_boxes [list $x0 $y $right $top]
     } else {
-        lassign [device_row $row $k $x0 $y] right top pol
+        lassign [device_row $row $k $x0 $y] right top
     }
     puts "rx_core: row $row_name from x = [grid $x0] to [grid $right], y = [grid $y] to [grid $top] um"
     set row_right [expr {max($row_right, $right)}]
     if {$k > [lsearch $row_names tank_mims]} {set upper_right [expr {max($upper_right, $right)}]}
-    if {$pol eq "p"} {
-        rect nwell [expr {$x0 - 0.2}] $y $right $top
-        lappend rails VDD [expr {$y + 0.265}] $right
-    } elseif {$pol eq "n"} {
-        lappend rails VSS [expr {$y + 0.21}] $right
-    }
     set next [lindex $row_names [expr {$k + 1}]]
     set margin [expr {[row_kind $row_name] eq "mim" ? $mim_margin : $channel_margin}]
     set y [expr {$top + $margin}]
@@ -833,8 +857,8 @@ set spines {
     MG_P MG_N MR_P MR_N EN_LNA_B QUIET INT STB INT_SLOW_B INT_LATE INT_B
     VBN1 VBN2
 }
-# The LNA's own, left of the rows
-set left_spines {l_EN_B l_CASCODE l_CASCODE_B}
+# Left of the rows
+set left_spines {}
 set spine_x $slots
 set x -1.0
 foreach net $left_spines {
@@ -930,19 +954,10 @@ foreach net {TANK_P TANK_N} {
     dict set pin_at $net [list $px [expr {$bottom_edge + 0.3}]]
 }
 
-# Power: metal4 spines at the left, guard-ring rails on metal1
+# Power: metal4 spines at the left
 foreach net {VDD VSS} {
     set px [dict get $power_x $net]
     vwire metal4 $px $bottom_edge $top_edge $power_width
-}
-foreach {net ry right} $rails {
-    set px [dict get $power_x $net]
-    hwire metal1 $ry [expr {$px - 0.8}] $right 0.23
-    via1 [expr {$px - 0.6}] $ry
-    hwire metal2 $ry [expr {$px - 0.6}] $px 0.33
-    via2 $px $ry
-    hwire metal3 $ry $px [expr {$px + 0.6}] 0.4
-    via3 [expr {$px + 0.6}] $ry
 }
 
 # ---------------------------------------------------------------- ports
