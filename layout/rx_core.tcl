@@ -798,12 +798,19 @@ foreach {row_name row} $rows {
     incr k
 }
 
-# The tank's tracks lie lowest in their channel, so that its pins can drop
-# to the bottom edge without meeting another MIM's drop.
+# Tracks that lead their channel, bottom up; the rest follow in the order
+# met. The tank's lie lowest, so that its pins drop to the bottom edge
+# without meeting a MIM's drop. A dash leaves a track empty: the LNA's
+# input keeps its neighbours at a distance.
+set track_order {
+    lna {TANK_P TANK_N - l_GATE - VSS}
+}
 dict for {ch nets} $track_nets {
     set first {}
-    foreach net {TANK_P TANK_N} {
-        if {$net in $nets} {lappend first $net}
+    set row_name [lindex $row_names $ch]
+    set lead [expr {[dict exists $track_order $row_name] ? [dict get $track_order $row_name] : {TANK_P TANK_N}}]
+    foreach net $lead {
+        if {$net in $nets || $net eq "-"} {lappend first $net}
     }
     set rest {}
     foreach net $nets {
@@ -880,7 +887,7 @@ set power_x [dict create VDD $vdd_x VSS $vss_x]
 
 set net_channels [dict create]
 dict for {ch nets} $track_nets {
-    foreach net $nets {dict lappend net_channels $net $ch}
+    foreach net $nets {if {$net ne "-"} {dict lappend net_channels $net $ch}}
 }
 set missing {}
 dict for {net chs} $net_channels {
@@ -895,6 +902,7 @@ if {[llength $missing] > 0} {
 set spine_span [dict create]
 dict for {ch nets} $track_nets {
     foreach net $nets {
+        if {$net eq "-"} continue
         set ty [dict get $track_y $ch $net]
         set xs {}
         foreach t [dict get $taps $ch $net] {
