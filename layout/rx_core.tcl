@@ -225,7 +225,6 @@ set rows {
     tank_mims {
         lna.Cblk {l_GATE RF_G}
         lna.Cmatch {l_GATE l_BIAS}
-        slot {EN_LNA}
         correlator.C9 {GPQ_P TANK_P}
         slot {GPQ_P}
         correlator.C8 {GPP_P TANK_P}
@@ -234,6 +233,7 @@ set rows {
         slot {GNQ_P}
         correlator.C6 {GNP_P TANK_P}
         slot {GNP_P}
+        slot {EN_LNA}
         lna.Ctrim1p {TANK_P l_TRIM1_P}
         lna.Ctrim0p {TANK_P l_TRIM0_P}
         lna.C0 {TANK_P TANK_N}
@@ -295,74 +295,6 @@ set rows {
         correlator.M73 {CORR_N LINK_B PCB}
         correlator.M75 {VCM LINK PCB}
     }
-    bias_p {
-        correlator.M47 {VBP_D VBP VDD}
-        correlator.M77 {VBP_T VBP1 VBP_TY}
-        correlator.M76 {VBP_TY VBP_T VDD}
-        correlator.M62 {PT VBP_T VDD}
-        correlator.M63 {PTAIL EN_RX_B PT}
-    }
-    bias_n {
-        correlator.M45 {VBN VBN VSS}
-        correlator.M46 {VBP2 VBN VSS}
-        correlator.M78 {CMF_S VBN VSS}
-        correlator.M80 {VBP_T VBN VSS}
-        correlator.M81 {CMS_T VBN VSS}
-        correlator.M79 {VBP_T EN_RX CMF_S}
-        correlator.M82 {CMS EN_RX CMS_T}
-        correlator.M83 {VDD CORR_P CMS}
-        correlator.M84 {VDD CORR_N CMS}
-        correlator.M85 {VBP_T VCM CMS}
-    }
-    bias_resistors {
-        correlator.R1 {VBN VBN1}
-        correlator.R2 {VBN1 VBN2}
-        correlator.R3 {VBN2 IB_CORR}
-        correlator.R7 {VBP2 VCP}
-        correlator.R6 {VCP VBP1}
-        correlator.R5 {VBP1 VBP}
-        correlator.R4 {VBP VBP_D}
-    }
-    memory_n {
-        correlator.M100 {CORR_P RESET VCM}
-        correlator.M98 {CORR_P IDLE VCM}
-        correlator.M96 {VCM IDLE MG_P}
-        correlator.M94 {CORR_P ZERO MG_P}
-        correlator.M93 {VCM LINK_B MC_P}
-        correlator.M92 {CORR_P LINK MC_P}
-        correlator.M91 {MC_P IB_CORR MD_P}
-        correlator.M89 {MR_P VCM MS_P}
-        correlator.M88 {MD_P MG_P MS_P}
-        correlator.M87 {MS_P EN_RX MT_P}
-        correlator.M86 {MT_P VBN VSS}
-        correlator.M102 {MT_N VBN VSS}
-        correlator.M103 {MS_N EN_RX MT_N}
-        correlator.M104 {MD_N MG_N MS_N}
-        correlator.M105 {MR_N VCM MS_N}
-        correlator.M107 {MC_N IB_CORR MD_N}
-        correlator.M108 {CORR_N LINK MC_N}
-        correlator.M109 {VCM LINK_B MC_N}
-        correlator.M110 {CORR_N ZERO MG_N}
-        correlator.M112 {VCM IDLE MG_N}
-        correlator.M114 {CORR_N IDLE VCM}
-        correlator.M116 {CORR_N RESET VCM}
-    }
-    memory_p {
-        correlator.M101 {CORR_P RESET_B VCM}
-        correlator.M99 {CORR_P IDLE_B VCM}
-        correlator.M97 {VCM IDLE_B MG_P}
-        correlator.M95 {CORR_P ZERO_B MG_P}
-        correlator.M90 {MR_P EN_RX_B VDD}
-        correlator.M106 {MR_N EN_RX_B VDD}
-        correlator.M111 {CORR_N ZERO_B MG_N}
-        correlator.M113 {VCM IDLE_B MG_N}
-        correlator.M115 {CORR_N IDLE_B VCM}
-        correlator.M117 {CORR_N RESET_B VCM}
-    }
-    memory_mims {
-        correlator.C14 {MG_P VSS}
-        correlator.C15 {MG_N VSS}
-    }
     logic_n {
         correlator.M1 {EN_RX_B EN_RX VSS}
         correlator.M3 {EN_LNA_B EN_LNA VSS}
@@ -411,6 +343,74 @@ set rows {
         correlator.M42 {LINK INT_B VDD}
         correlator.M44 {LINK_B LINK VDD}
     }
+    memory_n {
+        correlator.M100 {CORR_P RESET VCM}
+        correlator.M98 {CORR_P IDLE VCM}
+        correlator.M96 {VCM IDLE MG_P}
+        correlator.M94 {CORR_P ZERO MG_P}
+        correlator.M93 {VCM LINK_B MC_P}
+        correlator.M92 {CORR_P LINK MC_P}
+        correlator.M91 {MC_P IB_CORR MD_P}
+        correlator.M89 {MR_P VCM MS_P}
+        correlator.M88 {MD_P MG_P MS_P}
+        correlator.M87 {MS_P EN_RX MT_P}
+        correlator.M86 {MT_P VBN VSS}
+        correlator.M102 {MT_N VBN VSS}
+        correlator.M103 {MS_N EN_RX MT_N}
+        correlator.M104 {MD_N MG_N MS_N}
+        correlator.M105 {MR_N VCM MS_N}
+        correlator.M107 {MC_N IB_CORR MD_N}
+        correlator.M108 {CORR_N LINK MC_N}
+        correlator.M109 {VCM LINK_B MC_N}
+        correlator.M110 {CORR_N ZERO MG_N}
+        correlator.M112 {VCM IDLE MG_N}
+        correlator.M114 {CORR_N IDLE VCM}
+        correlator.M116 {CORR_N RESET VCM}
+    }
+    memory_p {
+        correlator.M101 {CORR_P RESET_B VCM}
+        correlator.M99 {CORR_P IDLE_B VCM}
+        correlator.M97 {VCM IDLE_B MG_P}
+        correlator.M95 {CORR_P ZERO_B MG_P}
+        correlator.M90 {MR_P EN_RX_B VDD}
+        correlator.M106 {MR_N EN_RX_B VDD}
+        correlator.M111 {CORR_N ZERO_B MG_N}
+        correlator.M113 {VCM IDLE_B MG_N}
+        correlator.M115 {CORR_N IDLE_B VCM}
+        correlator.M117 {CORR_N RESET_B VCM}
+    }
+    memory_mims {
+        correlator.C14 {MG_P VSS}
+        correlator.C15 {MG_N VSS}
+    }
+    bias_n {
+        correlator.M45 {VBN VBN VSS}
+        correlator.M46 {VBP2 VBN VSS}
+        correlator.M78 {CMF_S VBN VSS}
+        correlator.M80 {VBP_T VBN VSS}
+        correlator.M81 {CMS_T VBN VSS}
+        correlator.M79 {VBP_T EN_RX CMF_S}
+        correlator.M82 {CMS EN_RX CMS_T}
+        correlator.M83 {VDD CORR_P CMS}
+        correlator.M84 {VDD CORR_N CMS}
+        correlator.M85 {VBP_T VCM CMS}
+    }
+    bias_p {
+        correlator.M47 {VBP_D VBP VDD}
+        correlator.M77 {VBP_T VBP1 VBP_TY}
+        correlator.M76 {VBP_TY VBP_T VDD}
+        correlator.M62 {PT VBP_T VDD}
+        correlator.M63 {PTAIL EN_RX_B PT}
+    }
+    bias_resistors {
+        correlator.R1 {VBN VBN1}
+        correlator.R2 {VBN1 VBN2}
+        correlator.R3 {VBN2 IB_CORR}
+        correlator.R7 {VBP2 VCP}
+        correlator.R6 {VCP VBP1}
+        correlator.R5 {VBP1 VBP}
+        correlator.R4 {VBP VBP_D}
+    }
     bias_mims {
         correlator.C1 {INT_SLOW_B VSS}
         correlator.C3 {IB_CORR VSS}
@@ -422,8 +422,9 @@ set rows {
 
 # Where each row starts (um)
 set row_origin {
-    lna 0 tank_mims 0 squarer_n 75.5 squarer_p 91.5 bias_p 60 bias_n 60 bias_resistors 40
-    memory_n 60 memory_p 60 memory_mims 60 logic_n 60 logic_p 60 bias_mims 60
+    lna 0 tank_mims 0 squarer_n 75.5 squarer_p 91.5 logic_n 90 logic_p 90
+    memory_n 90 memory_p 110 memory_mims 110 bias_n 100 bias_p 100
+    bias_resistors 80 bias_mims 50
 }
 
 # Ports in the schematic's order
@@ -857,10 +858,10 @@ set bottom_edge -1.0
 
 puts "rx_core: wiring"
 # Spines: in their slots, or else right of the rows above the tank's MIMs
-# in the order listed
+# in the order listed; quiet bias nets part the correlator's outputs
 set spines {
-    VBN IB_CORR VBP1 VBP2 VCP VBP VBP_D VBP_T PTAIL EN_RX_B EN_RX
-    CORR_P CORR_N VCM LINK LINK_B RESET RESET_B IDLE IDLE_B ZERO ZERO_B
+    CORR_P VBN CORR_N VBP1 VCM VBP2 IB_CORR VCP VBP VBP_D VBP_T
+    PTAIL EN_RX_B EN_RX LINK LINK_B RESET RESET_B IDLE IDLE_B ZERO ZERO_B
     MG_P MG_N MR_P MR_N EN_LNA_B QUIET INT STB INT_SLOW_B INT_LATE INT_B
     VBN1 VBN2
 }
