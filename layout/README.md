@@ -56,3 +56,23 @@ A device split for common centroid (M50, M51, M64, M65) appears once in the tabl
 Rows stack by their drawn heights, so a taller device never overlaps; a wider one pushes its neighbours right. Two numbers keep the tank aligned and want a look after a large change: the `gap` in the lna row centres Rload under C0, and `row_origin` centres the squarer rows over C0. The log prints each row's extent and any net that lacks a spine or a spine that would cross a MIM; `signoff extract` then tells you whether the layout still matches.
 
 A new device or net goes into its row with its nets in the order drain, gate, source (resistor: its two ends; MIM: top plate, bottom plate). A net that then meets a second channel needs a spine: add it to `spines`.
+
+## Results
+
+From `signoff run signoff/rx_core.toml` on this layout: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched (174 schematic devices; the extraction holds 335 fingers and segments before merging).
+
+| Figure | Value |
+| --- | --- |
+| Size | 237.1 x 311.6 um; signoff's rx_core.area_um2 = 73132 |
+| Extracted wiring, whole core | 3292 fF |
+| Wiring on TANK_P, TANK_N | 77.8 fF, 75.8 fF (about 22 and 27 fF to VSS; the rest is MIM fringe to the squarer gates and to the other tank side, and the cascodes' own stripes) |
+| Wiring on CORR_P, CORR_N | 86.1 fF, 98.1 fF |
+
+| Corner | lna_wakeup, settle_ns (at most 1) | Gain at 4 GHz, trim code 0 to 3 (dB) |
+| --- | --- | --- |
+| tt | 0.91 | 23.1, 22.1, 20.6, 19.5 |
+| ss_hot | 0.92 | 20.8, 19.3, 17.6, 16.4 |
+| ss_cold | 0.92 | 22.0, 20.5, 18.8, 17.6 |
+| ff_cold | 0.83 | 27.0, 26.5, 25.5, 24.8 |
+
+On the extracted core the tank resonates below 4 GHz at every corner, so the trim search always picks code 0; on the schematic it picks code 3. The layout's capacitance on the tank is about what C0 adds, and the trim can only add more.
