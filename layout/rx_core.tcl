@@ -7,7 +7,8 @@
 # Devices come from the kit's generators and sit in rows. Each row has a
 # channel of metal3 tracks above it: every terminal rises on metal2 to its
 # net's track, and every MIM of the row above drops on metal4 to it. Nets
-# that meet in more than one channel run on metal4 spines at the right.
+# that meet in more than one channel run on metal4 spines, in slots between
+# the tank's MIMs or right of the upper rows. layout/README.md tells more.
 
 # Device sizes, named after the schematic's devices.
 # MOS:  type W L fingers   (W is the total width; fingers is the layout's)
@@ -197,7 +198,8 @@ set sizes {
 }
 
 # Rows, bottom to top. Each entry is a device (or a part NAME.a, NAME.b)
-# and its nets: MOS drain gate source, resistor ends, MIM top bottom.
+# and its nets: MOS drain gate source, resistor ends, MIM top bottom;
+# 'gap W' leaves W um free, 'slot {NETS}' lets those nets' spines through.
 # The LNA's internal nets carry the prefix l_, the correlator's none.
 set rows {
     lna {
@@ -823,7 +825,6 @@ dict for {ch nets} $track_nets {
 # Rows and channels, bottom to top
 set y 0.0
 set k 0
-set rails {}
 set mim_boxes {}
 set track_y [dict create]
 set row_right 0.0
