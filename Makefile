@@ -40,8 +40,9 @@ $(BUILD)/xschem/rx_core.spice: $(BUILD)/xschem/lna.spice $(BUILD)/xschem/correla
 # Draw rx_core with Magic from the kit's device generators.
 layout: $(BUILD)/layout/rx_core.gds
 
-$(BUILD)/layout/rx_core.gds: layout/rx_core.tcl $(BUILD)/xschem/rx_core.spice
+$(BUILD)/layout/rx_core.gds: layout/rx_core.tcl
 	@mkdir -p $(BUILD)/layout
+	@rm -f $@
 	@echo "layout rx_core"
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/rx_core.tcl \
 		>$(BUILD)/layout/rx_core.log 2>&1 </dev/null || { tail -40 $(BUILD)/layout/rx_core.log; exit 1; }

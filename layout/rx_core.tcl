@@ -898,7 +898,7 @@ dict for {net chs} $net_channels {
     }
 }
 if {[llength $missing] > 0} {
-    puts "rx_core: nets in more than one channel without a spine: $missing"
+    error "rx_core: nets in more than one channel without a spine: $missing"
 }
 
 set spine_span [dict create]
@@ -946,7 +946,7 @@ dict for {net ys} $spine_span {
     foreach b $mim_boxes {
         lassign $b bx1 by1 bx2 by2
         if {$sx > $bx1 - 1.0 && $sx < $bx2 + 1.0 && $y2 > $by1 && $y1 < $by2 && ![dict exists $slots $net]} {
-            puts "rx_core: spine $net crosses a MIM row"
+            error "rx_core: spine $net crosses a MIM row"
         }
     }
     vwire metal4 $sx $y1 $y2 $spine_width
