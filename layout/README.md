@@ -75,4 +75,4 @@ From `signoff run signoff/rx_core.toml` on this layout: SIGNOFF PASS, with DRC c
 | ss_cold | 0.92 | 22.0, 20.5, 18.8, 17.6 |
 | ff_cold | 0.83 | 27.0, 26.5, 25.5, 24.8 |
 
-On the extracted core the tank resonates below 4 GHz at every corner, so the trim search always picks code 0; on the schematic it picks code 3. The layout's capacitance on the tank is about what C0 adds, and the trim can only add more.
+On the extracted core the tank resonates below 4 GHz at every corner, so the trim search always picks code 0; on the schematic it picks code 3. With C0 taken out of the extracted netlist by hand, the search picks code 2 at tt (23.6 dB, settling 0.83 ns) and at ss_hot (22.4 dB, settling 1.03 ns): the layout adds about as much capacitance to the tank as C0 does, and resizing C0 and the trim is the schematic's to settle.
