@@ -20,32 +20,32 @@
 # NAME.b) each take half of W and of the fingers.
 set sizes {
     lna.Cblk       {mim 32 32}
-    lna.Cmatch     {mim 7.8 7.8}
+    lna.Cmatch     {mim 2.8 2.8}
     lna.Rmatch     {r069 1.8 2}
     lna.Rbias      {r069 4 2}
     lna.Cby        {mim 30 30}
     lna.Mpd        {n 1 0.15 1}
-    lna.M1         {n 36 0.15 6}
+    lna.M1         {n 60 0.15 10}
     lna.M2         {n 36 0.15 6}
-    lna.M3         {n 36 0.15 6}
+    lna.M3         {n 60 0.15 10}
     lna.M4         {n 36 0.15 6}
-    lna.Rload      {r141 7.2 2}
-    lna.C0         {mim 4.75 4.75}
+    lna.Rload      {r141 7.6 2}
+    lna.C0         {mim 2 2}
     lna.Mdrv1n     {n 2 0.15 1}
     lna.Mdrv1p     {p 4 0.15 1}
     lna.Mdrv2n     {n 8 0.15 2}
     lna.Mdrv2p     {p 16 0.15 4}
     lna.Mcomp_n    {n 6 0.15 1}
     lna.Mcomp_p    {p 12 0.15 2}
-    lna.Mcomp      {n 6.5 0.15 1}
-    lna.Ctrim0p    {mim 3.4 3.4}
-    lna.Mtrim0p    {n 10 0.15 2}
-    lna.Ctrim0n    {mim 3.4 3.4}
-    lna.Mtrim0n    {n 10 0.15 2}
-    lna.Ctrim1p    {mim 5.2 5.2}
-    lna.Mtrim1p    {n 20 0.15 4}
-    lna.Ctrim1n    {mim 5.2 5.2}
-    lna.Mtrim1n    {n 20 0.15 4}
+    lna.Mcomp      {n 10.8 0.15 1}
+    lna.Ctrim0p    {mim 2.4 2.4}
+    lna.Mtrim0p    {n 5 0.15 2}
+    lna.Ctrim0n    {mim 2.4 2.4}
+    lna.Mtrim0n    {n 5 0.15 2}
+    lna.Ctrim1p    {mim 3.4 3.4}
+    lna.Mtrim1p    {n 10 0.15 2}
+    lna.Ctrim1n    {mim 3.4 3.4}
+    lna.Mtrim1n    {n 10 0.15 2}
     correlator.M1  {n 0.42 0.15 1}
     correlator.M2  {p 0.84 0.15 1}
     correlator.M3  {n 0.42 0.15 1}

@@ -11,7 +11,7 @@ CB B VSS {cpin}
 * Centre-tapped tank inductor, two coupled halves
 * The series R sets a Q of q for the differential mode, where each half sees
 * L(1+k), so the tank is not flattered by the coupling.
-.subckt ind_lct P N CT VSS l=5.5n k=0.6 q=10 fq=4g cpin=20f
+.subckt ind_lct P N CT VSS l=3.7n k=0.6 q=10 fq=4g cpin=20f
 LP P midp {l}
 RP midp CT {2*3.14159265*fq*l*(1+k)/q}
 LN CT midn {l}

@@ -57,13 +57,13 @@ N 1100 -470 1100 -520 {lab=TANK_N}
 N 1100 -520 1100 -560 {lab=TANK_N}
 N 1100 -560 1100 -640 {lab=TANK_N}
 C {opin.sym} 1100 -640 0 1 {name=p2 lab=TANK_N}
-C {sky130_fd_pr/res_high_po.sym} 800 -520 3 0 {name=Rload W=1.41 L=11.3 model=res_high_po spiceprefix=X mult=1}
-T {3.0 k, loaded Q 3.5 at tt with 5.5 nH halves} 720 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -520 3 0 {name=Rload W=1.41 L=7.6 model=res_high_po spiceprefix=X mult=1}
+T {2.0 k, loaded Q 3.5 at tt with 3.7 nH halves} 720 -570 0 0 0.2 0.2 {}
 N 500 -520 770 -520 {lab=TANK_P}
 N 830 -520 1100 -520 {lab=TANK_N}
 C {lab_pin.sym} 800 -500 0 0 {name=l10 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -460 3 0 {name=C0 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-T {about 10 fF, trim codes 0 at ss, 1 at tt, 2 at ff} 710 -420 0 0 0.2 0.2 {}
+T {about 10 fF; with the drawn tank the trim codes are 1 at ss, 2 at tt and ff} 710 -420 0 0 0.2 0.2 {}
 N 500 -470 740 -470 {lab=TANK_P}
 N 740 -470 740 -460 {lab=TANK_P}
 N 740 -460 770 -460 {lab=TANK_P}
@@ -133,8 +133,8 @@ N -480 -300 300 -300 {lab=GATE}
 N 300 -300 340 -300 {lab=GATE}
 N 340 -300 460 -300 {lab=GATE}
 C {lab_pin.sym} -660 -300 0 0 {name=l25 lab=GATE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -660 -240 0 0 {name=Cmatch model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
-T {63 fF, with Cgs of M1 in series resonance with L1 at 4 GHz} -910 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -660 -240 0 0 {name=Cmatch model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
+T {20 fF; with Cgs of M1 and the drawn gate wiring in series resonance with L1 at 4 GHz} -910 -140 0 0 0.2 0.2 {}
 N -660 -300 -660 -270 {lab=GATE}
 C {sky130_fd_pr/res_high_po.sym} -480 -240 0 0 {name=Rmatch W=0.69 L=1.8 model=res_high_po spiceprefix=X mult=1}
 T {1.37 k, real part of the 50 ohm match} -520 -140 0 0 0.2 0.2 {}
