@@ -29,7 +29,7 @@ set sizes {
     lna.M2         {n 36 0.15 6}
     lna.M3         {n 60 0.15 10}
     lna.M4         {n 36 0.15 6}
-    lna.Rload      {r141 7.6 2}
+    lna.Rload      {r141 5.3 2}
     lna.C0         {mim 2 2}
     lna.Mdrv1n     {n 2 0.15 1}
     lna.Mdrv1p     {p 4 0.15 1}
@@ -37,7 +37,7 @@ set sizes {
     lna.Mdrv2p     {p 16 0.15 4}
     lna.Mcomp_n    {n 6 0.15 1}
     lna.Mcomp_p    {p 12 0.15 2}
-    lna.Mcomp      {n 10.8 0.15 1}
+    lna.Mcomp      {n 8 0.15 1}
     lna.Ctrim0p    {mim 2.4 2.4}
     lna.Mtrim0p    {n 5 0.15 2}
     lna.Ctrim0n    {mim 2.4 2.4}

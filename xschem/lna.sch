@@ -57,8 +57,8 @@ N 1100 -470 1100 -520 {lab=TANK_N}
 N 1100 -520 1100 -560 {lab=TANK_N}
 N 1100 -560 1100 -640 {lab=TANK_N}
 C {opin.sym} 1100 -640 0 1 {name=p2 lab=TANK_N}
-C {sky130_fd_pr/res_high_po.sym} 800 -520 3 0 {name=Rload W=1.41 L=7.6 model=res_high_po spiceprefix=X mult=1}
-T {2.0 k, loaded Q 3.5 at tt with 3.7 nH halves} 720 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -520 3 0 {name=Rload W=1.41 L=5.3 model=res_high_po spiceprefix=X mult=1}
+T {1.4 k, loaded Q about 3 with 3.7 nH halves, for the 1 ns wake-up on the drawn core} 720 -570 0 0 0.2 0.2 {}
 N 500 -520 770 -520 {lab=TANK_P}
 N 830 -520 1100 -520 {lab=TANK_N}
 C {lab_pin.sym} 800 -500 0 0 {name=l10 lab=VSS}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 80 -100 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 80 -150 0 1 {name=l31 lab=VSS}
 N 40 -150 20 -150 {lab=PD}
 C {ipin.sym} 20 -150 0 0 {name=p7 lab=PD}
-C {sky130_fd_pr/nfet_01v8.sym} 280 -380 0 0 {name=Mcomp W=10.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 280 -380 0 0 {name=Mcomp W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
