@@ -3,12 +3,13 @@
 .include spice/rx_core.spice
 .include spice/moipul_afe.spice
 .include benches/afe_only.spice
-.param trim0_code=0 trim1_code=0 rf_sigma=0 vth_sigma=0 squarer_sigma=0 noise_step=1 echo_on=1
+.param trim0_code=0 trim1_code=0 margin=0.2
 .include benches/frame_drive.spice
+.include benches/no_noise.spice
 
 * Four frames from idle: echo, none, -20 dBm at 5 ns, none. The first frame
 * starts from the idle operating point, the others from the frame before.
-.param tx0=5n noise_on=1 a40=6.32m a20=63.2m
+.param tx0=5n a40=6.32m a20=63.2m
 vsupply VDD VSS dc {vdd}
 vpd pd_src VSS dc 0
 becho rf_emf rf_echo v = echo_at(tx0+5n, a40, 0) + echo_at(tx0+100n+5n, a20, 0)

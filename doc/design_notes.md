@@ -45,15 +45,38 @@ The delayed INT falls 2.6 ns after INT at ff_cold, so the reset cannot glitch wh
 
 ### amp5t
 
-An NMOS lvt pair (6/0.16) with a PMOS lvt mirror load (8/0.35) and a tail of 40 times the IB_AMP diode (160/0.5), switched by EN_RX on the drain side with a matching switch in the reference branch. It draws about 0.35 mA at tt and 0.2 nA with EN_RX low at ss_hot. The input capacitance is 9.7 fF on CORR_P and 22.8 fF on CORR_N, which includes the Miller capacitance of the output side.
+An NMOS lvt pair (6/0.16) with a PMOS lvt mirror load (8/0.35) and a tail of 160 times the IB_AMP reference (tail 160/0.5 with its source on VSS, reference 1/0.5). EN_RX switches the tail on its drain side, between TAIL and the tail device, with a matching switch in the reference's drain, so that IB_AMP does not step between frames. It draws about 0.35 mA at tt with EN_RX high.
+
+| figure (kickback bench, schematic) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gain, comparator load included | 20.1 dB | 21.3 dB | 22.1 dB | 18.6 dB |
+| -3 dB bandwidth | 1.71 GHz | 1.16 GHz | 1.22 GHz | 2.25 GHz |
+| AMP_OUT with both inputs at VCM | 0.898 V | 0.850 V | 0.805 V | 1.033 V |
 
 ### StrongARM comparator
 
 A clocked preamplifier (pair 4/0.3, cascodes with their gates at VDD, lvt diode loads, 55 uA only while STB is high) drives a StrongARM latch whose clock lags the preamplifier's enable by about 0.3 ns. Two capacitor-connected nfets (1.15/0.3) on AMP_OUT and VTH return the charge that the preamplifier pair draws when it turns on, which holds the systematic kickback error within 5 mV. COMP is an inverter output and is low while STB is low. VTH carries 1.06 pF of MIM to VSS.
 
+| figure (kickback and comparator_offset benches, schematic) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| kickback error | -0.40 mV | -3.90 mV | -1.96 mV | +3.20 mV |
+| decision time after STB, 2 mV overdrive | 0.62 ns | 0.80 ns | 0.78 ns | 0.50 ns |
+| input offset over 8 samples at tt | sigma 4.81 mV (3.92, -2.62, -2.02, -3.33, 2.69, -3.92, 6.86, -7.72 mV) | | | |
+
+At ss_cold the comparator decides within 0.9 ns for a 2 mV overdrive only between about 0.80 and 0.92 V of input (0.85 ns at 0.8 V, 1.05 ns at 1.0 V). Echo frames drive it with hundreds of mV, which it resolves well within the 0.9 ns.
+
 ### bias_gen
 
-A beta multiplier at 2.5 uA per branch with a 22 um res_high_po resistor, a start-up circuit (weak high-Vt pull-up stack, lvt sense device and a kick device that pulls the PMOS mirror gates low) and a PD switch on every branch. Four-unit mirrors source IB_CORR and IB_AMP (10 uA at tt), and an eight-unit mirror feeds the VB_LNA diode (nfet 1/0.15, 20 uA). VCM is the mid-point of 2 x 150 kohm of res_high_po with 2 pF of MIM.
+A beta multiplier at about 2.75 uA per branch with a 22 um res_high_po resistor, a start-up circuit (weak high-Vt pull-up stack, lvt sense device and a kick device that pulls the PMOS mirror gates low) and a PD switch on every branch. One-unit mirrors (2/1) source IB_AMP (2.76 uA) and a four-unit mirror IB_CORR. A five-unit mirror (10/1 in 5 fingers, 13.8 uA) feeds the VB_LNA diode, an nfet 0.42/0.15 at 33 uA/um, which is the current density of the LNA's input devices. VCM is held by an always-on buffer (about 6.5 uA): an lvt pair (2/1) with a mirror load drives a PMOS source (10/1) against a 5 uA sink, Miller-compensated by 20 um of res_high_po and a 0.3 pF MIM, on 1 pF of MIM. It follows VREF, the mid-point of a 1.4 uA divider of 2 x 640 um res_high_po, filtered by a 10 x 10 um MIM. The buffer keeps the charge that the correlator dumps into VCM in each frame from building up over a frame train, which the first cut's resistive divider (2 x 150 kohm) allowed: it drifted by +12, +9 and +6.5 mV in successive frames.
+
+| figure (energy and bias_repeat benches, schematic, tt) | value |
+|---|---|
+| idle current of the macro, EN_RX and EN_LNA low | 48 uA |
+| VCM, VB_LNA change between frame starts | 27.8 mV, 0.37 mV |
+| IB_CORR, IB_AMP change between frame starts | 0.097 %, 0.027 % |
+| VCM excursion within a frame | 69 mV |
+
+With the first-cut LNA current the buffer held VCM to 2.9 mV between frame starts (46 mV within a frame); the stronger LNA of this design brings more charge into VCM, and the buffer does not return it within the frame.
 
 ## Budgets
 
