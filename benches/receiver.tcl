@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
 # Receiver bench runner
 
-# Icarus runs once in an ngspice process, so each bench runs two decks. The
-# search deck holds the macro without its logic: it picks the trim code, sizes
-# the noise from .noise and, for a noisy bench, runs the frames once without
-# noise for the budget figures. The counting deck holds the logic and the
-# noise estimates and counts DET. Each deck trims the threshold in its own
-# first frame, which has no echo and no noise.
+# Icarus runs once in an ngspice process, so a bench runs up to three decks.
+# The search deck holds the macro without its logic, picks the trim code and
+# sizes the noise from .noise. The budget deck runs the frames once without
+# noise or logic, for the budget figures. The counting deck holds the logic
+# and the noise estimates and counts DET. Each deck trims the threshold in its
+# own first frame, which has no echo and no noise.
 
 # Frames after the threshold frame, each {kind delay_ns phase_deg}
 set frame_lists {
@@ -32,6 +32,9 @@ set margin_volts 0.2
 set coarse_step 97.3e-12
 set medium_step 38.92e-12
 set fine_step 9.73e-12
+
+# Sparse solver line of the transient decks
+set transient_solver ".options klu"
 
 # Hold capacitor kT/C through the memory devices, differential, per frame
 set hold_ktc_amps 0
@@ -485,7 +488,7 @@ proc noise_figures {frames quiet_records noisy_records budget} {
 }
 
 # Assemble a deck; with logic 0 the receiver is the macro without its logic.
-proc deck_text {root name frames options parameters control logic noise_file} {
+proc deck_text {root name frames options parameters control logic noise_file {solver ""}} {
     set rx_file $::env(SIGNOFF_DIR)/moipul_rx.spice
     set model [expr {$logic ? "moipul_rx" : "afe_only"}]
     if {$logic} {
@@ -508,6 +511,7 @@ proc deck_text {root name frames options parameters control logic noise_file} {
         ".include $root/spice/moipul_afe.spice" \
         ".include $rx_file" \
         ".include $root/benches/afe_only.spice" \
+        $solver \
         [format ".param tx0=%.6g margin=%g %s" $tx0 $::margin_volts $parameters] \
         ".include $root/benches/frame_drive.spice" \
         ".include $noise_file" \
@@ -584,12 +588,8 @@ proc main {bench} {
     set quiet_file $::env(SIGNOFF_DIR)/noise_free.spice
     write_file $quiet_file [noise_sources $frames $tx0 {rf 0 squarer 0 threshold 0} $seed]
 
-    # search deck: trim code, noise densities, noise-free frames
+    # search deck: trim code and noise densities
     set search [read_file $root/benches/search.control]
-    set budget [dict get $options budget]
-    if {$budget} {
-        set search [string map [list "* frame run" "$setup\n$measure"] $search]
-    }
     set parameters "trim0_code=0 trim1_code=0"
     set log [run_deck search [deck_text $root $bench $frames $options $parameters \
         ".control\n$search\n.endc" 0 $quiet_file]]
@@ -597,6 +597,14 @@ proc main {bench} {
     set code [expr {int([dict get $found trim_code])}]
     puts "trim_code = $code"
     set parameters [format "trim0_code=%d trim1_code=%d" [expr {$code % 2}] [expr {$code / 2}]]
+
+    # budget deck: the frames without noise and without the logic. KLU
+    # speeds the transients up but breaks .noise, so only these decks use it.
+    set budget [dict get $options budget]
+    if {$budget} {
+        run_deck budget [deck_text $root $bench $frames $options $parameters \
+            ".control\n$setup\n$measure\n.endc" 0 $quiet_file $::transient_solver]
+    }
 
     # counting deck with the logic
     set densities [dict create rf 0 squarer 0 threshold 0]
@@ -620,7 +628,8 @@ proc main {bench} {
         append control [read_file $root/benches/powerup.control]
     }
     append control ".endc"
-    set log [run_deck $bench [deck_text $root $bench $frames $options $parameters $control 1 $noise_file]]
+    set log [run_deck $bench [deck_text $root $bench $frames $options $parameters $control 1 \
+        $noise_file $::transient_solver]]
     set counted [frame_records $log $count]
     print_frames counted $frames $counted
     set figures [det_counts $frames $counted]
@@ -629,7 +638,7 @@ proc main {bench} {
         dict set figures det_frames [expr {[dict get $figures det_false] > 0 ? 0 : [dict get $figures det_echo]}]
     }
     if {$budget} {
-        set quiet_records [frame_records [read_file $::env(SIGNOFF_DIR)/search.log] $count]
+        set quiet_records [frame_records [read_file $::env(SIGNOFF_DIR)/budget.log] $count]
         print_frames noise-free $frames $quiet_records
         set budget_values [budget_figures $frames $quiet_records]
         set figures [dict merge $figures $budget_values \
