@@ -59,13 +59,15 @@ doc/rx_core_layout.png: layout/picture.py $(BUILD)/layout/rx_core.gds
 demo: all
 	@signoff sim signoff/moipul.toml quick --corner tt
 
-# Build, test the bench runner, then sign off; only SIGNOFF PASS is signed off.
+# Build, test the bench runner, then sign off both configurations; only SIGNOFF PASS is signed off.
 test: all
 	@echo "test: bench runner"
 	@tclsh tests/receiver_test.tcl
 	@echo "test: pending items"
 	@cat signoff/pending
-	@echo "test: signoff run"
+	@echo "test: signoff run, drawn core"
+	@signoff run signoff/rx_core.toml
+	@echo "test: signoff run, receiver"
 	@signoff run signoff/moipul.toml
 
 # Run each block's shortest bench at crossed corners, outside CI.
