@@ -109,18 +109,18 @@ set sizes {
     correlator.C7  {mim 9 9}
     correlator.C8  {mim 6 6}
     correlator.C9  {mim 6 6}
-    correlator.R8  {r035 20 2}
-    correlator.R9  {r035 20 2}
-    correlator.R10 {r035 20 2}
-    correlator.R11 {r035 20 2}
+    correlator.R8  {r035 20 6}
+    correlator.R9  {r035 20 6}
+    correlator.R10 {r035 20 6}
+    correlator.R11 {r035 20 6}
     correlator.C10 {mim 9 9}
     correlator.C11 {mim 9 9}
     correlator.C12 {mim 6 6}
     correlator.C13 {mim 6 6}
-    correlator.R12 {r035 20 2}
-    correlator.R13 {r035 20 2}
-    correlator.R14 {r035 20 2}
-    correlator.R15 {r035 20 2}
+    correlator.R12 {r035 20 6}
+    correlator.R13 {r035 20 6}
+    correlator.R14 {r035 20 6}
+    correlator.R15 {r035 20 6}
     correlator.M48 {nl 18 0.5 4}
     correlator.M49 {n 8 0.15 2}
     correlator.M50 {nl 4 0.15 2}
@@ -227,37 +227,29 @@ set rows {
     tank_mims {
         lna.Cblk {l_GATE RF_G}
         lna.Cmatch {l_GATE l_BIAS}
+        gap 8
         correlator.C9 {GPQ_P TANK_P}
-        slot {GPQ_P}
         correlator.C8 {GPP_P TANK_P}
-        slot {GPP_P}
         correlator.C7 {GNQ_P TANK_P}
-        slot {GNQ_P}
         correlator.C6 {GNP_P TANK_P}
-        slot {GNP_P}
         slot {EN_LNA}
         lna.Ctrim1p {TANK_P l_TRIM1_P}
         lna.Ctrim0p {TANK_P l_TRIM0_P}
         lna.C0 {TANK_P TANK_N}
         lna.Ctrim0n {TANK_N l_TRIM0_N}
         lna.Ctrim1n {TANK_N l_TRIM1_N}
-        slot {GNP_N}
         correlator.C10 {GNP_N TANK_N}
-        slot {GNQ_N}
         correlator.C11 {GNQ_N TANK_N}
-        slot {GPP_N}
         correlator.C12 {GPP_N TANK_N}
-        slot {GPQ_N}
         correlator.C13 {GPQ_N TANK_N}
+        gap 8
         lna.Cby {l_BIAS VSS}
     }
     squarer_n {
-        correlator.M48 {NT VBN VSS}
-        correlator.M49 {NTAIL EN_RX NT}
-        correlator.R11 {VBP2 GPQ_P}
-        correlator.R10 {VBP1 GPP_P}
         correlator.R9 {VBN2 GNQ_P}
         correlator.R8 {VBN1 GNP_P}
+        correlator.M48 {NT VBN VSS}
+        correlator.M49 {NTAIL EN_RX NT}
         correlator.M60 {VCM LINK_B NCA}
         correlator.M58 {CORR_N LINK NCA}
         correlator.M56 {NCA IB_CORR NA}
@@ -276,10 +268,10 @@ set rows {
         correlator.M61 {VCM LINK_B NCB}
         correlator.R12 {VBN1 GNP_N}
         correlator.R13 {VBN2 GNQ_N}
-        correlator.R14 {VBP1 GPP_N}
-        correlator.R15 {VBP2 GPQ_N}
     }
     squarer_p {
+        correlator.R11 {VBP2 GPQ_P}
+        correlator.R10 {VBP1 GPP_P}
         correlator.M74 {VCM LINK PCA}
         correlator.M72 {CORR_P LINK_B PCA}
         correlator.M70 {PCA VCP PA}
@@ -296,6 +288,9 @@ set rows {
         correlator.M71 {PCB VCP PB}
         correlator.M73 {CORR_N LINK_B PCB}
         correlator.M75 {VCM LINK PCB}
+        correlator.M63 {PTAIL EN_RX_B PT}
+        correlator.R14 {VBP1 GPP_N}
+        correlator.R15 {VBP2 GPQ_N}
     }
     logic_n {
         correlator.M1 {EN_RX_B EN_RX VSS}
@@ -402,7 +397,6 @@ set rows {
         correlator.M77 {VBP_T VBP1 VBP_TY}
         correlator.M76 {VBP_TY VBP_T VDD}
         correlator.M62 {PT VBP_T VDD}
-        correlator.M63 {PTAIL EN_RX_B PT}
     }
     bias_resistors {
         correlator.R1 {VBN VBN1}
@@ -424,7 +418,7 @@ set rows {
 
 # Where each row starts (um)
 set row_origin {
-    lna 0 tank_mims 0 squarer_n 75.5 squarer_p 91.5 logic_n 90 logic_p 90
+    lna 0 tank_mims 0 squarer_n 75.5 squarer_p 65.8 logic_n 90 logic_p 90
     memory_n 90 memory_p 110 memory_mims 110 bias_n 100 bias_p 100
     bias_resistors 80 bias_mims 50
 }
@@ -449,6 +443,17 @@ set vdd_x -9.0
 set vss_x -6.0
 set left_edge -11.0
 set pin_at [dict create]
+
+# The squarer's coupling MIMs: their top plates (the squarer's gates) rise
+# on metal4 into the free space above the tank's small MIMs, run across on
+# metal3 at a level of their own and rise again to their gates' channel.
+set rising_mims {
+    correlator.C6 correlator.C7 correlator.C8 correlator.C9
+    correlator.C10 correlator.C11 correlator.C12 correlator.C13
+}
+set mim_at [dict create]
+set feed_y0 0.0
+set feed_pitch 1.5
 
 # ---------------------------------------------------------------- drawing
 
@@ -744,7 +749,7 @@ proc device_row {row channel x0 y0} {
 
 # A row of MIMs; both plates drop on metal4 to the channel below.
 proc mim_row {row channel x0 y0} {
-    global mim_gap
+    global mim_gap rising_mims mim_at
     set x $x0
     set top_y $y0
     foreach {name nets} $row {
@@ -761,7 +766,11 @@ proc mim_row {row channel x0 y0} {
         lassign $nets top bottom
         set xt [expr {$cx + [dict get $g top_x]}]
         set xb [expr {$cx + [dict get $g bottom_x]}]
-        tap $channel $top $xt metal4 [expr {$cy + [dict get $g top_y] + 0.5}]
+        if {$name in $rising_mims} {
+            dict set mim_at $name [list $cx $cy $w $l $top]
+        } else {
+            tap $channel $top $xt metal4 [expr {$cy + [dict get $g top_y] + 0.5}]
+        }
         tap $channel $bottom $xb metal4 [expr {$cy + [dict get $g bottom_y] + 0.5}]
         set x [expr {$cx + $hw + $mim_gap}]
         set top_y [expr {max($top_y, $y0 + [dict get $g height])}]
@@ -791,6 +800,8 @@ foreach {row_name row} $rows {
         if {$name in {gap slot}} continue
         if {[row_kind $row_name] ne "mim"} {
             lappend nets [expr {[polarity $name] eq "p" ? "VDD" : "VSS"}]
+        } elseif {$name in $rising_mims} {
+            set nets [lrange $nets 1 end]
         }
         foreach net [lsort -unique $nets] {
             if {![dict exists $track_nets $ch] || [lsearch -exact [dict get $track_nets $ch] $net] < 0} {
@@ -807,6 +818,8 @@ foreach {row_name row} $rows {
 # input keeps its neighbours at a distance.
 set track_order {
     lna {TANK_P TANK_N - l_GATE - VSS}
+    squarer_n {NS1 - NS2 - NA - NB - NTAIL - GNP_P - GNP_N - GNQ_P - GNQ_N -}
+    squarer_p {PS1 - PS2 - PA - PB - PTAIL - GPP_P - GPP_N - GPQ_P - GPQ_N -}
 }
 dict for {ch nets} $track_nets {
     set first {}
@@ -855,6 +868,60 @@ foreach {row_name row} $rows {
 set top_edge [expr {$y + 1.0}]
 set bottom_edge -1.0
 
+# ---------------------------------------------------------------- gate feeds
+
+puts "rx_core: gate feeds"
+set feed_level 0
+set feeds {}
+dict for {name at} $mim_at {
+    lassign $at cx cy w l net
+    set ch -1
+    dict for {c nets} $track_nets {
+        if {$net in $nets} {set ch $c}
+    }
+    if {$ch < 0} {error "rx_core: gate $net of $name meets no channel"}
+    set xs {}
+    foreach t [dict get $taps $ch $net] {lappend xs [lindex $t 0]}
+    set xg [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    # rise from the plate's edge nearest the gates
+    # (the generator centres the plate 0.73 um left of the cell's middle)
+    set xp [expr {$cx - 0.73}]
+    set xr [expr {$xp < $xg ? $xp + $w / 2.0 - 0.6 : $xp - $w / 2.0 + 0.6}]
+    # clear of the plates by the MIM spacing (capm.11)
+    set feed_y0 [expr {max($feed_y0, $cy + $l / 2.0 + 0.2 + 1.6)}]
+    lappend feeds [list $net $ch $cy $l $xr $xg]
+}
+# Metal4 verticals of different nets keep apart: the rises at the MIMs and
+# the drops into the channels, which move aside until they are clear.
+set taken {}
+foreach f $feeds {lappend taken [list [lindex $f 0] [lindex $f 4]]}
+foreach {slot_net slot_x} $slots {lappend taken [list $slot_net $slot_x]}
+set placed {}
+foreach f $feeds {
+    lassign $f net ch cy l xr xg
+    set step 0.8
+    set tries 0
+    while {1} {
+        set clear 1
+        foreach t $taken {
+            lassign $t other ox
+            if {$other ne $net && abs($ox - $xg) < $step} {set clear 0}
+        }
+        if {$clear} break
+        set xg [expr {$xg + ($tries % 2 == 0 ? 1 : -1) * ($tries + 1) * 0.4}]
+        incr tries
+    }
+    lappend taken [list $net $xg]
+    set yf [expr {$feed_y0 + $feed_level * $feed_pitch}]
+    incr feed_level
+    vwire metal4 $xr [expr {$cy + $l / 2.0 - 0.6}] $yf 0.4
+    via3 $xr $yf
+    hwire metal3 $yf [expr {min($xr, $xg) - 0.2}] [expr {max($xr, $xg) + 0.2}] 0.4
+    via3 $xg $yf
+    tap $ch $net $xg metal4 $yf
+    puts "rx_core: gate $net rises at x = [grid $xr], runs at y = [grid $yf] and drops at x = [grid $xg]"
+}
+
 # ---------------------------------------------------------------- wiring
 
 puts "rx_core: wiring"
@@ -862,7 +929,7 @@ puts "rx_core: wiring"
 # in the order listed; quiet bias nets part the correlator's outputs
 set spines {
     CORR_P VBN CORR_N VBP1 VCM VBP2 IB_CORR VCP VBP VBP_D VBP_T
-    PTAIL EN_RX_B EN_RX LINK LINK_B RESET RESET_B IDLE IDLE_B ZERO ZERO_B
+    PT EN_RX_B EN_RX LINK LINK_B RESET RESET_B IDLE IDLE_B ZERO ZERO_B
     MG_P MG_N MR_P MR_N EN_LNA_B QUIET INT STB INT_SLOW_B INT_LATE INT_B
     VBN1 VBN2
 }
