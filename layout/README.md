@@ -21,12 +21,19 @@ Devices sit in rows. A row of MOS devices and resistors has a channel of metal3 
 | Row, bottom to top | Devices |
 | --- | --- |
 | lna | Mpd, Rbias; Mcomp, Rmatch, the enable drivers; Mtrim1p, Mtrim0p, M1, M2, Rload, M4, M3, Mtrim0n, Mtrim1n, mirrored about Rload |
-| tank_mims | Cblk, Cmatch; C9 C8 C7 C6, Ctrim1p, Ctrim0p, C0, Ctrim0n, Ctrim1n, C10 C11 C12 C13, mirrored about C0; Cby; the squarer gates' spines between the coupling MIMs |
-| squarer_n | M48, M49, R8 to R11; cascodes; dummy, M50 M52 M53 M51 M51 M54 M55 M50 (common centroid), dummy; cascodes; R12 to R15 |
-| squarer_p | cascodes; dummy, M64 M66 M67 M65 M65 M68 M69 M64 (common centroid), dummy; cascodes |
+| tank_mims | Cblk, Cmatch; C9 C8 C7 C6, Ctrim1p, Ctrim0p, C0, Ctrim0n, Ctrim1n, C10 C11 C12 C13, mirrored about C0; Cby |
+| squarer_n | R9, R8, M48, M49, M60, M58, M56; dummy, M50 M52 M53 M51 M51 M54 M55 M50 (common centroid), dummy; M57, M59, M61, R12, R13 |
+| squarer_p | R11, R10, M74, M72, M70; dummy, M64 M66 M67 M65 M65 M68 M69 M64 (common centroid), dummy; M71, M73, M75, M63, R14, R15 |
 | logic_n, logic_p | the phase logic's NMOS and PMOS |
 | memory_n, memory_p, memory_mims | the current memories, the P side mirrored against the N side; C14 and C15 side by side |
-| bias_n, bias_p, bias_resistors, bias_mims | the correlator's bias ladders (folded high-resistance poly), C1, C3, C5 and the 30 um bias MIMs |
+| bias_n, bias_p, bias_resistors, bias_mims | the correlator's bias ladders (folded high-resistance poly), M62, C1, C3, C5 and the 30 um bias MIMs |
+
+The squarer runs at 4 GHz on about 10 uA a device, so its internal nodes and gates are wired to keep their capacitance small:
+
+- The coupling MIMs C6 to C13 keep their bottom plates on the tank's tracks, but their top plates (the squarer's gates) do not drop into the lowest channel. Each rises on metal4 from the plate's edge nearest its gates into the free space above the tank's small MIMs, runs across on metal3 at a level of its own (1.5 um apart, 1.6 um clear of the MIMs) and rises again on metal4 to its gates' track. The log prints where each one runs.
+- In the squarer channels the internal nodes (NS1, NS2, NA, NB, NTAIL and their PMOS counterparts) take the lowest tracks, then the gates, each with an empty track beside it; `track_order` sets this.
+- The gate bias resistors R8 to R15 sit in the squarer rows beside the devices they bias, drawn in six segments so that they are no taller than necessary.
+- M63 sits beside the PMOS pair, so that PTAIL stays in the squarer_p channel; PT, the node between M62 and M63, takes the spine instead.
 
 The LNA's input (RF_G on Cblk) and the tank lie in the lowest channel. TANK_P and TANK_N leave on metal4 at the bottom edge, under the tank; RF_G leaves on metal3 at the left edge. The inductors and the tank's centre tap stay outside.
 
@@ -59,20 +66,24 @@ A new device or net goes into its row with its nets in the order drain, gate, so
 
 ## Results
 
-From `signoff run signoff/rx_core.toml` on this layout: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched (174 schematic devices; the extraction holds 335 fingers and segments before merging).
+From `signoff run signoff/rx_core.toml` on this layout: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched.
 
 | Figure | Value |
 | --- | --- |
-| Size | 237.1 x 311.6 um; signoff's rx_core.area_um2 = 73132 |
-| Extracted wiring, whole core | 3292 fF |
-| Wiring on TANK_P, TANK_N | 77.8 fF, 75.8 fF (about 22 and 27 fF to VSS; the rest is MIM fringe to the squarer gates and to the other tank side, and the cascodes' own stripes) |
-| Wiring on CORR_P, CORR_N | 86.1 fF, 98.1 fF |
+| Area | signoff's rx_core.area_um2 = 68996 |
+| Extracted wiring, whole core | 2943 fF |
+| Wiring on TANK_P, TANK_N | 69.2 fF, 66.5 fF |
+| Wiring on CORR_P, CORR_N | 91.6 fF, 103.3 fF |
+| Wiring on NS1, NS2, NA, NB | 11.4, 10.9, 13.5, 14.1 fF |
+| Wiring on PS1, PS2, PA, PB | 17.1, 17.1, 17.6, 18.3 fF |
+| Wiring on NTAIL, PTAIL | 20.3, 35.4 fF |
+| Wiring on the squarer's gates | 23 to 33 fF, of which 4 to 8 fF is each MIM's own fringe to its tank plate |
 
 | Corner | lna_wakeup, settle_ns (at most 1) | Gain at 4 GHz, trim code 0 to 3 (dB) |
 | --- | --- | --- |
-| tt | 0.91 | 23.1, 22.1, 20.6, 19.5 |
-| ss_hot | 0.92 | 20.8, 19.3, 17.6, 16.4 |
-| ss_cold | 0.92 | 22.0, 20.5, 18.8, 17.6 |
-| ff_cold | 0.83 | 27.0, 26.5, 25.5, 24.8 |
+| tt | 0.93 | 30.1, 30.4, 30.7, 30.8 |
+| ss_hot | 0.93 | 30.2, 30.5, 30.7, 30.7 |
+| ss_cold | 0.94 | 31.4, 31.7, 31.9, 31.9 |
+| ff_cold | 0.93 | 31.8, 32.0, 32.1, 32.2 |
 
-On the extracted core the tank resonates below 4 GHz at every corner, so the trim search always picks code 0; on the schematic it picks code 3. With C0 taken out of the extracted netlist by hand, the search picks code 2 at tt (23.6 dB, settling 0.83 ns) and at ss_hot (22.4 dB, settling 1.03 ns): the layout adds about as much capacitance to the tank as C0 does, and resizing C0 and the trim is the schematic's to settle.
+The squarer's nodes are still two to four times above what it needs at 4 GHz: in the receiver at tt (`signoff sim signoff/moipul.toml quick --corner tt`) the extracted core integrates 7.4 mV in 5 ns against about 35 mV on the schematic, and decodes one frame of two.
