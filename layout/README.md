@@ -60,7 +60,7 @@ The table `sizes` at the top of `rx_core.tcl` holds every device under its schem
 
 A device split for common centroid (M50, M51, M64, M65) appears once in the table; its halves in the rows are `NAME.a` and `NAME.b`, and each takes half of W and of the fingers, so keep the fingers even. Dummies are `dummy.n` and `dummy.p`.
 
-Rows stack by their drawn heights, so a taller device never overlaps; a wider one pushes its neighbours right. Two numbers keep the tank aligned and want a look after a large change: the `gap` in the lna row centres Rload under C0, and `row_origin` centres the squarer rows over C0. The log prints each row's extent and any net that lacks a spine or a spine that would cross a MIM; `signoff extract` then tells you whether the layout still matches.
+Rows stack by their drawn heights, so a taller device never overlaps; a wider one pushes its neighbours right. Two numbers keep the tank aligned and want a look after a large change: the `gap` in the lna row centres Rload under C0, and `row_origin` places the squarer rows: squarer_n centres its quad over Rload, squarer_p ends where squarer_n does, so that the spines at the right stay close. The log prints each row's extent and any net that lacks a spine or a spine that would cross a MIM; `signoff extract` then tells you whether the layout still matches.
 
 A new device or net goes into its row with its nets in the order drain, gate, source (resistor: its two ends; MIM: top plate, bottom plate). A net that then meets a second channel needs a spine: add it to `spines`.
 
