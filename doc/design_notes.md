@@ -78,6 +78,67 @@ A beta multiplier at about 2.75 uA per branch with a 22 um res_high_po resistor,
 
 With the first-cut LNA current the buffer held VCM to 2.9 mV between frame starts (46 mV within a frame); the stronger LNA of this design brings more charge into VCM, and the buffer does not return it within the frame.
 
+## Drawn core
+
+rx_core (the LNA and the correlator) is drawn by `layout/rx_core.tcl` in Magic from the kit's device generators, in rows with a channel of metal3 tracks above each row; `layout/README.md` is its guide. It is DRC clean in KLayout's deck and Magic's full rules and matches the schematic in LVS. The receiver sign-off simulates its capacitance extraction in place of the lna and correlator schematics.
+
+The extraction showed what the schematic's wire-load estimates (2 fF on inner nets, 10 fF on the tank and the squarer gates) hid:
+
+| net | estimate | extracted (signoff extract, this layout) |
+|---|---|---|
+| TANK_P, TANK_N | 10 fF | 69, 67 fF |
+| CORR_P, CORR_N | 2 fF | 92, 103 fF |
+| squarer gates (GNP, GNQ, GPP, GPQ) | 10 fF | 23 to 33 fF |
+| squarer inner nodes (NS1, NS2, NA, NB, PS1, PS2, PA, PB) | 2 fF | 11 to 18 fF |
+| squarer tails (NTAIL, PTAIL) | 2 fF | 20, 35 fF |
+| phase logic nets (RESET, LINK, ZERO, QUIET) | 2 fF | 50 to 105 fF |
+
+The squarer is a Gilbert quad at about 10 uA a device, so a few tens of fF on an inner node puts its pole below 4 GHz. On the extracted core the receiver integrates 7.4 mV for the 5 ns echo at tt, against 35 mV on the schematic core (quick, tt), and misses the echo frame. The rows that count DET therefore fail on the extracted core. The inner nodes need the squarer drawn as a compact cell with shared diffusion and local straps, which the row-and-channel method of the script does not give; the CORR nodes need short, symmetric and shielded wiring. The phase logic's minimum-size gates also drive 50 to 105 fF each. A scratch run with them four times wider did not bring the integral back, which points at the squarer's own nodes.
+
+The drawn tank carries about 60 fF more than the schematic on each side. The LNA was re-centred for it: the tank halves went from 5.5 to 3.7 nH, the load from 3.0 to 1.4 kohm, Cmatch from 63 to 20 fF and Mcomp from 10.8 to 8 um. On the extracted core the gain at 4 GHz is 30.8 dB at tt (trim code 3) and the wake-up 0.93 to 0.94 ns at every corner.
+
+Attempts on the extracted wake-up at ss_hot (wake, longest of four carrier phases):
+
+| attempt | change | settle_ns |
+|---|---|---|
+| 1 | tank re-centred, Mcomp 10.8 um, load 2.0 kohm | 1.13 |
+| 2 | Mcomp 8 um | 1.00 |
+| 3 | Mcomp 8 um, load 1.4 kohm (loaded Q about 3) | 0.93 |
+
+Wider Mcomp (13.5 and 16 um) gave 1.38 ns, narrower (5.5 um) 1.12 ns: the compensation trades the 90 and 270 degree carrier phases against each other.
+
+## Decision noise and the threshold margin
+
+The squarer's output current noise is 2.9 to 3.0 pA/rtHz across CORR at tt (.noise with the nodes integrating), and the input noise 1.45 to 1.6 nV/rtHz at RFIN. The benches inject both as seeded white noise on a time grid, the squarer's through the auto-zero too, so the memory freezes its share of the noise as the circuit would. The hold capacitors' kT/C is not injected yet (`hold_ktc_amps` is zero in the runner). The frames bench prints the noise at AMP_OUT at the latch instant as the deviation, over its nine frames, of the noisy run's AMP_OUT less the noise-free run's; this is an estimate from injected noise, within about 25% with nine frames.
+
+With the tank swing of this design the schematic core gave, in the frames run at commit 360b17d (schematic, before the drawn core):
+
+| corner | noise at AMP_OUT | weakest step | step-to-noise | DET on echoes, false frames (0.03 V margin) |
+|---|---|---|---|---|
+| tt | 45.5 mV | 550 mV | 12.1 | 6, 2 |
+| ss_hot | 40.3 mV | 358 mV | 8.9 | 6, 0 |
+| ss_cold | 54.5 mV | 385 mV | 7.1 | 6, 2 |
+| ff_cold | 31.5 mV | 662 mV | 21.0 | 6, 2 |
+
+The margin was then set from the allocation: 3 sigma of the comparator offset (3 x 4.8 mV), the spread (10 mV), the kickback error (5 mV) and 3.7 sigma of about 45 mV of noise make about 195 mV, so the margin is 0.2 V for every corner. With it the schematic core gave 6 of 6 echoes and no false frame at tt (frames at commit 360b17d, tt).
+
+## Benches and CPU time
+
+The first cut's noise sources set a breakpoint every 10 ps over the whole run. The runner now writes the noise as PWL sources on a grid of its own: 9.73 ps steps from 0.2 ns before an echo to 0.2 ns after it, 38.92 ps while the LNA is on (1.8 to 9.6 ns), 97.3 ps through the auto-zero (-5 to 1.8 ns), and none between frames, where the transient may take steps of up to 1 ns. No grid point falls within 0.5 ps of the 100 ps grid of the control edges. The input noise is scaled up by (x/sin x)^2, with x = pi f dt at 4 GHz, because linear interpolation between samples lowers its density there.
+
+The grid does not move the figures. The quick deck's noise-free frames at tt on the schematic core gave (scratch runs of that deck, one at a time):
+
+| grid | CPU | AMP_OUT, echo frame | AMP_OUT, silent frame | integral of the echo |
+|---|---|---|---|---|
+| 9.73 ps everywhere, 10 ps maximum step (first cut) | 92 s | 1.6423 V | 0.97012 V | 133.26 mV |
+| 9.73 / 19.46 / 97.3 ps, 200 ps maximum step | 25 s | 1.6424 V | 0.97025 V | 133.30 mV |
+| 9.73 / 38.92 / 97.3 ps, 200 ps maximum step (used) | 21 s | 1.6424 V | 0.97047 V | 133.34 mV |
+| 9.73 / 38.92 / 97.3 ps, 1 ns maximum step (used) | 32 s, machine loaded | 1.6424 V | 0.97048 V | 133.34 mV |
+
+A 19.46 ps fine step lowered the integral by 1.1%, so the fine step stays at 9.73 ps. The budget figures (steps, droop, spread, hold change) come from a deck without noise or logic; DET is counted in the deck with both. The transient decks use the KLU solver (18% faster on the extracted core in a scratch comparison); the search deck keeps the default solver because KLU breaks .noise.
+
+The extracted core (about 340 devices and 1,400 coupling capacitors) takes about 2.3 times the CPU of the schematic core: quick took 146 s against 61 s at tt.
+
 ## Budgets
 
 The first cut stands against the budgets of the plan as follows. Block figures are from the block benches at tt unless a corner is named; whole-receiver figures are in the README.
