@@ -91,9 +91,9 @@ The extraction showed what the schematic's wire-load estimates (2 fF on inner ne
 | squarer gates (GNP, GNQ, GPP, GPQ) | 10 fF | 23 to 33 fF |
 | squarer inner nodes (NS1, NS2, NA, NB, PS1, PS2, PA, PB) | 2 fF | 11 to 18 fF |
 | squarer tails (NTAIL, PTAIL) | 2 fF | 20, 35 fF |
-| phase logic nets (RESET, LINK, ZERO, QUIET) | 2 fF | 50 to 105 fF |
+| phase logic nets (RESET, LINK, LINK_B, ZERO, QUIET) | 2 fF | 53 to 113 fF |
 
-The squarer is a Gilbert quad at about 10 uA a device, so a few tens of fF on an inner node puts its pole below 4 GHz. On the extracted core the receiver integrates 7.4 mV for the 5 ns echo at tt, against 35 mV on the schematic core (quick, tt), and misses the echo frame. The rows that count DET therefore fail on the extracted core. The inner nodes need the squarer drawn as a compact cell with shared diffusion and local straps, which the row-and-channel method of the script does not give; the CORR nodes need short, symmetric and shielded wiring. The phase logic's minimum-size gates also drive 50 to 105 fF each. A scratch run with them four times wider did not bring the integral back, which points at the squarer's own nodes.
+The squarer is a Gilbert quad at about 10 uA a device, so a few tens of fF on an inner node puts its pole below 4 GHz. On the extracted core the receiver integrates 7.4 mV for the 5 ns echo at tt, against 35 mV on the schematic core (quick, tt), and misses the echo frame. The rows that count DET therefore fail on the extracted core. The inner nodes need the squarer drawn as a compact cell with shared diffusion and local straps, which the row-and-channel method of the script does not give; the CORR nodes need short, symmetric and shielded wiring. The phase logic's minimum-size gates also drive 53 to 113 fF each. A scratch run with them four times wider did not bring the integral back, which points at the squarer's own nodes.
 
 The drawn tank carries about 60 fF more than the schematic on each side. The LNA was re-centred for it: the tank halves went from 5.5 to 3.7 nH, the load from 3.0 to 1.4 kohm, Cmatch from 63 to 20 fF and Mcomp from 10.8 to 8 um. On the extracted core the gain at 4 GHz is 30.8 dB at tt (trim code 3) and the wake-up 0.93 to 0.94 ns at every corner.
 
