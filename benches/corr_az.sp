@@ -1,5 +1,8 @@
 * Correlator auto-zero and integration
 
+* The correlator alone, from its schematic: the drawn rx_core holds it flat.
+.include build/xschem/correlator.spice
+
 * supplies and bias
 VDD VDD 0 {vdd}
 VSS VSS 0 0
