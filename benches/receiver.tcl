@@ -33,8 +33,9 @@ set coarse_step 97.3e-12
 set medium_step 38.92e-12
 set fine_step 9.73e-12
 
-# Sparse solver line of the transient decks
-set transient_solver ".options klu"
+# Solver line of the transient decks. KLU was 18% faster on one extracted
+# deck but lost the initial timepoint on another, so the default solver stays.
+set transient_solver ""
 
 # Hold capacitor kT/C through the memory devices, differential, per frame
 set hold_ktc_amps 0
@@ -598,8 +599,7 @@ proc main {bench} {
     puts "trim_code = $code"
     set parameters [format "trim0_code=%d trim1_code=%d" [expr {$code % 2}] [expr {$code / 2}]]
 
-    # budget deck: the frames without noise and without the logic. KLU
-    # speeds the transients up but breaks .noise, so only these decks use it.
+    # budget deck: the frames without noise and without the logic
     set budget [dict get $options budget]
     if {$budget} {
         run_deck budget [deck_text $root $bench $frames $options $parameters \

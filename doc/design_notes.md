@@ -135,7 +135,7 @@ The grid does not move the figures. The quick deck's noise-free frames at tt on 
 | 9.73 / 38.92 / 97.3 ps, 200 ps maximum step (used) | 21 s | 1.6424 V | 0.97047 V | 133.34 mV |
 | 9.73 / 38.92 / 97.3 ps, 1 ns maximum step (used) | 32 s, machine loaded | 1.6424 V | 0.97048 V | 133.34 mV |
 
-A 19.46 ps fine step lowered the integral by 1.1%, so the fine step stays at 9.73 ps. The budget figures (steps, droop, spread, hold change) come from a deck without noise or logic; DET is counted in the deck with both. The transient decks use the KLU solver (18% faster on the extracted core in a scratch comparison); the search deck keeps the default solver because KLU breaks .noise.
+A 19.46 ps fine step lowered the integral by 1.1%, so the fine step stays at 9.73 ps. The budget figures (steps, droop, spread, hold change) come from a deck without noise or logic; DET is counted in the deck with both. The KLU solver was 18% faster on one extracted deck, but on the next layout it lost the initial timepoint ("timestep too small" at time zero), so every deck keeps the default solver.
 
 The extracted core (about 340 devices and 1,400 coupling capacitors) takes about 2.3 times the CPU of the schematic core: quick took 146 s against 61 s at tt.
 
