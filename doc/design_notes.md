@@ -199,13 +199,28 @@ Each missed budget above has had one design attempt, recorded here:
 | benches | `<` and `>` in ngspice control lines wrote files | the control language reads them as redirection | `lt`, `gt`, `ge` |
 | benches | a tran started from the AC operating point (LNA on) and jumped at t = 0 | a source with a transient function uses its DC value for the operating point | DC values are parameters: on for AC and noise, the time-zero values for transients |
 
+## Crossed corners
+
+`make crossed` runs each block's shortest bench, outside CI, at crossings that the specification's ranges allow: fast and hot at low supply (ff, 1.71 V, 85 C, passives low), fast and cold with passives high, slow and hot or cold with passives low, and the skewed processes (sf at 1.71 V and 85 C, fs at 1.89 V and -20 C). The configuration is `benches/crossed/crossed.toml`; the sign-off corners stay those of the locked limits. These runs were made on the schematic blocks of this design before the drawn core was merged into the receiver sign-off.
+
+| bench | result at the crossed corners |
+|---|---|
+| lna_ac | met everywhere: reject_2g4 14.4 to 15.7 dB, reject_5g5 11.3 to 13.2 dB, S11 -22.6 to -14.0 dB (worst ff_cold_rc_high) |
+| lna_stab | met everywhere: 69.3 to 76.1 dB of decay |
+| kickback | kickback_error 5.99 mV at ff_cold_rc_high, past the 5 mV of the project row (-3.0 to +3.5 mV elsewhere); amp5t gain 17.3 dB at ff_hot_low, under its 18 dB floor |
+| corr_az, powerup | not run: they wait for the correlator of the next design step |
+
+The kickback miss at fast transistors with slow passives is listed here and not fixed: the charge-return devices were tuned at the four locked corners, and the crossed corner moves the VTH filter's time constant against them.
+
 ## Open problems
 
-These are the causes behind the pending rows, as far as the whole run and the block benches show them.
+These are the causes behind the pending rows, as far as the runs of this design show them.
 
-- Squarer noise. The estimate from `.noise` (search deck of the quick bench at tt) is about 0.7 uA rms per 9.73 ps step across the integrating nodes, which integrates to a few mV on 48 fF and reaches tens of mV at AMP_OUT, against the 30 mV margin. The memory cells also sample this noise at the end of auto-zero. The fix is more integration capacitance with proportionally more squarer current, which the 0.1 mA budget does not cover at present.
-- Mismatch. On 6 of 8 samples the no-echo integral after auto-zero is tens of mV, and amp5t's own offset moves AMP_OUT by up to several hundred mV (sample 8 trims VTH to 1.48 V, sample 4 to 0.48 V), which puts the StrongARM's preamplifier outside its input range. Both the auto-zero residual and amp5t's offset must come down before the threshold trim can serve.
-- Slow corners. At ss_hot the correlator integral is short and the 3 ns and 5 ns echoes are missed. At ss_cold the powerup bench sees no DET although frames detects every echo; the cause is not found yet.
-- Hold. After the wider hold gates, CORR's common mode still rises by about 50 mV at the strobe and AMP_OUT falls by about 27 mV at tt, which the threshold read at 9.1 ns does not see.
+- Drawn squarer. On the extracted core the squarer's inner nodes carry 11 to 35 fF and its gates 23 to 33 fF, which puts their poles below 4 GHz; the receiver integrates 7.4 mV for the 5 ns echo at tt against 35 mV on the schematic core and counts no echo. Every row that counts DET fails on the extracted core for this reason. The squarer needs a compact drawn cell (shared diffusion, local straps, coupling MIMs beside their gates), and its wire-load estimates in the schematic must then follow the extraction.
+- Repeatability. On the schematic core the no-echo AMP_OUT moves by 50 mV at tt between the threshold frame and later frames, and by up to 412 mV over mismatch samples: the auto-zero does not settle within its 7 ns, and VCM moves by 28 mV between frame starts with this LNA's current.
+- Auto-zero settling. corr_az leaves 0.114 uA at tt and -0.203 uA at ss_hot after a 0.2 V start; the differential step is not in the bench yet.
+- Comparator offset. Sigma 4.8 mV over 8 samples against 3 mV; every larger preamplifier tried cost amp5t bandwidth at ss_hot or kickback error.
+- ready at ss_cold. The correlator's VBP node (230 um of poly onto a 30 um MIM) is still 177 mV off its idle value at the first frame, 1 us after power-down is released; it settles by about 2 us.
+- Idle current. 48 uA at tt against the plan's 15 uA: IB_CORR takes 10.8 uA, the VB_LNA reference 13.8 uA and the VCM buffer 6.5 uA. The energy per pulse stays under its limit.
 
-The leaf schematics were first written as text from device lists and checked net by net against the netlists that xschem writes; they are the maintained source and open in xschem.
+The leaf schematics of lna, amp5t, strongarm and bias_gen are drawn in their topology with wires; the correlator's is still the first cut's grid of labelled devices.
