@@ -141,31 +141,28 @@ The extracted core (about 340 devices and 1,400 coupling capacitors) takes about
 
 ## Budgets
 
-The first cut stands against the budgets of the plan as follows. Block figures are from the block benches at tt unless a corner is named; whole-receiver figures are in the README.
+This design stands against the revised budgets of the plan as follows. Block figures come from the block benches on the schematic; receiver figures are in the README.
 
-| budget | plan | first cut | status |
+| budget | plan | this design | status |
 |---|---|---|---|
-| LNA gain at the best code, tt / floor | 22 dB / 19 dB | 24.8 dB at tt, 24.7 dB at ss_hot | met |
-| integral of the 5 ns echo, tt / floor (40 mV tank) | 40 mV / 16 mV | 17.0 mV at tt, 11.1 mV at ss_hot | missed |
-| integration capacitance per node | at most 50 fF | 48.5 fF at tt, 51.8 fF at ff_cold | missed at ff_cold |
-| node time constant | at least 20 ns | 19.7 ns at tt, 15.7 ns at ff_cold | missed |
-| droop of the 3 ns echo | at most 15% | 16.2% at tt, 19.9% at ff_cold | missed |
-| amp5t gain and bandwidth, tt / floor | 20 dB, 1.5 GHz / 18 dB, 1 GHz | 20.4 dB, 1.63 GHz at tt; 18.7 dB at ff_cold; 1.11 GHz at ss_hot | met |
-| comparator offset sigma | at most 6 mV | 7.1 mV (8 samples at tt) | missed |
-| systematic kickback error | at most 5 mV | -0.8 mV at tt, up to 4.6 mV at ss_hot and ff_cold | met |
-| squarer residual after auto-zero | at most 0.05 uA | 0.048 uA at tt, 0.25 uA at ss_cold | missed at corners |
-| LNA current | at most 6 mA | 2.3 mA at tt, 3.5 mA at ff_cold | met |
-| idle current, bias_gen and references | at most 40 uA | 51 uA at tt | missed |
-| correlator current | at most 0.1 mA | 93 uA with EN_RX high, 6.7 uA with it low | met while on |
-| energy per pulse | at most 230 pJ | see the README | met at tt |
+| LNA gain at the best code, tt / floor | 22 dB / 19 dB, more as the step-to-noise ratio needs | 30.8 dB at tt on the extracted core (33.5 dB on the schematic with 5.5 nH halves) | met |
+| LNA current | at most 9 mA | 5.5 mA at tt, 8.1 mA at ff_cold (both sides) | met |
+| step-to-noise ratio of the weakest echo | about 10 at every corner | 7.1 at ss_cold, 8.9 at ss_hot, 12.1 at tt (schematic core, 0.03 V margin run) | missed at the ss corners |
+| droop of the 3 ns echo | at most 15% | 32% at tt, 68% at ss_cold (schematic core) | missed |
+| spread of the no-echo AMP_OUT | at most 10 mV | 50 mV at tt, up to 412 mV over mismatch (schematic core) | missed |
+| comparator offset sigma | at most 3 mV | 4.8 mV | missed |
+| systematic kickback error | at most 5 mV | -3.9 to +3.2 mV | met |
+| amp5t gain and bandwidth, floor | 18 dB, 1 GHz | 18.6 dB at ff_cold, 1.16 GHz at ss_hot | met |
+| squarer residual after auto-zero | at most 0.05 uA | 0.114 uA at tt, -0.203 uA at ss_hot | missed |
+| idle current | at most 15 uA | 48 uA at tt | missed |
+| energy per pulse | at most 230 pJ | 188.7 pJ at tt (schematic core, energy bench) | met |
 
-Each missed budget above has had one design attempt, recorded here:
+Attempts on the missed budgets in this design:
 
-- Integral. Attempt 1: the first quad sizes gave 5 to 10 times too little signal; resizing to lvt 4/0.15 pairs and quads and raising the current brought it to 17 mV at tt. The remaining gap needs about twice the squarer current, which is over the 0.1 mA budget, or more LNA gain. The LNA already gives 24.8 dB (55 mV at the tank for -40 dBm), so the in-system integral is larger than the block bench's 40 mV-tank figure.
-- Node time constant and droop. Attempt 1: a wider PMOS output switch and an lvt 0.5 um PMOS cascode raised the time constant from 4 to 8 ns to 19.7 ns at tt.
-- Comparator offset. Attempt 1: larger preamplifier devices (W = 6 or L = 0.4) pushed amp5t below 1 GHz and widened the kickback spread, so the 4/0.3 pair was kept at 7.1 mV.
-- Idle current. The VB_LNA branch alone carries 20 uA by the interface; no attempt has been made yet.
-- Auto-zero residual at the corners. Attempt 1: the idle preset of the nodes and memory gates to VCM removed the undefined start state; the loop's time constant of about 2 ns sets the remaining residual.
+- Step-to-noise ratio. Attempt 1 (first cut): squarer current, limited by moderate inversion. Attempt 2: tank swing, +8.5 dB of LNA gain (5.5 nH halves, 60 um input devices at 2.5 mA): the ratio went from about 2 to 7.1 to 21 over the corners. Attempt 3, the drawn tank: its 60 fF per side took the halves back to 3.7 nH and the gain to 30.8 dB at tt.
+- Comparator offset. Attempt 1 (first cut): pair 6 um or L 0.4 um. Attempt 2: pair 8/0.5 (2.97 mV, but amp5t fell to 0.887 GHz at ss_hot and the latch missed 0.9 ns). Attempt 3: latch inputs 6/0.3 (2.85 mV), pair 12/0.5 (3.08 mV), weaker loads 2/0.7 (2.49 mV, slow at ss_cold away from 0.9 V), a constant-current tail (1.10 ns at ss_cold), pair 6/0.4 with 2/0.7 loads (3.06 mV, kickback -17 to -24 mV), larger charge-return devices (kickback +3.9 to +6.2 mV, 0.88 GHz). The first-cut comparator was kept.
+- Idle current. Attempt 1: IB_AMP from 10 to 2.76 uA, the VCM divider from 6 to 1.4 uA with a buffer, the VB_LNA reference from 20 to 2.76 uA (37 uA in all). Attempt 2: the VB_LNA reference had to return to the LNA's current density (13.8 uA), because the LNA's input devices mirror it; 48 uA.
+- Spread, droop and auto-zero residual. The correlator's auto-zero, hold and bias nodes are being resized with the node capacitance, the differential step of corr_az and a slower final auto-zero phase; that work has not reached the design yet.
 
 ## Design failures
 
