@@ -428,11 +428,13 @@ proc budget_figures {frames records} {
             dict lappend steps $delay $step
             set integral [expr {1e3*([dict get $record hold] - [dict get $record start])}]
             if {$delay == 3} {
+                # an integral that has not risen by 5.5 ns counts as lost
                 set rise [expr {[dict get $record mid] - [dict get $record start]}]
                 if {$rise <= 0} {
-                    fail "no integral by 5.5 ns in frame $k"
+                    dict lappend droops 3 100.0
+                } else {
+                    dict lappend droops 3 [expr {100*([dict get $record mid] - [dict get $record hold])/$rise}]
                 }
-                dict lappend droops 3 [expr {100*([dict get $record mid] - [dict get $record hold])/$rise}]
             }
             if {$delay == 5} {
                 dict lappend integrals 5 $integral

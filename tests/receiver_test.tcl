@@ -198,10 +198,9 @@ check "worst values do not depend on the order" {
     [dict get $reversed step_3ns_mv] == [dict get $budget step_3ns_mv]
     && [dict get $reversed droop_3ns_pct] == [dict get $budget droop_3ns_pct]
     && [dict get $reversed echo_over_vth_mv] == [dict get $budget echo_over_vth_mv]}
-refuses "an echo with no integral by 5.5 ns fails" {
-    budget_figures {{echo 3 0}} [frame_records [join [list \
-        [frame_line 0 -1 0.9 0.93 0 0 0 0 0.9] [frame_line 1 -1 0.9 0.93 0.01 0.005 0.004 0.004 0.9]] "\n"] 2]
-}
+set lost [budget_figures {{echo 3 0}} [frame_records [join [list \
+    [frame_line 0 -1 0.9 0.93 0 0 0 0 0.9] [frame_line 1 -1 0.9 0.93 0.01 0.005 0.004 0.004 0.9]] "\n"] 2]]
+check "an echo with no integral by 5.5 ns counts as fully lost" {[dict get $lost droop_3ns_pct] == 100.0}
 
 puts "tests: noise figures"
 # noisy minus quiet: +10, -10, +10, -10 mV has a sample deviation of 11.55 mV

@@ -195,6 +195,18 @@ Attempts on the missed budgets in this design:
 | logic | DET and RX_DATA stayed low in the first co-simulation | d_cosim fills a vector port from its most significant bit, so CLK landed on the COMP bit | the co-simulation wrapper declares its vectors [0:3] and [0:1], so the first bridge node is bit 0 |
 | benches | `<` and `>` in ngspice control lines wrote files | the control language reads them as redirection | `lt`, `gt`, `ge` |
 | benches | a tran started from the AC operating point (LNA on) and jumped at t = 0 | a source with a transient function uses its DC value for the operating point | DC values are parameters: on for AC and noise, the time-zero values for transients |
+| correlator, drawn | receiver detected nothing on the drawn core | the squarer's inner nodes and gates carry 11 to 35 fF of wiring, so their poles fall below 4 GHz | open: the squarer needs a compact drawn cell; local gate feeds and rows took the inner nodes from 20 to 28 fF down to 11 to 18 fF |
+| LNA | tank peaked at 3.46 GHz and S11 was -6.9 dB on the drawn core | about 60 fF of wiring and MIM fringe per tank side, 21 fF on GATE and 23 fF on RF_G | tank halves 3.7 nH, load 1.4 kohm, Cmatch 20 fF |
+| LNA | wake-up 1.13 ns at ss on the drawn core | a higher loaded Q with the re-centred tank, and Mcomp sized for the schematic's kick | Mcomp 8 um and a 1.4 kohm load: 0.93 to 0.94 ns |
+| LNA | the LNA's current fell to a quarter when the VB_LNA reference was cut to 2.76 uA | the input devices mirror the reference diode's current density | reference diode 0.42/0.15 at 33 uA/um (13.8 uA) |
+| bias_gen | VCM drifted by +12, +9 and +6.5 mV in successive frames | the resistive divider could not return the charge that the correlator dumps into VCM | always-on buffer on a filtered divider; 2.9 mV between frames with the first-cut LNA, 28 mV with this LNA (open) |
+| amp5t | IB_AMP stepped by 7.5 mV between frame starts | the tail switch on the source side pulled charge from the reference | switch on the drain side, matching switch in the reference |
+| strongarm | the offset bench read 3.7 mV of false offset | an ideal source on AMP_OUT against VTH's 10 kohm and 1 pF | equal source impedances on both inputs |
+| layout | LVS saw wrong widths and lengths | Tcl integer division in the size table (18/4) | floating-point division |
+| layout | two nets shorted through one metal4 spine | a free spine landed in another net's slot | free spines step over the slots |
+| layout | tank wiring 210 fF and wake-up 3.5 to 5 ns | every shared net on a spine at the far right | the tank and the LNA share one channel with their MIMs above them |
+| benches | "timestep too small" at time zero on the drawn core | the KLU solver, which had been 18% faster on the previous extraction | the default solver in every deck |
+| benches | a frames run on the drawn core printed no DET count | the runner stopped on a 3 ns echo whose integral had not risen by 5.5 ns | such an echo counts as 100% droop and the run goes on |
 
 ## Crossed corners
 
