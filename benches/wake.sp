@@ -84,7 +84,7 @@ set worst = 0
 foreach phase 0 90 180 270
   alterparam phase = $phase
   reset
-  tran 1p 8.2n 0 1p
+  tran 5p 8.2n 0 5p
   let tend = time[length(time) - 1]
   let settle = 99
   if tend > 8.19n
