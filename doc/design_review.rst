@@ -152,21 +152,25 @@ and G1 to G5 from a further review of the revised plan against the same logs.
      - Over mismatch the no-echo AMP_OUT moved by up to 150 mV from frame to frame,
        because the auto-zero did not settle and slow bias nodes carried state.
      - fatal
-     - Auto-zero sized with the integrating capacitance; bias outputs that settle
-       within a frame.
+     - VCM held by a buffer, so the correlator's dumps no longer build up over a
+       frame train; the auto-zero's resizing with the node capacitance is open
+       (pending rows noecho_spread and auto_zero_step_up/down).
      - noecho_spread and noecho_spread_mismatch (at most 10 mV, noise-free run);
        corr_az differential and common-mode steps
    * - F4
      - The integral moved 8 to 10 mV from 9.0 to 9.3 ns, so the decision was not
        taken on the level the trim read.
      - serious
-     - Hold steering sized so that the integral stops at the strobe.
+     - AMP_OUT minus VTH at the latch instant is printed for every frame; the
+       hold steering is not resized yet (hold_change_mv 3 to 6 mV on the
+       extracted core, frames).
      - frames prints hold_change_mv and, for every frame, AMP_OUT minus VTH at the
        latch instant
    * - F5
      - The leaf schematics were grids of labelled devices without wires.
      - serious
-     - Every leaf redrawn in its topology with wires and port labels.
+     - lna, amp5t, strongarm and bias_gen redrawn in their topology with wires
+       and port labels; the correlator's redraw is open.
      - the schematics; netlists compared as sorted device lines before and after
        each redraw
    * - F6
@@ -188,16 +192,18 @@ and G1 to G5 from a further review of the revised plan against the same logs.
        variance, plus kT/C of its hold capacitors.
      - serious
      - The frames benches inject the squarer noise through the auto-zero as well,
-       so the memory freezes it as the circuit would; the hold capacitors' kT/C
-       enters as a per-frame current.
+       so the memory freezes it as the circuit would. The hold capacitors' kT/C
+       has a per-frame current source in the runner, set to zero until the
+       memory is resized; the slower final auto-zero phase is open.
      - frames noise_mv, which includes the frozen term
    * - G3
      - The auto-zero's time constant on several hundred fF left half of its start
        error, and the reset switch settled only 60 to 87%.
      - serious
-     - Memory gm, hold capacitance and reset switch sized with the node
-       capacitance.
-     - auto_zero_step rows and the differential step at every corner
+     - Memory gm, hold capacitance and reset switch to be sized with the node
+       capacitance, which the drawn core raised by 90 to 100 fF a node; open.
+     - auto_zero_step rows at every corner; the differential step is not in
+       corr_az yet
    * - G4
      - The 30 mV margin was over-allocated once the comparator's own offset stays
        after the trim.
