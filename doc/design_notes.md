@@ -1,6 +1,6 @@
 # Moipul design notes
 
-These notes describe the first-cut transistor design of the receiver, where it stands against the budgets of the plan, and the design failures met on the way with their cause and fix. The block tables come from the committed block benches (lna_ac, lna_stab, wake, corr_az and kickback) run with `signoff sim` on the schematic at the named corner, except the loaded Q, the bias_gen currents and the comparator offset, which come from scratch runs made during the design and not committed. Figures of the locked rows come from the whole run named in the README.
+These notes describe the receiver's second design: its blocks, the drawn core, where it stands against the revised budgets of the plan, every design attempt with the figure it gave, and the design failures met on the way with their cause and fix. Block tables come from the committed block benches run with `signoff sim` at the named corner, on the schematic unless they say otherwise; a figure from a scratch run says so. Figures of the locked rows come from the whole run named in the README. The correlator section still describes the first cut, which this design did not change.
 
 ## Blocks
 
