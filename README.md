@@ -19,7 +19,7 @@ The LNA and the correlator form rx_core, which is drawn in Magic by `layout/rx_c
 
 The figures below come from the clean-clone whole run of commit cdadedd (the commits after it change documents only): `bash .ci/run` in a fresh clone with an empty HOME, which ran `signoff run` on both configurations. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason. Mismatch rows ran 8 fixed seeds at tt.
 
-The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). On the extracted core the squarer integrates too little to detect: its inner nodes carry 11 to 35 fF of wiring, which puts their poles below 4 GHz (see "Drawn core" in the design notes). The rows that count DET therefore fail, and no_false_detect and quiet_after_strong_echo are met only because nothing is detected. Before the core was drawn, the schematic receiver of this design (with 5.5 nH tank halves) detected 6 of 6 echoes at every corner with a 0.03 V margin, and 6 of 6 with no false frame at tt with the 0.2 V margin (frames runs at commit 360b17d and its successor, schematic). The auto-zero rows run the correlator's schematic alone.
+The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). On the extracted core the squarer integrates too little to detect: its inner nodes carry 11 to 35 fF of wiring, which puts their poles below 4 GHz (see "Drawn core" in the design notes). The rows that count DET therefore fail, and no_false_detect and quiet_after_strong_echo are met only because nothing is detected. Before the core was drawn, the schematic receiver of this design (with 5.5 nH tank halves) detected 6 of 6 echoes at every corner with a 0.03 V margin, and 6 of 6 with no false frame at tt with the 0.2 V margin (frames runs on the schematic while the benches of commit 360b17d were written). The auto-zero rows run the correlator's schematic alone.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | simulated with |
 |---|---|---|---|---|---|---|
