@@ -111,7 +111,7 @@ Wider Mcomp (13.5 and 16 um) gave 1.38 ns, narrower (5.5 um) 1.12 ns: the compen
 
 The squarer's output current noise is 2.9 to 3.0 pA/rtHz across CORR at tt (.noise with the nodes integrating), and the input noise 1.45 to 1.6 nV/rtHz at RFIN. The benches inject both as seeded white noise on a time grid, the squarer's through the auto-zero too, so the memory freezes its share of the noise as the circuit would. The hold capacitors' kT/C is not injected yet (`hold_ktc_amps` is zero in the runner). The frames bench prints the noise at AMP_OUT at the latch instant as the deviation, over its nine frames, of the noisy run's AMP_OUT less the noise-free run's; this is an estimate from injected noise, within about 25% with nine frames.
 
-With the tank swing of this design the schematic core gave, in the frames run at commit 360b17d (schematic, before the drawn core):
+With the tank swing of this design the schematic core gave, in a frames run on the schematic while the benches of commit 360b17d were written (0.03 V margin, 19.46 ps medium grid, before the drawn core):
 
 | corner | noise at AMP_OUT | weakest step | step-to-noise | DET on echoes, false frames (0.03 V margin) |
 |---|---|---|---|---|
@@ -120,7 +120,7 @@ With the tank swing of this design the schematic core gave, in the frames run at
 | ss_cold | 54.5 mV | 385 mV | 7.1 | 6, 2 |
 | ff_cold | 31.5 mV | 662 mV | 21.0 | 6, 2 |
 
-The margin was then set from the allocation: 3 sigma of the comparator offset (3 x 4.8 mV), the spread (10 mV), the kickback error (5 mV) and 3.7 sigma of about 45 mV of noise make about 195 mV, so the margin is 0.2 V for every corner. With it the schematic core gave 6 of 6 echoes and no false frame at tt (frames at commit 360b17d, tt).
+The margin was then set from the allocation: 3 sigma of the comparator offset (3 x 4.8 mV), the spread (10 mV), the kickback error (5 mV) and 3.7 sigma of about 45 mV of noise make about 195 mV, so the margin is 0.2 V for every corner. With it the schematic core gave 6 of 6 echoes and no false frame at tt (frames at tt on the schematic, the benches as committed in 360b17d).
 
 ## Benches and CPU time
 
