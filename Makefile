@@ -30,6 +30,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 		-o $(abspath $(BUILD)/xschem) $< >$(BUILD)/xschem/$*.log 2>&1 || { cat $(BUILD)/xschem/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
 
+# The correlator's sheets netlist with it.
+$(BUILD)/xschem/correlator.spice: $(wildcard xschem/correlator_*.sch xschem/correlator_*.sym)
+
 # rx_core for LVS: the lna and correlator netlists and spice/rx_core.spice.
 # The leaf netlists still carry ideal wire-load estimates (instances CW*), which
 # LVS refuses; this rule drops exactly those lines until the schematics lose them.

@@ -121,21 +121,27 @@ set sizes {
     correlator.R13 {r035 20 6}
     correlator.R14 {r035 20 6}
     correlator.R15 {r035 20 6}
-    correlator.M48 {nl 18 0.5 4}
+    correlator.M48 {nl 36 0.5 4}
     correlator.M49 {n 8 0.15 2}
-    correlator.M50 {nl 4 0.15 2}
-    correlator.M51 {nl 4 0.15 2}
-    correlator.M52 {nl 4 0.15 1}
-    correlator.M53 {nl 4 0.15 1}
-    correlator.M54 {nl 4 0.15 1}
-    correlator.M55 {nl 4 0.15 1}
+    correlator.M50a {nl 2 0.15 1}
+    correlator.M51a {nl 2 0.15 1}
+    correlator.M52a {nl 2 0.15 1}
+    correlator.M53a {nl 2 0.15 1}
+    correlator.M54a {nl 2 0.15 1}
+    correlator.M55a {nl 2 0.15 1}
+    correlator.M50b {nl 2 0.15 1}
+    correlator.M51b {nl 2 0.15 1}
+    correlator.M52b {nl 2 0.15 1}
+    correlator.M53b {nl 2 0.15 1}
+    correlator.M54b {nl 2 0.15 1}
+    correlator.M55b {nl 2 0.15 1}
     correlator.M56 {nl 12 0.5 2}
     correlator.M57 {nl 12 0.5 2}
     correlator.M58 {n 4 0.15 2}
     correlator.M59 {n 4 0.15 2}
     correlator.M60 {n 1 0.15 1}
     correlator.M61 {n 1 0.15 1}
-    correlator.M62 {p 129 0.15 30}
+    correlator.M62 {p 258 0.15 20}
     correlator.M63 {p 20 0.15 4}
     correlator.M64 {p 16 0.15 4}
     correlator.M65 {p 16 0.15 4}
@@ -193,7 +199,7 @@ set sizes {
     correlator.C15 {mim 2 2}
     correlator.M116 {n 1 0.15 1}
     correlator.M117 {p 1 0.15 1}
-    dummy.n        {nl 4 0.15 1}
+    dummy.n        {nl 2 0.15 1}
     dummy.p        {p 8 0.15 2}
 }
 
@@ -250,31 +256,37 @@ set rows {
         correlator.R8 {VBN1 GNP_P}
         correlator.M48 {NT VBN VSS}
         correlator.M49 {NTAIL EN_RX NT}
-        correlator.M60 {VCM LINK_B NCA}
+        slot {CORR_N}
         correlator.M58 {CORR_N LINK NCA}
+        correlator.M60 {VCM LINK_B NCA}
         correlator.M56 {NCA IB_CORR NA}
         dummy.n {VSS VSS VSS}
-        correlator.M50.a {NS1 GNP_P NTAIL}
-        correlator.M52 {NA GNQ_P NS1}
-        correlator.M53 {NB GNQ_N NS1}
-        correlator.M51.a {NS2 GNP_N NTAIL}
-        correlator.M51.b {NS2 GNP_N NTAIL}
-        correlator.M54 {NB GNQ_P NS2}
-        correlator.M55 {NA GNQ_N NS2}
-        correlator.M50.b {NS1 GNP_P NTAIL}
+        correlator.M52a {NA GNQ_P NS1A}
+        correlator.M50a {NS1A GNP_P NTAIL}
+        correlator.M53a {NB GNQ_N NS1A}
+        correlator.M55a {NA GNQ_N NS2A}
+        correlator.M51a {NS2A GNP_N NTAIL}
+        correlator.M54a {NB GNQ_P NS2A}
+        correlator.M54b {NB GNQ_P NS2B}
+        correlator.M51b {NS2B GNP_N NTAIL}
+        correlator.M55b {NA GNQ_N NS2B}
+        correlator.M53b {NB GNQ_N NS1B}
+        correlator.M50b {NS1B GNP_P NTAIL}
+        correlator.M52b {NA GNQ_P NS1B}
         dummy.n {VSS VSS VSS}
         correlator.M57 {NCB IB_CORR NB}
-        correlator.M59 {CORR_P LINK NCB}
         correlator.M61 {VCM LINK_B NCB}
+        correlator.M59 {CORR_P LINK NCB}
+        slot {CORR_P}
         correlator.R12 {VBN1 GNP_N}
         correlator.R13 {VBN2 GNQ_N}
     }
     squarer_p {
         correlator.R11 {VBP2 GPQ_P}
         correlator.R10 {VBP1 GPP_P}
-        correlator.M74 {VCM LINK PCA}
-        correlator.M72 {CORR_P LINK_B PCA}
-        correlator.M70 {PCA VCP PA}
+        correlator.M73 {CORR_N LINK_B PCB}
+        correlator.M75 {VCM LINK PCB}
+        correlator.M71 {PCB VCP PB}
         dummy.p {VDD VDD VDD}
         correlator.M64.a {PS1 GPP_P PTAIL}
         correlator.M66 {PA GPQ_P PS1}
@@ -285,12 +297,61 @@ set rows {
         correlator.M69 {PA GPQ_N PS2}
         correlator.M64.b {PS1 GPP_P PTAIL}
         dummy.p {VDD VDD VDD}
-        correlator.M71 {PCB VCP PB}
-        correlator.M73 {CORR_N LINK_B PCB}
-        correlator.M75 {VCM LINK PCB}
+        correlator.M70 {PCA VCP PA}
+        correlator.M74 {VCM LINK PCA}
+        correlator.M72 {CORR_P LINK_B PCA}
         correlator.M63 {PTAIL EN_RX_B PT}
         correlator.R14 {VBP1 GPP_N}
         correlator.R15 {VBP2 GPQ_N}
+    }
+    memory_n {
+        correlator.M84 {VDD CORR_N CMS}
+        correlator.M116 {CORR_N RESET VCM}
+        correlator.M114 {CORR_N IDLE VCM}
+        correlator.M110 {CORR_N ZERO MG_N}
+        correlator.M108 {CORR_N LINK MC_N}
+        correlator.M112 {VCM IDLE MG_N}
+        correlator.M109 {VCM LINK_B MC_N}
+        correlator.M107 {MC_N IB_CORR MD_N}
+        correlator.M105 {MR_N VCM MS_N}
+        correlator.M104 {MD_N MG_N MS_N}
+        correlator.M103 {MS_N EN_RX MT_N}
+        correlator.M102 {MT_N VBN VSS}
+        correlator.M81 {CMS_T VBN VSS}
+        correlator.M82 {CMS EN_RX CMS_T}
+        correlator.M85 {VBP_T VCM CMS}
+        correlator.M86 {MT_P VBN VSS}
+        correlator.M87 {MS_P EN_RX MT_P}
+        correlator.M88 {MD_P MG_P MS_P}
+        correlator.M89 {MR_P VCM MS_P}
+        correlator.M91 {MC_P IB_CORR MD_P}
+        correlator.M93 {VCM LINK_B MC_P}
+        correlator.M96 {VCM IDLE MG_P}
+        correlator.M92 {CORR_P LINK MC_P}
+        correlator.M94 {CORR_P ZERO MG_P}
+        correlator.M98 {CORR_P IDLE VCM}
+        correlator.M100 {CORR_P RESET VCM}
+        correlator.M83 {VDD CORR_P CMS}
+    }
+    memory_p {
+        correlator.M117 {CORR_N RESET_B VCM}
+        correlator.M115 {CORR_N IDLE_B VCM}
+        correlator.M111 {CORR_N ZERO_B MG_N}
+        correlator.M113 {VCM IDLE_B MG_N}
+        slot {MG_N}
+        correlator.M106 {MR_N EN_RX_B VDD}
+        gap 32
+        correlator.M90 {MR_P EN_RX_B VDD}
+        slot {MG_P}
+        correlator.M97 {VCM IDLE_B MG_P}
+        correlator.M95 {CORR_P ZERO_B MG_P}
+        correlator.M99 {CORR_P IDLE_B VCM}
+        correlator.M101 {CORR_P RESET_B VCM}
+    }
+    memory_mims {
+        correlator.C15 {MG_N VSS}
+        gap 38
+        correlator.C14 {MG_P VSS}
     }
     logic_n {
         correlator.M1 {EN_RX_B EN_RX VSS}
@@ -340,57 +401,12 @@ set rows {
         correlator.M42 {LINK INT_B VDD}
         correlator.M44 {LINK_B LINK VDD}
     }
-    memory_n {
-        correlator.M100 {CORR_P RESET VCM}
-        correlator.M98 {CORR_P IDLE VCM}
-        correlator.M96 {VCM IDLE MG_P}
-        correlator.M94 {CORR_P ZERO MG_P}
-        correlator.M93 {VCM LINK_B MC_P}
-        correlator.M92 {CORR_P LINK MC_P}
-        correlator.M91 {MC_P IB_CORR MD_P}
-        correlator.M89 {MR_P VCM MS_P}
-        correlator.M88 {MD_P MG_P MS_P}
-        correlator.M87 {MS_P EN_RX MT_P}
-        correlator.M86 {MT_P VBN VSS}
-        correlator.M102 {MT_N VBN VSS}
-        correlator.M103 {MS_N EN_RX MT_N}
-        correlator.M104 {MD_N MG_N MS_N}
-        correlator.M105 {MR_N VCM MS_N}
-        correlator.M107 {MC_N IB_CORR MD_N}
-        correlator.M108 {CORR_N LINK MC_N}
-        correlator.M109 {VCM LINK_B MC_N}
-        correlator.M110 {CORR_N ZERO MG_N}
-        correlator.M112 {VCM IDLE MG_N}
-        correlator.M114 {CORR_N IDLE VCM}
-        correlator.M116 {CORR_N RESET VCM}
-    }
-    memory_p {
-        correlator.M101 {CORR_P RESET_B VCM}
-        correlator.M99 {CORR_P IDLE_B VCM}
-        correlator.M97 {VCM IDLE_B MG_P}
-        correlator.M95 {CORR_P ZERO_B MG_P}
-        correlator.M90 {MR_P EN_RX_B VDD}
-        correlator.M106 {MR_N EN_RX_B VDD}
-        correlator.M111 {CORR_N ZERO_B MG_N}
-        correlator.M113 {VCM IDLE_B MG_N}
-        correlator.M115 {CORR_N IDLE_B VCM}
-        correlator.M117 {CORR_N RESET_B VCM}
-    }
-    memory_mims {
-        correlator.C14 {MG_P VSS}
-        correlator.C15 {MG_N VSS}
-    }
     bias_n {
         correlator.M45 {VBN VBN VSS}
         correlator.M46 {VBP2 VBN VSS}
         correlator.M78 {CMF_S VBN VSS}
         correlator.M80 {VBP_T VBN VSS}
-        correlator.M81 {CMS_T VBN VSS}
         correlator.M79 {VBP_T EN_RX CMF_S}
-        correlator.M82 {CMS EN_RX CMS_T}
-        correlator.M83 {VDD CORR_P CMS}
-        correlator.M84 {VDD CORR_N CMS}
-        correlator.M85 {VBP_T VCM CMS}
     }
     bias_p {
         correlator.M47 {VBP_D VBP VDD}
@@ -418,8 +434,8 @@ set rows {
 
 # Where each row starts (um)
 set row_origin {
-    lna 0 tank_mims 0 squarer_n 75.5 squarer_p 65.8 logic_n 90 logic_p 90
-    memory_n 90 memory_p 110 memory_mims 110 bias_n 100 bias_p 100
+    lna 0 tank_mims 0 squarer_n 75.5 squarer_p 83.8 memory_n 92 memory_p 96
+    memory_mims 100 logic_n 90 logic_p 90 bias_n 100 bias_p 100
     bias_resistors 80 bias_mims 50
 }
 
@@ -727,6 +743,7 @@ proc device_row {row channel x0 y0} {
             set pol [polarity $name]
             set start $x
         }
+        puts "rx_core: $name at x = [grid $x]"
         if {[string match r* [lindex [size_of $name] 0]]} {
             lassign [res_device $name $nets $channel $x $y0] x top
         } else {
@@ -818,8 +835,12 @@ foreach {row_name row} $rows {
 # input keeps its neighbours at a distance.
 set track_order {
     lna {TANK_P TANK_N - l_GATE - VSS}
-    squarer_n {NS1 - NS2 - NA - NB - NTAIL - GNP_P - GNP_N - GNQ_P - GNQ_N -}
+    squarer_n {NS1A - NS2A - NS2B - NS1B - NA - NB - NTAIL - GNP_P - GNP_N - GNQ_P - GNQ_N -}
     squarer_p {PS1 - PS2 - PA - PB - PTAIL - GPP_P - GPP_N - GPQ_P - GPQ_N -}
+    memory_n {- MG_N - MG_P - VBP_T -}
+    memory_p {- MG_N - MG_P -}
+    bias_n {VBN - VBP_T -}
+    bias_p {VBP_T - PT -}
 }
 dict for {ch nets} $track_nets {
     set first {}
@@ -926,12 +947,12 @@ foreach f $feeds {
 
 puts "rx_core: wiring"
 # Spines: in their slots, or else right of the rows above the tank's MIMs
-# in the order listed; quiet bias nets part the correlator's outputs
+# in the order listed; the common-mode loop's VBP_T and PT sit between
+# quiet bias nets, away from the enables
 set spines {
-    CORR_P VBN CORR_N VBP1 VCM VBP2 IB_CORR VCP VBP VBP_D VBP_T
-    PT EN_RX_B EN_RX LINK LINK_B RESET RESET_B IDLE IDLE_B ZERO ZERO_B
-    MG_P MG_N MR_P MR_N EN_LNA_B QUIET INT STB INT_SLOW_B INT_LATE INT_B
-    VBN1 VBN2
+    VBN VBP_T VCP VBP1 VCM VBP2 IB_CORR PT VBP VBP_D EN_RX_B EN_RX
+    LINK LINK_B RESET RESET_B IDLE IDLE_B ZERO ZERO_B MG_P MG_N MR_P MR_N
+    EN_LNA_B QUIET INT STB INT_SLOW_B INT_LATE INT_B VBN1 VBN2
 }
 # Left of the rows
 set left_spines {}
