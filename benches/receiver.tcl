@@ -103,6 +103,11 @@ proc check_log {name log} {
         if {[string match "*failed!" $line] || [string match "Error*" $line]} {
             fail "$name: $line"
         }
+        # the last of ngspice's operating-point aids; it goes on from a
+        # transient op with the time-zero sources, which is not the state asked
+        if {[string match "*source stepping failed*" $line]} {
+            fail "$name: operating point not found ($line)"
+        }
     }
 }
 
@@ -491,6 +496,37 @@ proc noise_figures {frames quiet_records noisy_records budget} {
 }
 
 # Assemble a deck; with logic 0 the receiver is the macro without its logic.
+# The current memories' hold nodes float in DC once the auto-zero ends, and
+# the operating point of the AC and noise runs does not converge with them.
+# The search deck ties each to VCM through 1 Gohm, the level it holds in a
+# frame; its noise current is far below the squarer's.
+set hold_ohms 1e9
+
+proc hold_nodes {netlist} {
+    set flat {xcorrelator_xmemory_p_mg xcorrelator_xmemory_n_mg}
+    set found 0
+    foreach net $flat {
+        if {[regexp -nocase -line "\\m$net\\M" $netlist]} {incr found}
+    }
+    if {$found == 2} {
+        return [lmap net $flat {string cat xrx.xafe.xcore. $net}]
+    }
+    if {[regexp -nocase -line {^\.subckt correlator_memory\s} $netlist]} {
+        return {xrx.xafe.xcore.xcorrelator.xmemory_p.mg xrx.xafe.xcore.xcorrelator.xmemory_n.mg}
+    }
+    fail "no memory hold nodes found in the netlist"
+}
+
+proc hold_ties {nodes} {
+    set lines {}
+    set k 0
+    foreach node $nodes {
+        lappend lines "rhold$k $node xrx.xafe.vcm $::hold_ohms"
+        incr k
+    }
+    return [join $lines \n]
+}
+
 proc deck_text {root name frames options parameters control logic noise_file {solver ""}} {
     set rx_file $::env(SIGNOFF_DIR)/moipul_rx.spice
     set model [expr {$logic ? "moipul_rx" : "afe_only"}]
@@ -594,8 +630,13 @@ proc main {bench} {
     # search deck: trim code and noise densities
     set search [read_file $root/benches/search.control]
     set parameters "trim0_code=0 trim1_code=0"
+    set netlist [read_file $::env(SIGNOFF_NETLIST)]
+    if {![regexp -nocase -line {^\.subckt rx_core\s} $netlist]} {
+        append netlist [read_file $root/build/xschem/correlator.spice]
+    }
+    set ties [hold_ties [hold_nodes $netlist]]
     set log [run_deck search [deck_text $root $bench $frames $options $parameters \
-        ".control\n$search\n.endc" 0 $quiet_file]]
+        "$ties\n.control\n$search\n.endc" 0 $quiet_file]]
     set found [search_results $log {trim_code rf_density squarer_density}]
     set code [expr {int([dict get $found trim_code])}]
     puts "trim_code = $code"

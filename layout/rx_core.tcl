@@ -141,7 +141,7 @@ set sizes {
     correlator.M59 {n 4 0.15 2}
     correlator.M60 {n 1 0.15 1}
     correlator.M61 {n 1 0.15 1}
-    correlator.M62 {p 258 0.15 20}
+    correlator.M62 {p 212 0.15 20}
     correlator.M63 {p 20 0.15 4}
     correlator.M64 {p 16 0.15 4}
     correlator.M65 {p 16 0.15 4}
@@ -157,14 +157,14 @@ set sizes {
     correlator.M75 {p 2 0.15 1}
     correlator.M76 {p 25.8 0.15 6}
     correlator.M77 {p 6.4 0.15 2}
-    correlator.M78 {nl 3.2 0.5 1}
+    correlator.M78 {nl 1.6 0.5 1}
     correlator.M79 {n 1 0.15 1}
-    correlator.M80 {nl 1.6 0.5 1}
-    correlator.M81 {nl 1.6 0.5 1}
-    correlator.M82 {n 1 0.15 1}
-    correlator.M83 {nl 0.5 0.5 1}
-    correlator.M84 {nl 0.5 0.5 1}
-    correlator.M85 {nl 1 0.5 1}
+    correlator.M80 {nl 0.8 0.5 1}
+    correlator.M81 {nl 6.4 0.5 2}
+    correlator.M82 {n 4 0.15 1}
+    correlator.M83 {nl 2 0.5 1}
+    correlator.M84 {nl 2 0.5 1}
+    correlator.M85 {nl 4 0.5 1}
     correlator.M86 {nl 5 0.5 1}
     correlator.M87 {n 4 0.15 1}
     correlator.M88 {n 2 0.5 1}
@@ -197,6 +197,7 @@ set sizes {
     correlator.M114 {n 0.42 0.15 1}
     correlator.M115 {p 0.42 0.15 1}
     correlator.C15 {mim 2 2}
+    correlator.C16 {mim 2.7 2.7}
     correlator.M116 {n 1 0.15 1}
     correlator.M117 {p 1 0.15 1}
     dummy.n        {nl 2 0.15 1}
@@ -349,8 +350,9 @@ set rows {
         correlator.M101 {CORR_P RESET_B VCM}
     }
     memory_mims {
+        correlator.C16 {CORR_N VSS}
         correlator.C15 {MG_N VSS}
-        gap 38
+        gap 34
         correlator.C14 {MG_P VSS}
     }
     logic_n {
@@ -434,8 +436,8 @@ set rows {
 
 # Where each row starts (um)
 set row_origin {
-    lna 0 tank_mims 0 squarer_n 75.5 squarer_p 83.8 memory_n 92 memory_p 96
-    memory_mims 100 logic_n 90 logic_p 90 bias_n 100 bias_p 100
+    lna 0 tank_mims 0 squarer_n 75.5 squarer_p 83.8 memory_n 96 memory_p 96
+    memory_mims 96 logic_n 90 logic_p 90 bias_n 100 bias_p 100
     bias_resistors 80 bias_mims 50
 }
 

@@ -60,6 +60,27 @@ refuses "a failed meas fails the run" {
 refuses "an ngspice error fails the run" {
     check_log run "Error: measure  amp_latch  find(AT) : out of interval\n"
 }
+refuses "a lost operating point fails the run" {
+    check_log search "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\n"
+}
+check "a gmin step that gives way to another passes" {
+    [catch {check_log search "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"}] == 0
+}
+
+puts "tests: memory hold nodes"
+set flat "X1 CORR_P xcorrelator_xmemory_p_mg VCM VSS nfet\nX2 xcorrelator_xmemory_n_mg a b VSS nfet\n"
+check "an extraction names its hold nodes flat" {
+    [hold_nodes $flat] eq {xrx.xafe.xcore.xcorrelator_xmemory_p_mg xrx.xafe.xcore.xcorrelator_xmemory_n_mg}
+}
+check "a schematic names them in its hierarchy" {
+    [hold_nodes ".subckt correlator_memory OUT VCM\nXC14 MG VSS cap\n.ends\n"] eq {xrx.xafe.xcore.xcorrelator.xmemory_p.mg xrx.xafe.xcore.xcorrelator.xmemory_n.mg}
+}
+refuses "one hold node alone fails" {hold_nodes "X1 CORR_P xcorrelator_xmemory_p_mg VCM VSS nfet\n"}
+refuses "a netlist without hold nodes fails" {hold_nodes "X1 a b c VSS nfet\n"}
+refuses "a longer net name is no hold node" {hold_nodes "X1 xcorrelator_xmemory_p_mg2 xcorrelator_xmemory_n_mg_b c VSS nfet\n"}
+check "each hold node is tied to VCM" {
+    [hold_ties {a.mg b.mg}] eq "rhold0 a.mg xrx.xafe.vcm 1e9\nrhold1 b.mg xrx.xafe.vcm 1e9"
+}
 
 puts "tests: frame kinds and echo source"
 check "an echo expects DET" {[expects_det {echo 3 0}] == 1}

@@ -61,6 +61,12 @@ C {capa.sym} -600 1050 0 0 {name=CW12 value=2f}
 T {wire load estimate on CORR_N} -585 1090 0 0 0.2 0.2 {}
 N -600 1080 -600 1100 {}
 C {lab_pin.sym} -600 1100 0 0 {name=l3 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 1050 0 0 {name=C16 model=cap_mim_m3_1 W=2.7 L=2.7 MF=1 spiceprefix=X}
+T {balances CORR_P's longer} -785 1090 0 0 0.2 0.2 {}
+T {wiring in the drawn core} -785 1103 0 0 0.2 0.2 {}
+N -800 1020 -600 1020 {}
+N -800 1080 -800 1130 {}
+C {lab_pin.sym} -800 1130 0 0 {name=l40 lab=VSS}
 N 140 -230 140 520 {}
 N 140 520 140 1020 {}
 N 1730 -230 1730 50 {}

@@ -115,23 +115,23 @@ C {opin.sym} 1400 1230 0 0 {name=p9 lab=VBP2}
 N 960 1300 960 1360 {}
 N 1000 1330 1000 1350 {}
 C {lab_pin.sym} 1000 1350 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1000 0 0 {name=M83 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1000 0 0 {name=M83 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {common-mode sense, small gate} 1675 1014 0 1 0.2 0.2 {}
-T {on the output} 1675 1027 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2060 1000 0 0 {name=M84 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {common-mode sense, W with} 1675 1014 0 1 0.2 0.2 {}
+T {its tail current} 1675 1027 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2060 1000 0 0 {name=M84 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {common-mode sense, small gate} 2035 1014 0 1 0.2 0.2 {}
-T {on the output} 2035 1027 0 1 0.2 0.2 {}
+T {common-mode sense, W with} 2035 1014 0 1 0.2 0.2 {}
+T {its tail current} 2035 1027 0 1 0.2 0.2 {}
 C {ipin.sym} 1680 1000 0 0 {name=p10 lab=CORR_P}
 C {ipin.sym} 2040 1000 0 0 {name=p11 lab=CORR_N}
 N 1720 970 1720 400 {}
 N 2080 970 2080 400 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 1000 0 1 {name=M85 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 1000 0 1 {name=M85 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -142,17 +142,17 @@ N 1720 1080 2260 1080 {}
 N 2260 1080 2260 1030 {}
 N 2080 1030 2080 1080 {}
 C {lab_wire.sym} 2220 1080 0 0 {name=l7 lab=CMS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1160 0 0 {name=M82 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1160 0 0 {name=M82 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {sense pair tail switch} 1975 1174 0 1 0.2 0.2 {}
 N 2020 1130 2020 1080 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1290 0 0 {name=M81 W=1.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1290 0 0 {name=M81 W=6.4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {sense pair tail} 1975 1304 0 1 0.2 0.2 {}
+T {sense pair tail: most of the diode current, for range} 1975 1304 0 1 0.2 0.2 {}
 N 2020 1190 2020 1260 {}
 C {lab_wire.sym} 2020 1225 0 0 {name=l8 lab=CMS_T}
 N 1980 1290 1980 1360 {}
@@ -190,7 +190,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {fixed share switch} 2495 1134 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 1260 0 0 {name=M78 W=3.2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 1260 0 0 {name=M78 W=1.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -203,7 +203,7 @@ N 2540 1290 2540 1310 {}
 C {lab_pin.sym} 2540 1310 0 0 {name=l14 lab=VSS}
 N 2500 1260 2500 1360 {}
 C {lab_pin.sym} 2500 1120 0 0 {name=l15 lab=EN_RX}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 1260 0 0 {name=M80 W=1.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 1260 0 0 {name=M80 W=0.8 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -11,11 +11,11 @@ N 0 0 5600 0 {}
 N 0 2080 5600 2080 {}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 0 2080 0 1 {name=p2 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3880 100 0 0 {name=M62 W=258 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3880 100 0 0 {name=M62 W=212 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pmos tail, ten times the} 3855 114 0 1 0.2 0.2 {}
+T {pmos tail, 8.2 times the} 3855 114 0 1 0.2 0.2 {}
 T {common-mode diode} 3855 127 0 1 0.2 0.2 {}
 N 3900 70 3900 0 {}
 C {ipin.sym} 3860 100 0 0 {name=p3 lab=VBP_T}
