@@ -83,14 +83,14 @@ set sizes {
     correlator.M34 {p 0.84 0.15 1}
     correlator.M35 {n 0.42 0.15 1}
     correlator.M36 {p 0.84 0.15 1}
-    correlator.M37 {n 0.42 0.15 1}
-    correlator.M38 {p 0.84 0.15 1}
-    correlator.M39 {n 3 0.15 1}
-    correlator.M40 {n 3 0.15 1}
-    correlator.M41 {p 2 0.15 1}
-    correlator.M42 {p 2 0.15 1}
-    correlator.M43 {n 2 0.15 1}
-    correlator.M44 {p 4 0.15 1}
+    correlator.M37 {n 2 0.15 1}
+    correlator.M38 {p 4 0.15 1}
+    correlator.M39 {n 12 0.15 4}
+    correlator.M40 {n 12 0.15 4}
+    correlator.M41 {p 4 0.15 1}
+    correlator.M42 {p 4 0.15 1}
+    correlator.M43 {n 6 0.15 2}
+    correlator.M44 {p 12 0.15 4}
     correlator.M45 {nl 4 0.5 1}
     correlator.C2  {mim 30 30}
     correlator.R1  {r035 30 4}
@@ -232,14 +232,15 @@ set rows {
         lna.Mtrim1n {l_TRIM1_N TRIM1 VSS}
     }
     tank_mims {
+        slot {EN_LNA}
         lna.Cblk {l_GATE RF_G}
         lna.Cmatch {l_GATE l_BIAS}
-        gap 8
+        gap 6
         correlator.C9 {GPQ_P TANK_P}
         correlator.C8 {GPP_P TANK_P}
         correlator.C7 {GNQ_P TANK_P}
         correlator.C6 {GNP_P TANK_P}
-        slot {EN_LNA}
+        gap 2
         lna.Ctrim1p {TANK_P l_TRIM1_P}
         lna.Ctrim0p {TANK_P l_TRIM0_P}
         lna.C0 {TANK_P TANK_N}

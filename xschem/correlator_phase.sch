@@ -178,16 +178,16 @@ T {wire load estimate} 3215 420 0 0 0.2 0.2 {}
 N 3200 350 3200 310 {}
 N 3200 410 3200 430 {}
 C {lab_pin.sym} 3200 430 0 0 {name=l33 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3560 70 0 0 {name=M38 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3560 70 0 0 {name=M38 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {INT inverse} 3535 84 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3560 550 0 0 {name=M37 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {INT inverse, drives the hold gate} 3535 84 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3560 550 0 0 {name=M37 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {INT inverse} 3535 564 0 1 0.2 0.2 {}
+T {INT inverse, drives the hold gate} 3535 564 0 1 0.2 0.2 {}
 N 3580 40 3580 0 {}
 N 3580 580 3580 620 {}
 N 3580 100 3580 520 {}
@@ -197,30 +197,30 @@ C {lab_pin.sym} 3580 550 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 3540 310 0 0 {name=l36 lab=INT}
 N 3580 310 3680 310 {}
 C {lab_pin.sym} 3680 310 0 1 {name=l37 lab=INT_B}
-C {sky130_fd_pr/pfet_01v8.sym} 3960 70 0 0 {name=M41 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3960 70 0 0 {name=M41 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {hold from INT falling, fast} 3935 84 0 1 0.2 0.2 {}
-T {edge} 3935 97 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4280 70 0 0 {name=M42 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {edge into 130 fF of drawn wiring} 3935 97 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4280 70 0 0 {name=M42 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {hold from INT falling, fast} 4255 84 0 1 0.2 0.2 {}
-T {edge} 4255 97 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3960 430 0 0 {name=M39 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {edge into 130 fF of drawn wiring} 4255 97 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 430 0 0 {name=M39 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {hold from INT falling, fast} 3935 444 0 1 0.2 0.2 {}
-T {edge} 3935 457 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3960 550 0 0 {name=M40 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {edge into 130 fF of drawn wiring} 3935 457 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 550 0 0 {name=M40 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {hold from INT falling, fast} 3935 564 0 1 0.2 0.2 {}
-T {edge} 3935 577 0 1 0.2 0.2 {}
+T {edge into 130 fF of drawn wiring} 3935 577 0 1 0.2 0.2 {}
 N 3980 40 3980 0 {}
 N 4300 40 4300 0 {}
 N 3980 580 3980 620 {}
@@ -238,13 +238,13 @@ C {lab_pin.sym} 3940 430 0 0 {name=l43 lab=STB}
 C {lab_pin.sym} 3940 550 0 0 {name=l44 lab=INT_B}
 C {lab_pin.sym} 3940 70 0 0 {name=l45 lab=STB}
 C {lab_pin.sym} 4260 70 0 0 {name=l46 lab=INT_B}
-C {sky130_fd_pr/pfet_01v8.sym} 4660 70 0 0 {name=M44 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4660 70 0 0 {name=M44 W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {hold inverse, drives both} 4635 84 0 1 0.2 0.2 {}
 T {steering pairs} 4635 97 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4660 550 0 0 {name=M43 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4660 550 0 0 {name=M43 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
