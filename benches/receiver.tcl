@@ -22,7 +22,6 @@ set frame_lists {
 set emf_volts {echo 6.32e-3 weak 3.56e-3 strong 63.2e-3}
 
 set frame_period 50e-9
-set latch_offset 9.1e-9
 
 # Threshold margin over the no-echo AMP_OUT, one value for every corner
 set margin_volts 0.2
@@ -32,6 +31,12 @@ set margin_volts 0.2
 set coarse_step 97.3e-12
 set medium_step 38.92e-12
 set fine_step 9.73e-12
+
+# Decks without noise have no grid of breakpoints, and at the default reltol
+# the simulator steps over the 4 GHz tone: the 5 ns echo's integral came out
+# 14% low (39.5 against 46.1 mV with a 10 ps step cap, extracted core, tt).
+# At 2e-4 it is within 0.2% of the capped run with a sixth of its steps.
+set quiet_reltol 2e-4
 
 # Solver line of the transient decks. KLU was 18% faster on one extracted
 # deck but lost the initial timepoint on another, so the default solver stays.
@@ -246,6 +251,10 @@ proc vth_density {} {
 
 # PWL text of one source from {time value} points
 proc pwl_source {name nodes points} {
+    # a silent source sets no breakpoints
+    if {[lsort -unique -real [lmap point $points {lindex $point 1}]] eq {0}} {
+        return "$name $nodes dc 0"
+    }
     set lines [list "$name $nodes dc 0 pwl("]
     set row {}
     foreach point $points {
@@ -402,6 +411,33 @@ proc deviation {values} {
 }
 
 # Budget figures of the noise-free run, in mV and percent
+# A mismatch sample judges only the no-echo spread from the noise-free deck,
+# so that deck stops after the first frame with no input.
+proc spread_frames {frames} {
+    set k [lsearch -exact -index 0 $frames none]
+    if {$k < 0} {
+        fail "no frame without input for the no-echo spread"
+    }
+    return [lrange $frames 0 $k]
+}
+
+proc spread_figure {frames records} {
+    set quiet [list [dict get [lindex $records 0] amp]]
+    set k 0
+    foreach frame $frames {
+        incr k
+        if {[is_quiet $frame]} {
+            lappend quiet [dict get [lindex $records $k] amp]
+        }
+    }
+    return [dict create noecho_spread_mv \
+        [expr {1e3*([tcl::mathfunc::max {*}$quiet] - [tcl::mathfunc::min {*}$quiet])}]]
+}
+
+proc is_mismatch_sample {header} {
+    return [regexp -nocase {mc_mm_switch\s*=\s*1\M} $header]
+}
+
 proc budget_figures {frames records} {
     set reference [dict get [lindex $records 0] amp]
     set quiet [list $reference]
@@ -644,9 +680,15 @@ proc main {bench} {
 
     # budget deck: the frames without noise and without the logic
     set budget [dict get $options budget]
+    set budget_frames $frames
+    set sample [is_mismatch_sample [read_file $::env(SIGNOFF_HEADER)]]
+    if {$budget && $sample} {
+        set budget_frames [spread_frames $frames]
+        puts "receiver: mismatch sample; the noise-free deck runs [llength $budget_frames] frames after the threshold frame, for the no-echo spread"
+    }
     if {$budget} {
-        run_deck budget [deck_text $root $bench $frames $options $parameters \
-            ".control\n$setup\n$measure\n.endc" 0 $quiet_file $::transient_solver]
+        run_deck budget [deck_text $root $bench $budget_frames $options $parameters \
+            ".control\noption reltol=$::quiet_reltol\n[frame_setup $budget_frames $tx0 0]\n$measure\n.endc" 0 $quiet_file $::transient_solver]
     }
 
     # counting deck with the logic
@@ -660,6 +702,9 @@ proc main {bench} {
     set noise_file $::env(SIGNOFF_DIR)/noise.spice
     write_file $noise_file [noise_sources $frames $tx0 $densities $seed]
     set control ".control\n[frame_setup $frames $tx0 1]\n"
+    if {!$noisy} {
+        append control "option reltol=$::quiet_reltol\n"
+    }
     if {[dict get $options uic]} {
         append control "let use_ic = 1\n"
     }
@@ -680,7 +725,11 @@ proc main {bench} {
         # a DET in the silent frame fails both echo frames
         dict set figures det_frames [expr {[dict get $figures det_false] > 0 ? 0 : [dict get $figures det_echo]}]
     }
-    if {$budget} {
+    if {$budget && $sample} {
+        set quiet_records [frame_records [read_file $::env(SIGNOFF_DIR)/budget.log] [expr {[llength $budget_frames] + 1}]]
+        print_frames noise-free $budget_frames $quiet_records
+        set figures [dict merge $figures [spread_figure $budget_frames $quiet_records]]
+    } elseif {$budget} {
         set quiet_records [frame_records [read_file $::env(SIGNOFF_DIR)/budget.log] $count]
         print_frames noise-free $frames $quiet_records
         set budget_values [budget_figures $frames $quiet_records]

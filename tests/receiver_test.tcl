@@ -147,9 +147,14 @@ proc source_values {text name} {
     return $values
 }
 set silent [noise_sources $frames 5e-9 {rf 0 squarer 0 threshold 0} 7]
-foreach name {vrf_noise vvth_noise isquarer_noise} {
-    set values [lmap point [source_values $silent $name] {lindex $point 1}]
-    check "zero densities give $name a grid of zeros" {[llength $values] > 500 && [lsort -unique -real $values] eq {0}}
+check "zero densities give silent sources with no breakpoints" {
+    [string first "pwl(" $silent] < 0
+    && [string first "vrf_noise rf_echo rf_ac dc 0" $silent] >= 0
+    && [string first "vvth_noise vth_noise VSS dc 0" $silent] >= 0
+    && [string first "isquarer_noise xrx.xafe.corr_p xrx.xafe.corr_n dc 0" $silent] >= 0
+}
+check "one live source keeps its grid beside silent ones" {
+    [string first "vrf_noise rf_echo rf_ac dc 0 pwl(" [noise_sources $frames 5e-9 {rf 1e-9 squarer 0 threshold 0} 7]] >= 0
 }
 set samples [source_values $first isquarer_noise]
 set threshold_frame [lmap point $samples {expr {[lindex $point 0] < 45e-9 ? [lindex $point 1] : [list]}}]
@@ -168,6 +173,23 @@ foreach point $samples {
 # coarse-step deviation for 3 pA/rtHz over 97.3 ps is 0.215 uA
 check "squarer noise deviation matches its density" {[near [deviation $live] [white_sigma 3e-12 $coarse_step] 0.03e-6]}
 check "squarer noise stops at the hold" {[lsort -unique -real $after_hold] eq {0}}
+
+puts "tests: mismatch samples"
+check "a header with mismatch on is a sample" {[is_mismatch_sample ".param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n"]}
+check "a corner header is no sample" {![is_mismatch_sample ".param MC_MM_SWITCH=0\n.param mismatch_factor=1\n"]}
+check "a switch of 10 is no sample" {![is_mismatch_sample ".param MC_MM_SWITCH=10\n"]}
+check "the spread frames end at the first quiet frame" {
+    [spread_frames {{echo 3 0} {none} {echo 5 0}}] eq [list {echo 3 0} none]
+}
+refuses "a frame list with no quiet frame fails" {spread_frames {{echo 3 0} {strong 0 0}}}
+set records [list {amp 0.90} {amp 1.40} {amp 0.95}]
+check "the spread covers the threshold and quiet frames" {
+    [near [dict get [spread_figure {{echo 3 0} {none}} $records] noecho_spread_mv] 50.0 1e-6]
+}
+set records [list {amp 0.95} {amp 1.40} {amp 0.90}]
+check "the spread is the same in the other order" {
+    [near [dict get [spread_figure {{echo 3 0} {none}} $records] noecho_spread_mv] 50.0 1e-6]
+}
 
 puts "tests: frame records"
 set lines [join [list \
