@@ -249,16 +249,25 @@ proc vth_density {} {
     return [expr {sqrt(4*1.380649e-23*358.15*10e3)}]
 }
 
-# PWL text of one source from {time value} points
+# Text of one noise source from {time value} points. The samples enter a
+# behavioural source's pwl() of time, which interpolates them without a
+# breakpoint at each one: a PWL source's breakpoints doubled the counting
+# deck's steps (6633 against 3382 over three frames at tt, extracted core)
+# for the same echo integral within 0.2%.
 proc pwl_source {name nodes points} {
-    # a silent source sets no breakpoints
+    # a silent source sets nothing
     if {[lsort -unique -real [lmap point $points {lindex $point 1}]] eq {0}} {
         return "$name $nodes dc 0"
     }
-    set lines [list "$name $nodes dc 0 pwl("]
+    set kind [expr {[string index $name 0] eq "i" ? "i" : "v"}]
+    set lines [list "b[string range $name 1 end] $nodes $kind = pwl(time,"]
     set row {}
+    set count [llength $points]
+    set k 0
     foreach point $points {
-        lappend row [format "%.13g %.6g" {*}$point]
+        incr k
+        set pair [format "%.13g, %.6g" {*}$point]
+        lappend row [expr {$k < $count ? "$pair," : $pair}]
         if {[llength $row] == 6} {
             lappend lines "+ [join $row " "]"
             set row {}

@@ -141,7 +141,8 @@ proc source_values {text name} {
     set start [string first "$name " $text]
     set end [string first "+ )" $text $start]
     set values {}
-    foreach {time value} [string map {"+" ""} [string range $text [string first "pwl(" $text $start]+4 $end-1]] {
+    set body [string range $text [string first "pwl(time," $text $start]+9 $end-1]
+    foreach {time value} [string map {"+" "" "," " "} $body] {
         lappend values [list $time $value]
     }
     return $values
@@ -154,9 +155,9 @@ check "zero densities give silent sources with no breakpoints" {
     && [string first "isquarer_noise xrx.xafe.corr_p xrx.xafe.corr_n dc 0" $silent] >= 0
 }
 check "one live source keeps its grid beside silent ones" {
-    [string first "vrf_noise rf_echo rf_ac dc 0 pwl(" [noise_sources $frames 5e-9 {rf 1e-9 squarer 0 threshold 0} 7]] >= 0
+    [string first "brf_noise rf_echo rf_ac v = pwl(time," [noise_sources $frames 5e-9 {rf 1e-9 squarer 0 threshold 0} 7]] >= 0
 }
-set samples [source_values $first isquarer_noise]
+set samples [source_values $first bsquarer_noise]
 set threshold_frame [lmap point $samples {expr {[lindex $point 0] < 45e-9 ? [lindex $point 1] : [list]}}]
 check "the threshold frame carries no noise" {[lsort -unique -real [concat {*}$threshold_frame]] eq {0}}
 set live {}
