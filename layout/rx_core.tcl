@@ -232,10 +232,10 @@ set rows {
         lna.Mtrim1n {l_TRIM1_N TRIM1 VSS}
     }
     tank_mims {
-        slot {EN_LNA}
         lna.Cblk {l_GATE RF_G}
         lna.Cmatch {l_GATE l_BIAS}
         gap 6
+        slot {EN_LNA}
         correlator.C9 {GPQ_P TANK_P}
         correlator.C8 {GPP_P TANK_P}
         correlator.C7 {GNQ_P TANK_P}
@@ -258,8 +258,8 @@ set rows {
         correlator.R8 {VBN1 GNP_P}
         correlator.M48 {NT VBN VSS}
         correlator.M49 {NTAIL EN_RX NT}
-        slot {CORR_N}
         correlator.M58 {CORR_N LINK NCA}
+        slot {CORR_N}
         correlator.M60 {VCM LINK_B NCA}
         correlator.M56 {NCA IB_CORR NA}
         dummy.n {VSS VSS VSS}
@@ -438,7 +438,7 @@ set rows {
 # Where each row starts (um)
 set row_origin {
     lna 0 tank_mims 0 squarer_n 75.5 squarer_p 83.8 memory_n 96 memory_p 96
-    memory_mims 96 logic_n 90 logic_p 90 bias_n 100 bias_p 100
+    memory_mims 100.5 logic_n 48 logic_p 48 bias_n 100 bias_p 100
     bias_resistors 80 bias_mims 50
 }
 
