@@ -17,7 +17,7 @@ xrx RFIN PD VSS VSS VSS VSS VTH TRIM0 TRIM1 CLK RST_N DET RX_DATA VDD VSS afe_on
 .control
 set num_threads=1
 save v(vdd) i(vsupply)
-tran 1n 2u
+tran 10n 2u
 let reached = time[length(time)-1]
 if reached lt 2e-6 - 1e-12
   echo "pd_leak: run incomplete"

@@ -8,6 +8,7 @@ T {Correlator: stacked current-reuse squarer with auto-zero} -400 -1000 0 0 0.6 
 T {The squarer multiplies the tank voltage by itself in a pmos and an nmos Gilbert cell that share one bias current. Its output current charges CORR_P and CORR_N while LINK is high.} -400 -950 0 0 0.25 0.25 {}
 T {Each output has a current memory that stores the squarer's offset current during ZERO and subtracts it afterwards. The phase logic derives ZERO, IDLE, RESET and LINK from the receiver's enables.} -400 -925 0 0 0.25 0.25 {}
 T {The bias sheet holds the current ladders and the common-mode loop that keeps the mean output at VCM.} -400 -900 0 0 0.25 0.25 {}
+T {The CW capacitors, on every sheet, are wire-load estimates for the block bench: each is its net's wiring in the extraction of the drawn core, taken to VSS.} -400 -875 0 0 0.25 0.25 {}
 C {correlator_phase.sym} 700 0 0 0 {name=xphase}
 C {correlator_bias.sym} 700 520 0 0 {name=xbias}
 C {correlator_squarer.sym} 1540 180 0 0 {name=xsquarer}
@@ -31,7 +32,7 @@ N 2340 -140 2380 -140 {}
 N 2600 -400 2380 -400 {}
 N 100 -190 2380 -190 {}
 N 100 760 -240 760 {}
-C {capa.sym} -240 790 0 0 {name=CW11 value=2f}
+C {capa.sym} -240 790 0 0 {name=CW11 value=57f}
 T {wire load estimate on CORR_P} -225 830 0 0 0.2 0.2 {}
 N -240 820 -240 840 {}
 C {lab_pin.sym} -240 840 0 0 {name=l1 lab=VSS}
@@ -44,7 +45,7 @@ N 1410 30 860 30 {}
 N 0 -400 120 -400 {}
 N 120 -210 860 -210 {}
 N 120 890 -420 890 {}
-C {capa.sym} -420 920 0 0 {name=CW1 value=10f}
+C {capa.sym} -420 920 0 0 {name=CW1 value=69f}
 T {wire load estimate on TANK_P} -405 960 0 0 0.2 0.2 {}
 N -420 950 -420 970 {}
 C {lab_pin.sym} -420 970 0 0 {name=l2 lab=VSS}
@@ -57,7 +58,7 @@ N 2340 340 2400 340 {}
 N 2600 -380 2400 -380 {}
 N 140 -230 2400 -230 {}
 N 140 1020 -600 1020 {}
-C {capa.sym} -600 1050 0 0 {name=CW12 value=2f}
+C {capa.sym} -600 1050 0 0 {name=CW12 value=43f}
 T {wire load estimate on CORR_N} -585 1090 0 0 0.2 0.2 {}
 N -600 1080 -600 1100 {}
 C {lab_pin.sym} -600 1100 0 0 {name=l3 lab=VSS}
@@ -76,7 +77,7 @@ N 1410 50 880 50 {}
 N 0 -380 160 -380 {}
 N 160 -250 880 -250 {}
 N 160 1150 -780 1150 {}
-C {capa.sym} -780 1180 0 0 {name=CW2 value=10f}
+C {capa.sym} -780 1180 0 0 {name=CW2 value=66f}
 T {wire load estimate on TANK_N} -765 1220 0 0 0.2 0.2 {}
 N -780 1210 -780 1230 {}
 C {lab_pin.sym} -780 1230 0 0 {name=l4 lab=VSS}
@@ -123,7 +124,7 @@ N 2100 340 1790 340 {}
 N 0 -260 280 -260 {}
 N 280 -310 1790 -310 {}
 N 280 1280 -960 1280 {}
-C {capa.sym} -960 1310 0 0 {name=CW36 value=2f}
+C {capa.sym} -960 1310 0 0 {name=CW36 value=149f}
 T {wire load estimate on VCM} -945 1350 0 0 0.2 0.2 {}
 N -960 1340 -960 1360 {}
 C {lab_pin.sym} -960 1360 0 0 {name=l5 lab=VSS}

@@ -50,7 +50,7 @@ T {tail gate decoupling} 595 1280 0 0 0.2 0.2 {}
 N 580 1210 580 1100 {}
 N 580 1270 580 1440 {}
 N 400 1100 720 1100 {}
-C {capa.sym} 720 1240 0 0 {name=CW37 value=2f}
+C {capa.sym} 720 1240 0 0 {name=CW37 value=181f}
 T {wire load estimate} 735 1280 0 0 0.2 0.2 {}
 N 720 1210 720 1100 {}
 N 720 1270 720 1440 {}
@@ -81,7 +81,7 @@ T {tail gate decoupling} 1155 680 0 0 0.2 0.2 {}
 N 1140 610 1140 400 {}
 N 1140 670 1140 760 {}
 N 1140 760 1000 760 {}
-C {capa.sym} 1300 840 0 0 {name=CW38 value=2f}
+C {capa.sym} 1300 840 0 0 {name=CW38 value=122f}
 T {wire load estimate} 1315 880 0 0 0.2 0.2 {}
 N 1300 810 1300 760 {}
 N 1300 760 1140 760 {}
@@ -159,7 +159,7 @@ N 1980 1290 1980 1360 {}
 N 2020 1320 2020 1340 {}
 C {lab_pin.sym} 2020 1340 0 0 {name=l9 lab=VSS}
 C {ipin.sym} 1980 1160 0 0 {name=p13 lab=EN_RX}
-C {capa.sym} 2160 1180 0 0 {name=CW40 value=2f}
+C {capa.sym} 2160 1180 0 0 {name=CW40 value=21f}
 T {wire load estimate} 2175 1220 0 0 0.2 0.2 {}
 N 2160 1150 2160 1080 {}
 N 2160 1210 2160 1230 {}
@@ -214,7 +214,7 @@ N 2840 1230 2840 880 {}
 N 2840 1290 2840 1310 {}
 C {lab_pin.sym} 2840 1310 0 0 {name=l16 lab=VSS}
 N 2800 1260 2800 1360 {}
-C {capa.sym} 2940 960 0 0 {name=CW39 value=2f}
+C {capa.sym} 2940 960 0 0 {name=CW39 value=74f}
 T {wire load estimate} 2955 1000 0 0 0.2 0.2 {}
 N 2940 930 2940 880 {}
 N 2940 990 2940 1010 {}

@@ -99,7 +99,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 860 0 0 {name=C14 model=cap_mim_m3_1 W=2 
 T {memory hold} 1275 890 0 0 0.2 0.2 {}
 N 1260 830 1260 700 {}
 N 1260 890 1260 1040 {}
-C {capa.sym} 1440 860 0 0 {name=CW13 value=2f}
+C {capa.sym} 1440 860 0 0 {name=CW13 value=16f}
 T {wire load estimate} 1455 890 0 0 0.2 0.2 {}
 N 1440 830 1440 700 {}
 N 1440 890 1440 1040 {}

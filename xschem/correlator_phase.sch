@@ -166,14 +166,14 @@ C {lab_pin.sym} 3140 550 0 1 {name=l31 lab=VSS}
 N 2740 150 3100 150 {}
 N 2780 150 2780 110 {}
 C {opin.sym} 2780 110 0 0 {name=p6 lab=ZERO_B}
-C {capa.sym} 2840 220 0 0 {name=CW26 value=2f}
+C {capa.sym} 2840 220 0 0 {name=CW26 value=96f}
 T {wire load estimate} 2855 260 0 0 0.2 0.2 {}
 N 2840 190 2840 150 {}
 N 2840 250 2840 270 {}
 C {lab_pin.sym} 2840 270 0 0 {name=l32 lab=VSS}
 N 3140 310 3280 310 {}
 C {opin.sym} 3280 310 0 0 {name=p7 lab=ZERO}
-C {capa.sym} 3200 380 0 0 {name=CW25 value=2f}
+C {capa.sym} 3200 380 0 0 {name=CW25 value=95f}
 T {wire load estimate} 3215 420 0 0 0.2 0.2 {}
 N 3200 350 3200 310 {}
 N 3200 410 3200 430 {}
@@ -259,14 +259,14 @@ C {lab_pin.sym} 4680 550 0 1 {name=l48 lab=VSS}
 N 4300 150 4640 150 {}
 N 4340 150 4340 110 {}
 C {opin.sym} 4340 110 0 0 {name=p8 lab=LINK}
-C {capa.sym} 4400 220 0 0 {name=CW29 value=2f}
+C {capa.sym} 4400 220 0 0 {name=CW29 value=155f}
 T {wire load estimate} 4415 260 0 0 0.2 0.2 {}
 N 4400 190 4400 150 {}
 N 4400 250 4400 270 {}
 C {lab_pin.sym} 4400 270 0 0 {name=l49 lab=VSS}
 N 4680 310 4820 310 {}
 C {opin.sym} 4820 310 0 0 {name=p9 lab=LINK_B}
-C {capa.sym} 4740 380 0 0 {name=CW30 value=2f}
+C {capa.sym} 4740 380 0 0 {name=CW30 value=122f}
 T {wire load estimate} 4755 420 0 0 0.2 0.2 {}
 N 4740 350 4740 310 {}
 N 4740 410 4740 430 {}
@@ -321,7 +321,7 @@ N 620 1330 620 1350 {}
 C {lab_pin.sym} 620 1350 0 0 {name=l56 lab=VSS}
 N 920 1210 1080 1210 {}
 C {lab_pin.sym} 1080 1210 0 1 {name=l57 lab=INT_LATE}
-C {capa.sym} 980 1280 0 0 {name=CW35 value=2f}
+C {capa.sym} 980 1280 0 0 {name=CW35 value=64f}
 T {wire load estimate} 995 1320 0 0 0.2 0.2 {}
 N 980 1250 980 1210 {}
 N 980 1310 980 1330 {}
@@ -418,14 +418,14 @@ C {lab_pin.sym} 2680 1450 0 1 {name=l79 lab=VSS}
 N 2340 1380 2640 1380 {}
 N 2380 1380 2380 1340 {}
 C {opin.sym} 2380 1340 0 0 {name=p12 lab=RESET}
-C {capa.sym} 2440 1450 0 0 {name=CW27 value=2f}
+C {capa.sym} 2440 1450 0 0 {name=CW27 value=96f}
 T {wire load estimate} 2455 1490 0 0 0.2 0.2 {}
 N 2440 1420 2440 1380 {}
 N 2440 1480 2440 1500 {}
 C {lab_pin.sym} 2440 1500 0 0 {name=l80 lab=VSS}
 N 2680 1210 2820 1210 {}
 C {opin.sym} 2820 1210 0 0 {name=p13 lab=RESET_B}
-C {capa.sym} 2740 1280 0 0 {name=CW28 value=2f}
+C {capa.sym} 2740 1280 0 0 {name=CW28 value=79f}
 T {wire load estimate} 2755 1320 0 0 0.2 0.2 {}
 N 2740 1250 2740 1210 {}
 N 2740 1310 2740 1330 {}
@@ -490,14 +490,14 @@ C {lab_pin.sym} 3840 1450 0 1 {name=l92 lab=VSS}
 N 3500 1380 3800 1380 {}
 N 3540 1380 3540 1340 {}
 C {opin.sym} 3540 1340 0 0 {name=p14 lab=IDLE}
-C {capa.sym} 3600 1450 0 0 {name=CW41 value=2f}
+C {capa.sym} 3600 1450 0 0 {name=CW41 value=101f}
 T {wire load estimate} 3615 1490 0 0 0.2 0.2 {}
 N 3600 1420 3600 1380 {}
 N 3600 1480 3600 1500 {}
 C {lab_pin.sym} 3600 1500 0 0 {name=l93 lab=VSS}
 N 3840 1210 3980 1210 {}
 C {opin.sym} 3980 1210 0 0 {name=p15 lab=IDLE_B}
-C {capa.sym} 3900 1280 0 0 {name=CW42 value=2f}
+C {capa.sym} 3900 1280 0 0 {name=CW42 value=87f}
 T {wire load estimate} 3915 1320 0 0 0.2 0.2 {}
 N 3900 1250 3900 1210 {}
 N 3900 1310 3900 1330 {}

@@ -378,7 +378,7 @@ T {gate bias feed} 215 660 0 0 0.2 0.2 {}
 N 200 430 200 590 {}
 C {lab_pin.sym} 180 620 0 0 {name=l73 lab=VSS}
 N 200 650 200 900 {}
-C {capa.sym} 350 560 0 0 {name=CW7 value=10f}
+C {capa.sym} 350 560 0 0 {name=CW7 value=32f}
 T {wire load estimate} 365 512 0 0 0.2 0.2 {}
 N 350 530 350 500 {}
 N 350 500 200 500 {}
@@ -394,7 +394,7 @@ T {gate bias feed} 515 660 0 0 0.2 0.2 {}
 N 500 430 500 590 {}
 C {lab_pin.sym} 480 620 0 0 {name=l76 lab=VSS}
 N 500 650 500 940 {}
-C {capa.sym} 650 560 0 0 {name=CW9 value=10f}
+C {capa.sym} 650 560 0 0 {name=CW9 value=35f}
 T {wire load estimate} 665 512 0 0 0.2 0.2 {}
 N 650 530 650 500 {}
 N 650 500 500 500 {}
@@ -410,7 +410,7 @@ T {gate bias feed} 815 660 0 0 0.2 0.2 {}
 N 800 430 800 590 {}
 C {lab_pin.sym} 780 620 0 0 {name=l79 lab=VSS}
 N 800 650 800 980 {}
-C {capa.sym} 950 560 0 0 {name=CW3 value=10f}
+C {capa.sym} 950 560 0 0 {name=CW3 value=31f}
 T {wire load estimate} 965 512 0 0 0.2 0.2 {}
 N 950 530 950 500 {}
 N 950 500 800 500 {}
@@ -426,7 +426,7 @@ T {gate bias feed} 1115 660 0 0 0.2 0.2 {}
 N 1100 430 1100 590 {}
 C {lab_pin.sym} 1080 620 0 0 {name=l82 lab=VSS}
 N 1100 650 1100 1020 {}
-C {capa.sym} 1250 560 0 0 {name=CW5 value=10f}
+C {capa.sym} 1250 560 0 0 {name=CW5 value=42f}
 T {wire load estimate} 1265 512 0 0 0.2 0.2 {}
 N 1250 530 1250 500 {}
 N 1250 500 1100 500 {}
@@ -442,7 +442,7 @@ T {gate bias feed} 1575 660 0 0 0.2 0.2 {}
 N 1560 430 1560 590 {}
 C {lab_pin.sym} 1540 620 0 0 {name=l85 lab=VSS}
 N 1560 650 1560 900 {}
-C {capa.sym} 1710 560 0 0 {name=CW8 value=10f}
+C {capa.sym} 1710 560 0 0 {name=CW8 value=27f}
 T {wire load estimate} 1725 512 0 0 0.2 0.2 {}
 N 1710 530 1710 500 {}
 N 1710 500 1560 500 {}
@@ -458,7 +458,7 @@ T {gate bias feed} 1875 660 0 0 0.2 0.2 {}
 N 1860 430 1860 590 {}
 C {lab_pin.sym} 1840 620 0 0 {name=l88 lab=VSS}
 N 1860 650 1860 940 {}
-C {capa.sym} 2010 560 0 0 {name=CW10 value=10f}
+C {capa.sym} 2010 560 0 0 {name=CW10 value=30f}
 T {wire load estimate} 2025 512 0 0 0.2 0.2 {}
 N 2010 530 2010 500 {}
 N 2010 500 1860 500 {}
@@ -474,7 +474,7 @@ T {gate bias feed} 2175 660 0 0 0.2 0.2 {}
 N 2160 430 2160 590 {}
 C {lab_pin.sym} 2140 620 0 0 {name=l91 lab=VSS}
 N 2160 650 2160 980 {}
-C {capa.sym} 2310 560 0 0 {name=CW4 value=10f}
+C {capa.sym} 2310 560 0 0 {name=CW4 value=29f}
 T {wire load estimate} 2325 512 0 0 0.2 0.2 {}
 N 2310 530 2310 500 {}
 N 2310 500 2160 500 {}
@@ -490,7 +490,7 @@ T {gate bias feed} 2475 660 0 0 0.2 0.2 {}
 N 2460 430 2460 590 {}
 C {lab_pin.sym} 2440 620 0 0 {name=l94 lab=VSS}
 N 2460 650 2460 1020 {}
-C {capa.sym} 2610 560 0 0 {name=CW6 value=10f}
+C {capa.sym} 2610 560 0 0 {name=CW6 value=37f}
 T {wire load estimate} 2625 512 0 0 0.2 0.2 {}
 N 2610 530 2610 500 {}
 N 2610 500 2460 500 {}
@@ -511,82 +511,82 @@ C {ipin.sym} 100 300 0 0 {name=p18 lab=TANK_P}
 N 1460 300 2460 300 {}
 C {ipin.sym} 1460 300 0 0 {name=p19 lab=TANK_N}
 T {Wire load estimates on the cell's inner nodes} 200 1300 0 0 0.3 0.3 {}
-C {capa.sym} 200 1460 0 0 {name=CW24 value=2f}
+C {capa.sym} 200 1460 0 0 {name=CW24 value=35f}
 T {wire load estimate} 215 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 1430 3 0 {name=l97 lab=PTAIL}
 N 200 1490 200 1510 {}
 C {lab_pin.sym} 200 1510 0 0 {name=l98 lab=VSS}
-C {capa.sym} 360 1460 0 0 {name=CW21 value=2f}
+C {capa.sym} 360 1460 0 0 {name=CW21 value=17f}
 T {wire load estimate} 375 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 1430 3 0 {name=l99 lab=PS1}
 N 360 1490 360 1510 {}
 C {lab_pin.sym} 360 1510 0 0 {name=l100 lab=VSS}
-C {capa.sym} 520 1460 0 0 {name=CW22 value=2f}
+C {capa.sym} 520 1460 0 0 {name=CW22 value=17f}
 T {wire load estimate} 535 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 1430 3 0 {name=l101 lab=PS2}
 N 520 1490 520 1510 {}
 C {lab_pin.sym} 520 1510 0 0 {name=l102 lab=VSS}
-C {capa.sym} 680 1460 0 0 {name=CW17 value=2f}
+C {capa.sym} 680 1460 0 0 {name=CW17 value=18f}
 T {wire load estimate} 695 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 1430 3 0 {name=l103 lab=PA}
 N 680 1490 680 1510 {}
 C {lab_pin.sym} 680 1510 0 0 {name=l104 lab=VSS}
-C {capa.sym} 840 1460 0 0 {name=CW18 value=2f}
+C {capa.sym} 840 1460 0 0 {name=CW18 value=18f}
 T {wire load estimate} 855 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 840 1430 3 0 {name=l105 lab=PB}
 N 840 1490 840 1510 {}
 C {lab_pin.sym} 840 1510 0 0 {name=l106 lab=VSS}
-C {capa.sym} 1000 1460 0 0 {name=CW33 value=2f}
+C {capa.sym} 1000 1460 0 0 {name=CW33 value=27f}
 T {wire load estimate} 1015 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 1430 3 0 {name=l107 lab=PCA}
 N 1000 1490 1000 1510 {}
 C {lab_pin.sym} 1000 1510 0 0 {name=l108 lab=VSS}
-C {capa.sym} 1160 1460 0 0 {name=CW34 value=2f}
+C {capa.sym} 1160 1460 0 0 {name=CW34 value=24f}
 T {wire load estimate} 1175 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1160 1430 3 0 {name=l109 lab=PCB}
 N 1160 1490 1160 1510 {}
 C {lab_pin.sym} 1160 1510 0 0 {name=l110 lab=VSS}
-C {capa.sym} 1320 1460 0 0 {name=CW31 value=2f}
+C {capa.sym} 1320 1460 0 0 {name=CW31 value=24f}
 T {wire load estimate} 1335 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 1430 3 0 {name=l111 lab=NCA}
 N 1320 1490 1320 1510 {}
 C {lab_pin.sym} 1320 1510 0 0 {name=l112 lab=VSS}
-C {capa.sym} 200 1720 0 0 {name=CW32 value=2f}
+C {capa.sym} 200 1720 0 0 {name=CW32 value=26f}
 T {wire load estimate} 215 1760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 1690 3 0 {name=l113 lab=NCB}
 N 200 1750 200 1770 {}
 C {lab_pin.sym} 200 1770 0 0 {name=l114 lab=VSS}
-C {capa.sym} 360 1720 0 0 {name=CW15 value=2f}
+C {capa.sym} 360 1720 0 0 {name=CW15 value=23f}
 T {wire load estimate} 375 1760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 1690 3 0 {name=l115 lab=NA}
 N 360 1750 360 1770 {}
 C {lab_pin.sym} 360 1770 0 0 {name=l116 lab=VSS}
-C {capa.sym} 520 1720 0 0 {name=CW16 value=2f}
+C {capa.sym} 520 1720 0 0 {name=CW16 value=24f}
 T {wire load estimate} 535 1760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 1690 3 0 {name=l117 lab=NB}
 N 520 1750 520 1770 {}
 C {lab_pin.sym} 520 1770 0 0 {name=l118 lab=VSS}
-C {capa.sym} 680 1720 0 0 {name=CW19 value=1f}
+C {capa.sym} 680 1720 0 0 {name=CW19 value=9f}
 T {wire load estimate} 695 1760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 680 1690 3 0 {name=l119 lab=NS1A}
 N 680 1750 680 1770 {}
 C {lab_pin.sym} 680 1770 0 0 {name=l120 lab=VSS}
-C {capa.sym} 840 1720 0 0 {name=CW20 value=1f}
+C {capa.sym} 840 1720 0 0 {name=CW20 value=9f}
 T {wire load estimate} 855 1760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 840 1690 3 0 {name=l121 lab=NS2A}
 N 840 1750 840 1770 {}
 C {lab_pin.sym} 840 1770 0 0 {name=l122 lab=VSS}
-C {capa.sym} 1000 1720 0 0 {name=CW19b value=1f}
+C {capa.sym} 1000 1720 0 0 {name=CW19b value=9f}
 T {wire load estimate} 1015 1760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 1690 3 0 {name=l123 lab=NS1B}
 N 1000 1750 1000 1770 {}
 C {lab_pin.sym} 1000 1770 0 0 {name=l124 lab=VSS}
-C {capa.sym} 1160 1720 0 0 {name=CW20b value=1f}
+C {capa.sym} 1160 1720 0 0 {name=CW20b value=9f}
 T {wire load estimate} 1175 1760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1160 1690 3 0 {name=l125 lab=NS2B}
 N 1160 1750 1160 1770 {}
 C {lab_pin.sym} 1160 1770 0 0 {name=l126 lab=VSS}
-C {capa.sym} 1320 1720 0 0 {name=CW23 value=2f}
+C {capa.sym} 1320 1720 0 0 {name=CW23 value=25f}
 T {wire load estimate} 1335 1760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 1690 3 0 {name=l127 lab=NTAIL}
 N 1320 1750 1320 1770 {}

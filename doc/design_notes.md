@@ -1,6 +1,6 @@
 # Moipul design notes
 
-These notes describe the receiver's second design: its blocks, the drawn core, where it stands against the revised budgets of the plan, every design attempt with the figure it gave, and the design failures met on the way with their cause and fix. Block tables come from the committed block benches run with `signoff sim` at the named corner, on the schematic unless they say otherwise; a figure from a scratch run says so. Figures of the locked rows come from the whole run named in the README. The correlator section still describes the first cut, which this design did not change.
+These notes describe the receiver's second design: its blocks, the drawn core, where it stands against the revised budgets of the plan, every design attempt with the figure it gave, and the design failures met on the way with their cause and fix. Block tables come from the committed block benches run with `signoff sim` at the named corner, on the schematic unless they say otherwise; a figure from a scratch run says so. Figures of the locked rows come from the whole run named in the README. 
 
 ## Blocks
 
@@ -21,27 +21,36 @@ The decision's step-to-noise ratio grows with the square of the tank swing, so t
 
 ### Correlator
 
-The squarer is an NMOS Gilbert quad under a PMOS quad that carries the same current, all in weak inversion. From the bottom: NMOS tail (lvt 18/0.5, 46 uA), NMOS pair (lvt 4/0.15), NMOS quad (lvt 4 x 4/0.15) and NMOS cascodes (lvt 12/0.5); above the output nodes the PMOS cascodes (lvt 20/0.5), PMOS quad (4 x 8/0.15), PMOS pair (16/0.15) and PMOS tail (129/0.15). The gates are AC-coupled from the tank by MIM capacitors (162 fF to the NMOS gates, 72 fF to the PMOS gates) and biased through poly resistors from a ladder on IB_CORR. The output current integrates on CORR_P and CORR_N themselves (48.5 fF per node at tt, amp5t's input included).
+The correlator is drawn in five sheets: `correlator` joins `correlator_squarer`, `correlator_bias`, `correlator_phase` and two instances of `correlator_memory` by wires.
 
-Each output node has a current-memory cell: an NMOS (2/0.5) that is diode-connected to its node through a minimum transmission gate during auto-zero and then holds its gate on a MIM capacitor. This nulls each node's net current, differential and common mode together. A small common-mode loop sets the PMOS tail from a sense pair on CORR_P/N against VCM, because the weak-inversion mirrors lose their ratio differently at each corner. The phases are derived inside the cell with transistor gates:
+The squarer is an NMOS Gilbert quad under a PMOS quad that carries the same current. From the bottom: NMOS tail (lvt 36/0.5, about 90 uA at tt), NMOS pair and quad drawn as two interleaved halves (lvt 2/0.15 each, A and B), NMOS cascodes (lvt 12/0.5); above the output nodes the PMOS cascodes (lvt 20/0.5), PMOS quad (4 x 8/0.15), PMOS pair (16/0.15) and PMOS tail (212/0.15, 8.2 times the common-mode diode). The gates are AC-coupled from the tank by MIM capacitors (162 fF to the NMOS gates, 72 fF to the PMOS gates) and biased through poly resistors from a ladder on IB_CORR. The output current integrates on CORR_P and CORR_N themselves, with no integrating capacitor; a 2.7 um MIM on CORR_N (C16) balances CORR_P's longer wiring in the drawn core.
+
+Three changes of this design come from the drawn core (section "Drawn core"):
+
+- The NMOS pair and quad are two halves with inner nodes of their own (NS1A, NS2A, NS1B, NS2B), so that each inner node joins three neighbouring devices and the quad stays common-centroid in one row.
+- The tails carry twice the first cut's current. The inner nodes' pole is the quad's transconductance over the node's capacitance. In scratch runs of the quick deck's noise-free frames on an extraction of the regrouped layout at tt, the echo frame's integral at 9 ns stood 1.5 mV above the silent frame's with the first cut's tails and 42 mV above it with both tails doubled in the extracted netlist. The current costs about 3 pJ a pulse.
+- The common-mode loop got the range to balance the doubled tails: its sense pair's tail (6.4/0.5) now carries most of the diode current and the fixed share (0.8/0.5 and 1.6/0.5) the rest, so that the PMOS tail can move by about +-57% around its centre against +-14% before. With the old split the nodes ran to 1.4 V on the extracted core.
+
+Each output node has a current-memory cell: an NMOS (2/0.5) that is diode-connected to its node through a minimum transmission gate during auto-zero and then holds its gate on a 2x2 um MIM. This nulls each node's net current, differential and common mode together. The phases are derived inside the cell with transistor gates:
 
 | phase | condition | time in the frame |
 |---|---|---|
 | auto-zero | EN_RX and not (EN_LNA or INT or STB) | -5 to 2 ns |
 | reset to VCM | EN_LNA and not (STB or INT or delayed INT) | 2 to 3 ns |
 | integrate | INT | 3 to 9 ns |
-| hold (squarer current steered to VCM) | STB and not INT | 9 to 19 ns |
+| hold (squarer current steered to VCM) | STB and not INT | from 9.4 ns, the hold gate's delay |
 
-The delayed INT falls 2.6 ns after INT at ff_cold, so the reset cannot glitch when STB rises at 9 ns.
+The hold gate (LINK) drives 155 fF of drawn wiring and the steering switches of both squarer halves and both memories. With the first cut's 3/0.15 NAND it fell at 9.84 ns on the extracted core, after EN_LNA had fallen at 9.59 ns, so the squarer integrated the LNA's turn-off and the comparator, which latches at 9.62 ns, saw it. The NAND is now 12/0.15 and the inverter 6/12; LINK falls at 9.38 ns at tt and 9.42 ns at ss_hot.
 
-| figure (correlator block bench, 40 mV tank peak) | tt | ss_cold | ff_cold | ss_hot |
-|---|---|---|---|---|
-| integral of the 5 ns echo at 9 ns | 17.0 mV | 31.1 mV | 21.2 mV | 11.1 mV |
-| integrating node capacitance | 48.5 fF | 32.6 fF | 51.8 fF | 50.5 fF |
-| node time constant | 19.7 ns | 40.4 ns | 15.7 ns | 26.3 ns |
-| droop of the 3 ns echo, 5.5 to 9 ns | 16.2% | 8.3% | 19.9% | 12.5% |
-| change of the integral, 9.0 to 9.3 ns | 0.66 mV | -3.3 mV | 6.2 mV | -1.1 mV |
-| CORR common mode at 9 ns | 0.90 V | 0.90 V | 0.93 V | 0.83 V |
+| figure (corr_az, correlator schematic, 40 mV tank peak) | tt | ss_hot |
+|---|---|---|
+| residual after a 0.2 V start, both nodes up / down | 0.107 / 0.101 uA | -0.049 / -0.215 uA |
+| residual after a 0.2 V differential start | -0.476 / +0.475 uA | -0.710 / +0.710 uA |
+| spread of the no-echo integral at 9 ns over five frames | 0.045 mV | 1.83 mV |
+| integral after a 1 V tank echo, next frame | -0.045 mV | -1.82 mV |
+| integrating node capacitance | 49.2 fF | 60.5 fF |
+
+These corr_az figures were taken on the correlator with the first cut's tails, before the doubling; the receiver rows in the README come from the extracted core of this design.
 
 ### amp5t
 
@@ -82,18 +91,28 @@ With the first-cut LNA current the buffer held VCM to 2.9 mV between frame start
 
 rx_core (the LNA and the correlator) is drawn by `layout/rx_core.tcl` in Magic from the kit's device generators, in rows with a channel of metal3 tracks above each row; `layout/README.md` is its guide. It is DRC clean in KLayout's deck and Magic's full rules and matches the schematic in LVS. The receiver sign-off simulates its capacitance extraction in place of the lna and correlator schematics.
 
-The extraction showed what the schematic's wire-load estimates (2 fF on inner nets, 10 fF on the tank and the squarer gates) hid:
+The first drawn core detected nothing. To find why, scratch runs of the quick deck's noise-free frames at tt took the extracted netlist and removed, or turned into capacitance to ground, the wiring capacitors of one group of nets at a time (a scratch script over the extraction; not committed). They showed four causes, in this order of weight, none of them the coupling of one net to another alone:
 
-| net | estimate | extracted (signoff extract, this layout) |
+| cause | what the scratch runs showed | what this design does |
 |---|---|---|
-| TANK_P, TANK_N | 10 fF | 69, 67 fF |
-| CORR_P, CORR_N | 2 fF | 92, 103 fF |
-| squarer gates (GNP, GNQ, GPP, GPQ) | 10 fF | 23 to 33 fF |
-| squarer inner nodes (NS1, NS2, NA, NB, PS1, PS2, PA, PB) | 2 fF | 11 to 18 fF |
-| squarer tails (NTAIL, PTAIL) | 2 fF | 20, 35 fF |
-| phase logic nets (RESET, LINK, LINK_B, ZERO, QUIET) | 2 fF | 53 to 113 fF |
+| the NMOS squarer's inner nodes NS1 and NS2 (11 fF of wiring each) | with the LNA's wiring alone the echo frame integrated 72.6 mV; adding the wiring of NS1 and NS2 took it to 40 mV, of CORR to 31 mV, of the PMOS inner nodes to 59 mV; the gates' 23 to 33 fF cost nothing | halves with local inner nodes (8 to 10 fF each, for half the devices) and both tails doubled |
+| the common-mode loop's range | with doubled tails the nodes ran to 1.25 to 1.4 V, or to 0.55 V with the PMOS tail re-ratioed: the loop could move the PMOS tail by +-14% only | sense-pair tail carries most of the diode current (+-57%) |
+| unequal capacitance on CORR_P and CORR_N (56.7 and 42.9 fF) | the common mode moves during the frame, and on unequal capacitance that becomes a differential drift: -33 mV by 9 ns in a silent frame; 15 fF of ideal capacitance on CORR_N took it to -6 mV | C16, a 2.7 um MIM on CORR_N |
+| edges coupled onto one CORR node only | EN_LNA's spine coupled 2.5 fF to CORR_N, so its fall at 9.59 ns kicked CORR_N while the comparator decided; LINK reached CORR_P through 1 fF more than CORR_N | EN_LNA's spine moved left of the squarer's gate feeds with the phase logic beside it; LINK driven hard enough to fall before EN_LNA |
 
-The squarer is a Gilbert quad at about 10 uA a device, so a few tens of fF on an inner node puts its pole below 4 GHz. On the extracted core the receiver integrates 7.4 mV for the 5 ns echo at tt, against 35 mV on the schematic core (quick, tt), and misses the echo frame. The rows that count DET therefore fail on the extracted core. The inner nodes need the squarer drawn as a compact cell with shared diffusion and local straps, which the row-and-channel method of the script does not give; the CORR nodes need short, symmetric and shielded wiring. The phase logic's minimum-size gates also drive 53 to 113 fF each. A scratch run with them four times wider did not bring the integral back, which points at the squarer's own nodes.
+The layout now groups the rows around the integrating nodes: squarer_n, squarer_p, the two memories and the common-mode sense pair sit in adjacent rows with the phase logic above them; CORR_N and CORR_P run on spines at the two ends of those rows, beside their steering devices, and each memory's hold node MG on a short spine of its own, away from the switching nets (its coupling to ZERO, IDLE and their complements fell from 7 to 9 fF to under 1 fF). The extraction of this layout (signoff extract, the layout as committed):
+
+| net | schematic estimate | first drawn core | this drawn core |
+|---|---|---|---|
+| TANK_P, TANK_N | 10 fF | 69, 67 fF | 69, 67 fF |
+| CORR_P, CORR_N | 2 fF | 92, 103 fF | 57, 43 fF (and C16 on CORR_N) |
+| NMOS inner nodes | 2 fF | 11, 11 fF (NS1, NS2) | 8 to 10 fF (four half nodes) |
+| NA, NB / PA, PB | 2 fF | 14, 14 / 18, 18 fF | 23, 24 / 18, 18 fF |
+| squarer gates | 10 fF | 23 to 33 fF | 30 to 37 fF |
+| NTAIL, PTAIL | 2 fF | 20, 35 fF | 25, 35 fF |
+| memory hold nodes MG | 2 fF | 48, 37 fF, 7 to 9 fF of it to each of ZERO, IDLE and their complements | 16, 14 fF |
+| LINK (hold gate) | 2 fF | 113 fF | 155 fF |
+| whole core | | 2943 fF | 3334 fF |
 
 The drawn tank carries about 60 fF more than the schematic on each side. The LNA was re-centred for it: the tank halves went from 5.5 to 3.7 nH, the load from 3.0 to 1.4 kohm, Cmatch from 63 to 20 fF and Mcomp from 10.8 to 8 um. On the extracted core the gain at 4 GHz is 30.8 dB at tt (trim code 3) and the wake-up 0.93 to 0.94 ns at every corner.
 
@@ -120,24 +139,27 @@ With the tank swing of this design the schematic core gave, in a frames run on t
 | ss_cold | 54.5 mV | 385 mV | 7.1 | 6, 2 |
 | ff_cold | 31.5 mV | 662 mV | 21.0 | 6, 2 |
 
+The latch instant is 9.9 ns after transmit. The StrongARM latches 0.5 to 0.8 ns after STB rises at 9.0 ns (9.62 ns at tt, 9.78 ns at ss_hot on the extracted core), after the hold edge has moved AMP_OUT by about -110 mV at tt and -220 mV at ss_hot; from there AMP_OUT stays within about 10 mV until the strobe ends. The bench's threshold trim reads AMP_OUT at 9.9 ns, as a trim by the comparator itself would, and the budget figures (echo_over_vth, quiet_under_vth, the spread and the steps) are read there too. With the first cut's 9.1 ns the trim read AMP_OUT before the hold edge: on the extracted core a silent frame after a strong echo gave DET with AMP_OUT 107 mV under VTH at 9.1 ns, because AMP_OUT crossed VTH before the latch (recovery at tt).
+
 The margin was then set from the allocation: 3 sigma of the comparator offset (3 x 4.8 mV), the spread (10 mV), the kickback error (5 mV) and 3.7 sigma of about 45 mV of noise make about 195 mV, so the margin is 0.2 V for every corner. With it the schematic core gave 6 of 6 echoes and no false frame at tt (frames at tt on the schematic, the benches as committed in 360b17d).
 
 ## Benches and CPU time
 
-The first cut's noise sources set a breakpoint every 10 ps over the whole run. The runner now writes the noise as PWL sources on a grid of its own: 9.73 ps steps from 0.2 ns before an echo to 0.2 ns after it, 38.92 ps while the LNA is on (1.8 to 9.6 ns), 97.3 ps through the auto-zero (-5 to 1.8 ns), and none between frames, where the transient may take steps of up to 1 ns. No grid point falls within 0.5 ps of the 100 ps grid of the control edges. The input noise is scaled up by (x/sin x)^2, with x = pi f dt at 4 GHz, because linear interpolation between samples lowers its density there.
+The first cut's noise sources set a breakpoint every 10 ps over the whole run. The runner writes the noise samples on a grid of its own: 9.73 ps steps from 0.2 ns before an echo to 0.2 ns after it, 38.92 ps while the LNA is on (1.8 to 9.6 ns), 97.3 ps through the auto-zero (-5 to 1.8 ns), and none between frames. The input noise is scaled up by (x/sin x)^2, with x = pi f dt at 4 GHz, because linear interpolation between samples lowers its density there. The previous design showed on the schematic core that this grid leaves the noise-free frames as they were with a 9.73 ps grid everywhere (133.34 against 133.26 mV of integral, quick deck at tt), and that a 19.46 ps fine step lowers the integral by 1.1%.
 
-The grid does not move the figures. The quick deck's noise-free frames at tt on the schematic core gave (scratch runs of that deck, one at a time):
+This design cut the CPU time of the receiver decks three ways, each checked on the extracted core at tt:
 
-| grid | CPU | AMP_OUT, echo frame | AMP_OUT, silent frame | integral of the echo |
-|---|---|---|---|---|
-| 9.73 ps everywhere, 10 ps maximum step (first cut) | 92 s | 1.6423 V | 0.97012 V | 133.26 mV |
-| 9.73 / 19.46 / 97.3 ps, 200 ps maximum step | 25 s | 1.6424 V | 0.97025 V | 133.30 mV |
-| 9.73 / 38.92 / 97.3 ps, 200 ps maximum step (used) | 21 s | 1.6424 V | 0.97047 V | 133.34 mV |
-| 9.73 / 38.92 / 97.3 ps, 1 ns maximum step (used) | 32 s, machine loaded | 1.6424 V | 0.97048 V | 133.34 mV |
+| change | steps (rows) | figures |
+|---|---|---|
+| noise through a behavioural source's pwl() of time instead of a PWL source, so that no sample is a breakpoint | quick counting deck 6633 to 3382; frames counting deck 26461 to 12571 | echo integral 49.63 to 49.69 mV, same DET; frames at tt: noise at AMP_OUT 19.4 to 17.9 mV (an estimate over nine frames), same DET and budget figures |
+| decks without noise carry no grid at all and run at reltol 2e-4 | frames noise-free deck 22742 to 8615 | at the default reltol the 5 ns echo's integral came out 14% low (39.5 against 46.1 mV with a 10 ps step cap); at 2e-4 it gave 46.10 mV |
+| a mismatch sample's noise-free deck stops after the first silent frame, the only figure a sampled row reads from it being the no-echo spread | 10 frames to 2 | the spread covers the same frames (threshold and first silent frame) |
 
-A 19.46 ps fine step lowered the integral by 1.1%, so the fine step stays at 9.73 ps. The budget figures (steps, droop, spread, hold change) come from a deck without noise or logic; DET is counted in the deck with both. The KLU solver was 18% faster on one extracted deck, but on the next layout it lost the initial timepoint ("timestep too small" at time zero), so every deck keeps the default solver.
+Reltol 2e-4 in the counting deck gave the same figures with 30% more steps, so that deck keeps the default. The KLU solver lost the initial timepoint on an earlier extraction, so every deck keeps the default solver.
 
-The extracted core (about 340 devices and 1,400 coupling capacitors) takes about 2.3 times the CPU of the schematic core: quick took 146 s against 61 s at tt.
+The search deck's operating point (LNA and correlator on) failed in ngspice's HSPICE-compatible mode on some extractions and fell back to a transient operating point with EN_LNA at its time-zero value, so the trim search saw an LNA that was off (gain 0.15 where it is 35.8) and sized the noise 36 times too large. The memories' hold nodes float in DC once the auto-zero ends; the search deck now ties each to VCM through 1 Gohm, the level it holds in a frame (a noise current far below the squarer's), and the runner refuses any deck whose log shows that source stepping failed.
+
+The extracted core (377 devices and 1631 capacitors) costs about twice the CPU of the schematic core per step: the same quick deck took 25 s against 12 s, with the same number of steps. Merging parallel fingers in the extraction (Magic's ext2spice merge) saved 15% and moved the figures, so the sign-off keeps signoff's own extraction.
 
 ## Budgets
 

@@ -21,17 +21,25 @@ Devices sit in rows. A row of MOS devices and resistors has a channel of metal3 
 | Row, bottom to top | Devices |
 | --- | --- |
 | lna | Mpd, Rbias; Mcomp, Rmatch, the enable drivers; Mtrim1p, Mtrim0p, M1, M2, Rload, M4, M3, Mtrim0n, Mtrim1n, mirrored about Rload |
-| tank_mims | Cblk, Cmatch; C9 C8 C7 C6, Ctrim1p, Ctrim0p, C0, Ctrim0n, Ctrim1n, C10 C11 C12 C13, mirrored about C0; Cby |
-| squarer_n | R9, R8, M48, M49, M60, M58, M56; dummy, M50 M52 M53 M51 M51 M54 M55 M50 (common centroid), dummy; M57, M59, M61, R12, R13 |
-| squarer_p | R11, R10, M74, M72, M70; dummy, M64 M66 M67 M65 M65 M68 M69 M64 (common centroid), dummy; M71, M73, M75, M63, R14, R15 |
-| logic_n, logic_p | the phase logic's NMOS and PMOS |
-| memory_n, memory_p, memory_mims | the current memories, the P side mirrored against the N side; C14 and C15 side by side |
+| tank_mims | Cblk, Cmatch; the EN_LNA slot; C9 C8 C7 C6, Ctrim1p, Ctrim0p, C0, Ctrim0n, Ctrim1n, C10 C11 C12 C13, mirrored about C0; Cby |
+| squarer_n | R9, R8, M48, M49, M58, the CORR_N slot, M60, M56; dummy, the two interleaved halves M52a M50a M53a M55a M51a M54a M54b M51b M55b M53b M50b M52b, dummy; M57, M61, M59, the CORR_P slot, R12, R13 |
+| squarer_p | R11, R10, M73, M75, M71; dummy, M64 M66 M67 M65 M65 M68 M69 M64 (common centroid), dummy; M70, M74, M72, M63, R14, R15 |
+| memory_n | the common-mode sense device on CORR_N, the CORR_N memory (mirrored), the sense pair's tail and reference, the CORR_P memory, the sense device on CORR_P |
+| memory_p, memory_mims | the memories' PMOS switches, with the MG_N and MG_P slots; C16 (CORR_N balance), C15, C14 |
+| logic_n, logic_p | the phase logic's NMOS and PMOS, left of the memories so that EN_LNA's spine stays short |
 | bias_n, bias_p, bias_resistors, bias_mims | the correlator's bias ladders (folded high-resistance poly), M62, C1, C3, C5 and the 30 um bias MIMs |
 
-The squarer runs at 4 GHz on about 10 uA a device, so its internal nodes and gates are wired to keep their capacitance small:
+The integrating nodes set the plan of the correlator:
+
+- CORR_N's devices sit at the left end of the squarer, memory and sense rows and CORR_P's at the right end; each net rises on a spine of its own beside its steering device (slots in squarer_n), so that its tracks are a few um long. C16 makes up the capacitance by which CORR_P's wiring exceeds CORR_N's.
+- Each memory's hold node (MG_N, MG_P) has a slot in memory_p next to its switches and hold MIM, so that no switching net runs beside it. The channels put MG_N and MG_P on their lowest tracks with an empty track on each side.
+- EN_LNA falls at 9.6 ns, while the comparator decides, so it runs on a spine left of the squarer's gate feeds, where no correlator net is near it; the phase logic's rows start next to it.
+- The common-mode loop's output VBP_T and the PMOS tail node PT sit on spines between quiet bias nets, away from the enables.
+
+The squarer runs at 4 GHz, so its internal nodes and gates are wired to keep their capacitance small:
 
 - The coupling MIMs C6 to C13 keep their bottom plates on the tank's tracks, but their top plates (the squarer's gates) do not drop into the lowest channel. Each rises on metal4 from the plate's edge nearest its gates into the free space above the tank's small MIMs, runs across on metal3 at a level of its own (1.5 um apart, 1.6 um clear of the MIMs) and rises again on metal4 to its gates' track. The log prints where each one runs.
-- In the squarer channels the internal nodes (NS1, NS2, NA, NB, NTAIL and their PMOS counterparts) take the lowest tracks, then the gates, each with an empty track beside it; `track_order` sets this.
+- In the squarer channels the internal nodes take the lowest tracks, then the gates, each with an empty track beside it; `track_order` sets this.
 - The gate bias resistors R8 to R15 sit in the squarer rows beside the devices they bias, drawn in six segments so that they are no taller than necessary.
 - M63 sits beside the PMOS pair, so that PTAIL stays in the squarer_p channel; PT, the node between M62 and M63, takes the spine instead.
 
@@ -44,7 +52,7 @@ The LNA's input (RF_G on Cblk) and the tank lie in the lowest channel. TANK_P an
 | RF_G | metal3 | left edge, lowest channel |
 | TANK_P, TANK_N | metal4 | bottom edge, under C0 |
 | VDD, VSS | metal4 | left power spines |
-| EN_LNA | metal4 | its spine between C6 and Ctrim1p |
+| EN_LNA | metal4 | its spine between Cmatch and C9 |
 | CORR_P, CORR_N, EN_RX, INT, STB, IB_CORR, VCM | metal4 | top of their spines at the right |
 | TRIM0, TRIM1, PD, VB_LNA | metal3 | their tracks in the lowest channel |
 
