@@ -125,11 +125,13 @@ and G1 to G5 from a further review of the revised plan against the same logs.
      - No bench showed the settling of the auto-zero loops; a ringing loop could
        freeze a different error from another start state.
      - serious
-     - corr_az starts the auto-zero with both nodes 0.2 V above and below VCM and
-       prints the residual current of each; the memory cell is a first-order
-       loop. A differential step is not built yet.
-     - auto_zero_step_up and auto_zero_step_down at every corner; the
-       differential step is added with F3 below
+     - corr_az starts the auto-zero with both nodes 0.2 V above and below VCM, and
+       with them 0.2 V apart in both directions, and prints the residual current
+       of each; the memory cell is a first-order loop. The common-mode residual
+       is 0.9 to 6.5 uA: the memory auto-zeroes each node at its diode level and
+       integrates near VCM (open).
+     - auto_zero_step_up and auto_zero_step_down at every corner;
+       residual_diff_up_ua and residual_diff_down_ua printed by corr_az
    * - F1
      - The decision is noise-bound: the squarer's output current noise over the
        6 ns window gave about 70 mV at AMP_OUT against a 30 mV margin.
@@ -153,33 +155,39 @@ and G1 to G5 from a further review of the revised plan against the same logs.
        because the auto-zero did not settle and slow bias nodes carried state.
      - fatal
      - VCM held by a buffer, so the correlator's dumps no longer build up over a
-       frame train; the auto-zero's resizing with the node capacitance is open
-       (pending rows noecho_spread and auto_zero_step_up/down).
+       frame train. The spread is still 3 to 56 mV over the corners and 17 to
+       125 mV over mismatch on the extracted core: the auto-zero holds a node
+       that is still rising from its diode level at 2 ns (open, pending rows
+       noecho_spread and auto_zero_step_up/down).
      - noecho_spread and noecho_spread_mismatch (at most 10 mV, noise-free run);
        corr_az differential and common-mode steps
    * - F4
      - The integral moved 8 to 10 mV from 9.0 to 9.3 ns, so the decision was not
        taken on the level the trim read.
      - serious
-     - AMP_OUT minus VTH at the latch instant is printed for every frame; the
-       hold steering is not resized yet (hold_change_mv 3 to 6 mV on the
-       extracted core, frames).
+     - The latch instant is the comparator's own, 9.9 ns, after the hold edge;
+       the trim reads AMP_OUT there. The hold gate is driven hard enough to fall
+       before EN_LNA does, so the squarer no longer integrates the LNA's turn-off.
+       AMP_OUT minus VTH at the latch instant is printed for every frame.
      - frames prints hold_change_mv and, for every frame, AMP_OUT minus VTH at the
        latch instant
    * - F5
      - The leaf schematics were grids of labelled devices without wires.
      - serious
-     - lna, amp5t, strongarm and bias_gen redrawn in their topology with wires
-       and port labels; the correlator's redraw is open.
+     - All leaves redrawn in their topology with wires and port labels; the
+       correlator is five sheets (squarer, bias and common-mode loop, phase
+       logic, memory twice) joined by wires.
      - the schematics; netlists compared as sorted device lines before and after
-       each redraw
+       each redraw, the correlator also with netgen (197 devices, circuits match)
    * - F6
      - The whole sign-off took 324 CPU minutes because noise sources set a 10 ps
        breakpoint over the whole run.
      - serious
      - Noise only where it reaches the decision, on a grid of 9.73 ps steps while
        an echo is present, 38.92 ps while the LNA is on and 97.3 ps through the
-       auto-zero.
+       auto-zero, entered through behavioural pwl() sources that set no
+       breakpoints; decks without noise run at reltol 2e-4 with no grid, and a
+       mismatch sample's noise-free deck stops after the spread frames.
      - the user time of the whole run, recorded in the README
    * - G1
      - Squarer current cannot buy the step-to-noise ratio in moderate inversion,
@@ -201,9 +209,9 @@ and G1 to G5 from a further review of the revised plan against the same logs.
        error, and the reset switch settled only 60 to 87%.
      - serious
      - Memory gm, hold capacitance and reset switch to be sized with the node
-       capacitance, which the drawn core raised by 90 to 100 fF a node; open.
-     - auto_zero_step rows at every corner; the differential step is not in
-       corr_az yet
+       capacitance; thirteen recorded sizings of the memory did not meet the
+       residual (design notes); open.
+     - auto_zero_step rows at every corner; corr_az's differential steps
    * - G4
      - The 30 mV margin was over-allocated once the comparator's own offset stays
        after the trim.

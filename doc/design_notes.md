@@ -163,28 +163,43 @@ The extracted core (377 devices and 1631 capacitors) costs about twice the CPU o
 
 ## Budgets
 
-This design stands against the revised budgets of the plan as follows. Block figures come from the block benches on the schematic; receiver figures are in the README.
+This design stands against the revised budgets of the plan as follows. Receiver figures come from the clean-clone run of commit d2ff010 (extracted core), whose design the later commits keep; the README names the run of its table. Block figures come from the block benches.
 
 | budget | plan | this design | status |
 |---|---|---|---|
-| LNA gain at the best code, tt / floor | 22 dB / 19 dB, more as the step-to-noise ratio needs | 30.8 dB at tt on the extracted core (33.5 dB on the schematic with 5.5 nH halves) | met |
+| LNA gain at the best code, tt / floor | 22 dB / 19 dB, more as the step-to-noise ratio needs | 30.9 dB at tt on the extracted core | met |
 | LNA current | at most 9 mA | 5.5 mA at tt, 8.1 mA at ff_cold (both sides) | met |
-| step-to-noise ratio of the weakest echo | about 10 at every corner | 7.1 at ss_cold, 8.9 at ss_hot, 12.1 at tt (schematic core, 0.03 V margin run) | missed at the ss corners |
-| droop of the 3 ns echo | at most 15% | 32% at tt, 68% at ss_cold (schematic core) | missed |
-| spread of the no-echo AMP_OUT | at most 10 mV | 50 mV at tt, up to 412 mV over mismatch (schematic core) | missed |
+| step-to-noise ratio of the weakest echo | about 10 at every corner | 17.6 at tt, 8.6 at ss_hot, 12.6 at ss_cold, 34.6 at ff_cold (frames, extracted core) | missed at ss_hot |
+| droop of the 3 ns echo | at most 15% | 38% at tt, 67% at ss_hot, -49% at ss_cold, 18% at ff_cold (frames, extracted core) | missed |
+| spread of the no-echo AMP_OUT | at most 10 mV | 3 to 56 mV over the corners, 17 to 125 mV over mismatch (extracted core) | missed |
 | comparator offset sigma | at most 3 mV | 4.8 mV | missed |
 | systematic kickback error | at most 5 mV | -3.9 to +3.2 mV | met |
 | amp5t gain and bandwidth, floor | 18 dB, 1 GHz | 18.6 dB at ff_cold, 1.16 GHz at ss_hot | met |
-| squarer residual after auto-zero | at most 0.05 uA | 0.114 uA at tt, -0.203 uA at ss_hot | missed |
+| squarer residual after auto-zero | at most 0.05 uA | common mode 0.9 to 6.5 uA, differential 0.01 to 0.31 uA (corr_az, drawn wire loads) | missed |
 | idle current | at most 15 uA | 48 uA at tt | missed |
-| energy per pulse | at most 230 pJ | 188.7 pJ at tt (schematic core, energy bench) | met |
+| energy per pulse | at most 230 pJ | 187.9 pJ at tt (energy bench, extracted core) | met |
 
-Attempts on the missed budgets in this design:
+Attempts on the receiver's rows on the drawn core, in this design (frames at the four corners, extracted core):
 
-- Step-to-noise ratio. Attempt 1 (first cut): squarer current, limited by moderate inversion. Attempt 2: tank swing, +8.5 dB of LNA gain (5.5 nH halves, 60 um input devices at 2.5 mA): the ratio went from about 2 to 7.1 to 21 over the corners. Attempt 3, the drawn tank: its 60 fF per side took the halves back to 3.7 nH and the gain to 30.8 dB at tt.
+| attempt | change | detect (tt, ss_hot, ss_cold, ff_cold) | false frames |
+|---|---|---|---|
+| 1, first drawn core (commit cdadedd) | rows and channels, squarer as in the schematic | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| 2 | rows regrouped round short CORR spines, squarer halves, tails doubled, common-mode loop with range, C16 | 6, 6, 4, 6 | 1, 3, 0, 0 |
+| 3 | hold gate sized for its wiring, EN_LNA's spine at the left edge | 6, 0, 0, 6 | 0, 0, 0, 0 |
+| 4 | trim and latch figures at 9.9 ns | 6, 4, 6, 6 | 0, 0, 0, 0 |
+| 5 | EN_LNA's spine beside the phase logic, noise through pwl() (the run of d2ff010) | 6, 6, 6, 6 | 0, 0, 0, 0 |
+| 6 | output switches three times wider, for the stack's headroom at ss_hot | 6, 6, 4, 6 | 2, 2, 0, 0 |
+
+Attempts 2 to 4 and 6 were `signoff sim` runs of the frames bench at the four corners. In attempt 3 the comparator decided after the hold edge while the trim read AMP_OUT before it. Attempt 6 was taken back: the wider switches' wiring raised CORR to 79 and 63 fF, and the drift became false frames.
+
+Attempts on the other missed budgets in this design:
+
+- Step-to-noise ratio. Attempt 1 (first cut): squarer current, limited by moderate inversion. Attempt 2: tank swing, +8.5 dB of LNA gain. Attempt 3, the drawn tank: its 60 fF per side took the halves back to 3.7 nH and the gain to 30.8 dB at tt. Attempt 4, the drawn squarer: halves and doubled tails; the ratio is now 8.6 to 34.6.
 - Comparator offset. Attempt 1 (first cut): pair 6 um or L 0.4 um. Attempt 2: pair 8/0.5 (2.97 mV, but amp5t fell to 0.887 GHz at ss_hot and the latch missed 0.9 ns). Attempt 3: latch inputs 6/0.3 (2.85 mV), pair 12/0.5 (3.08 mV), weaker loads 2/0.7 (2.49 mV, slow at ss_cold away from 0.9 V), a constant-current tail (1.10 ns at ss_cold), pair 6/0.4 with 2/0.7 loads (3.06 mV, kickback -17 to -24 mV), larger charge-return devices (kickback +3.9 to +6.2 mV, 0.88 GHz). The first-cut comparator was kept.
 - Idle current. Attempt 1: IB_AMP from 10 to 2.76 uA, the VCM divider from 6 to 1.4 uA with a buffer, the VB_LNA reference from 20 to 2.76 uA (37 uA in all). Attempt 2: the VB_LNA reference had to return to the LNA's current density (13.8 uA), because the LNA's input devices mirror it; 48 uA.
-- Spread, droop and auto-zero residual. The correlator's auto-zero, hold and bias nodes are being resized with the node capacitance, the differential step of corr_az and a slower final auto-zero phase; that work has not reached the design yet.
+- Auto-zero residual. Thirteen sizings of the memory on the correlator schematic (memory pair 4/0.15 to 16/0.5, hold MIM 2 to 5 um, lvt and wider switches, memory tails 7.5/0.5 and 10/0.5) left the differential residual at 0.29 to 3.0 uA against 0.05 uA at tt: a node that starts low recovers only at the memory's standing current, about 6 uA, and a larger tail runs past what the common-mode loop can supply. With the drawn core's wire loads the differential residual is 0.01 to 0.31 uA and the common-mode residual 0.9 to 6.5 uA.
+- Spread. Attempt 1: VCM buffer (28 mV between frames with this LNA). Attempt 2: the memories' hold nodes on short spines away from the switching nets (7 to 9 fF of coupling to each of ZERO and IDLE removed). Attempt 3: CORR_N balanced to CORR_P (C16). The spread stays 3 to 56 mV: the auto-zero ends while each node is still rising from its memory's diode level.
+- ready at ss_cold. Attempt 1 (previous design): the VB_LNA reference restored. Attempt 2: the VBP filter MIM from 30 to 10 um (VBP settles in 0.15 us); ready at ss_cold stayed 0 and ss_hot fell to 1 of 2, so it was taken back.
 
 ## Design failures
 
@@ -217,7 +232,7 @@ Attempts on the missed budgets in this design:
 | logic | DET and RX_DATA stayed low in the first co-simulation | d_cosim fills a vector port from its most significant bit, so CLK landed on the COMP bit | the co-simulation wrapper declares its vectors [0:3] and [0:1], so the first bridge node is bit 0 |
 | benches | `<` and `>` in ngspice control lines wrote files | the control language reads them as redirection | `lt`, `gt`, `ge` |
 | benches | a tran started from the AC operating point (LNA on) and jumped at t = 0 | a source with a transient function uses its DC value for the operating point | DC values are parameters: on for AC and noise, the time-zero values for transients |
-| correlator, drawn | receiver detected nothing on the drawn core | the squarer's inner nodes and gates carry 11 to 35 fF of wiring, so their poles fall below 4 GHz | open: the squarer needs a compact drawn cell; local gate feeds and rows took the inner nodes from 20 to 28 fF down to 11 to 18 fF |
+| correlator, drawn | receiver detected nothing on the drawn core | NS1 and NS2 (11 fF each) put the squarer's inner pole near 4 GHz; CORR carried 92 and 103 fF; the memories' hold nodes coupled 7 to 9 fF to each switching net | squarer halves with local inner nodes, tails doubled, rows regrouped round short CORR spines, hold nodes on spines of their own |
 | LNA | tank peaked at 3.46 GHz and S11 was -6.9 dB on the drawn core | about 60 fF of wiring and MIM fringe per tank side, 21 fF on GATE and 23 fF on RF_G | tank halves 3.7 nH, load 1.4 kohm, Cmatch 20 fF |
 | LNA | wake-up 1.13 ns at ss on the drawn core | a higher loaded Q with the re-centred tank, and Mcomp sized for the schematic's kick | Mcomp 8 um and a 1.4 kohm load: 0.93 to 0.94 ns |
 | LNA | the LNA's current fell to a quarter when the VB_LNA reference was cut to 2.76 uA | the input devices mirror the reference diode's current density | reference diode 0.42/0.15 at 33 uA/um (13.8 uA) |
@@ -229,6 +244,15 @@ Attempts on the missed budgets in this design:
 | layout | tank wiring 210 fF and wake-up 3.5 to 5 ns | every shared net on a spine at the far right | the tank and the LNA share one channel with their MIMs above them |
 | benches | "timestep too small" at time zero on the drawn core | the KLU solver, which had been 18% faster on the previous extraction | the default solver in every deck |
 | benches | a frames run on the drawn core printed no DET count | the runner stopped on a 3 ns echo whose integral had not risen by 5.5 ns | such an echo counts as 100% droop and the run goes on |
+
+| correlator, drawn | the common mode ran to 1.25 to 1.4 V, or to 0.55 V, once the tails were doubled | the common-mode loop could move the PMOS tail by +-14% only | the sense pair's tail carries most of the diode current (+-57%) |
+| correlator, drawn | a silent frame drifted by -33 mV by 9 ns | CORR_P carried 14 fF more wiring than CORR_N, and the common mode moves through the frame | C16 on CORR_N |
+| correlator, drawn | a silent frame after a strong echo gave DET with AMP_OUT 107 mV under VTH at 9.1 ns | the hold gate fell at 9.84 ns, after EN_LNA, so the squarer integrated the LNA's turn-off while the comparator decided | hold gate 12/0.15 with a 6/12 inverter (LINK falls at 9.38 ns), latch instant at 9.9 ns |
+| layout | EN_LNA coupled 2.5 fF onto CORR_N | a CORR_N track crossed EN_LNA's spine | EN_LNA's spine left of the squarer's gate feeds |
+| layout | metal4 and via3 spacing errors beside the CORR_N spine | the balance MIM's drop landed 0.4 um from the spine | MIM row moved right |
+| benches | the trim search saw an LNA that was off and sized the noise 36 times too large | the AC operating point did not converge in ngspice's HSPICE-compatible mode with the memories' hold nodes floating, and ngspice went on from a transient operating point | hold nodes tied to VCM through 1 Gohm in the search deck; the runner refuses a log where source stepping failed |
+| benches | the silent deck's echo integral came out 14% low | without the grid's breakpoints the default reltol stepped over the 4 GHz tone | reltol 2e-4 in decks without noise |
+| benches | corr_az stopped with "timestep too small" at 100 ns with a 20 ps step cap | an edge at a frame boundary | the 10 ps cap stays |
 
 ## Crossed corners
 
