@@ -101,7 +101,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## Receiver benches
 
-Each receiver bench (quick, frames, frames45, recovery, powerup) first picks the tank trim code with an AC run and sizes the noise from `.noise`: the input noise at RFIN and the squarer's output current noise across the integrating nodes. ngspice's devices are silent in a transient, so the counting deck adds that noise as seeded PWL sources, and every noise figure is an estimate. The frames bench also runs its frames once without noise or logic and prints the budget figures from that run. Each deck trims VTH in a first frame of its own, with no echo and no noise, to the no-echo AMP_OUT at the latch instant plus a 0.2 V margin, the same at every corner.
+Each receiver bench (quick, frames, frames45, recovery, powerup) first picks the tank trim code with an AC run and sizes the noise from `.noise`: the input noise at RFIN and the squarer's output current noise across the integrating nodes. For that operating point the search deck ties each current memory's hold node to VCM through 1 Gohm, and the runner refuses any deck whose operating point was not found. ngspice's devices are silent in a transient, so the counting deck adds that noise as seeded samples that behavioural sources interpolate, and every noise figure is an estimate. The frames bench also runs its frames once without noise or logic and prints the budget figures from that run; in a mismatch sample that run stops after the first frame with no input, because only the no-echo spread is read from it there. Each deck trims VTH in a first frame of its own, with no echo and no noise, to the no-echo AMP_OUT at the latch instant (9.9 ns after transmit, where the comparator latches) plus a 0.2 V margin, the same at every corner.
 
 | bench | frames after the threshold frame | prints |
 |---|---|---|
@@ -136,7 +136,7 @@ The lumped inductors are L1 (8 nH) and the centre-tapped tank coil LCT (two 3.7 
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and symbols: lna, correlator, amp5t, strongarm, bias_gen |
+| xschem/ | schematics and symbols: lna, amp5t, strongarm, bias_gen, and the correlator with its sheets correlator_squarer, correlator_bias, correlator_phase and correlator_memory |
 | spice/ | rx_core, moipul_afe, moipul_rx and the lumped inductors |
 | layout/ | the Magic Tcl script that draws rx_core, its guide, and the picture script |
 | rtl/ | moipul_logic.sv and its co-simulation wrapper |

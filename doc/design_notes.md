@@ -1,6 +1,6 @@
 # Moipul design notes
 
-These notes describe the receiver's second design: its blocks, the drawn core, where it stands against the revised budgets of the plan, every design attempt with the figure it gave, and the design failures met on the way with their cause and fix. Block tables come from the committed block benches run with `signoff sim` at the named corner, on the schematic unless they say otherwise; a figure from a scratch run says so. Figures of the locked rows come from the whole run named in the README. 
+These notes describe the receiver's second design: its blocks, the drawn core, where it stands against the revised budgets of the plan, every design attempt with the figure it gave, and the design failures met on the way with their cause and fix. Block tables come from the committed block benches run with `signoff sim` at the named corner, on the schematic unless they say otherwise; a figure from a scratch run says so. Figures of the locked rows come from the whole run named in the README.
 
 ## Blocks
 
@@ -271,11 +271,10 @@ The kickback miss at fast transistors with slow passives is listed here and not 
 
 These are the causes behind the pending rows, as far as the runs of this design show them.
 
-- Drawn squarer. On the extracted core the squarer's inner nodes carry 11 to 35 fF and its gates 23 to 33 fF, which puts their poles below 4 GHz; the receiver integrates 7.4 mV for the 5 ns echo at tt against 35 mV on the schematic core and counts no echo. Every row that counts DET fails on the extracted core for this reason. The squarer needs a compact drawn cell (shared diffusion, local straps, coupling MIMs beside their gates), and its wire-load estimates in the schematic must then follow the extraction.
-- Repeatability. On the schematic core the no-echo AMP_OUT moves by 50 mV at tt between the threshold frame and later frames, and by up to 412 mV over mismatch samples: the auto-zero does not settle within its 7 ns, and VCM moves by 28 mV between frame starts with this LNA's current.
-- Auto-zero settling. corr_az leaves 0.114 uA at tt and -0.203 uA at ss_hot after a 0.2 V start; the differential step is not in the bench yet.
+- Auto-zero. During the auto-zero each output node is its memory's diode, 0.3 to 0.37 V, far under VCM, while the common-mode loop pulls the PMOS tail towards its limit; the node is still rising when the auto-zero ends at 2 ns. The memory therefore stores a current that fits neither the integrating state (common-mode residual 0.9 to 6.5 uA in corr_az) nor the frame before (the no-echo spread, 3 to 56 mV over the corners and 17 to 125 mV over mismatch, and with it the mismatch samples that miss echoes or detect silent frames). The memory needs to auto-zero its node near VCM, with the common-mode loop holding the common mode, which is a change of topology.
+- Hold edge and decision. The hold edge at 9.4 ns moves AMP_OUT by -110 mV at tt and -220 mV at ss_hot while the comparator's preamplifier runs (from 9.1 ns) and before its latch (9.6 to 9.8 ns). The trim reads AMP_OUT at 9.9 ns, after the edge; the comparator's decision weighs the level before it too. At ss_hot the counting deck detected the 3 ns echoes that the noise-free deck put 85 mV over the threshold frame against a 200 mV margin. The hold edge should carry no differential step, or come after the latch.
+- Squarer headroom. With doubled tails the NMOS cascode runs at 60 mV of drain-source voltage at ss_hot, behind a 0.11 V drop in the output switch, and the 3 ns echo's integral decays with about 2.6 ns (droop 67%). Wider output switches restored the headroom but added wiring and drift (attempt 6 above).
+- ready at ss_cold. One microsecond after power-down is released CORR sits near 0.05 V through the first frames at ss_cold although the correlator's ladders have settled; the cause is not found.
 - Comparator offset. Sigma 4.8 mV over 8 samples against 3 mV; every larger preamplifier tried cost amp5t bandwidth at ss_hot or kickback error.
-- ready at ss_cold. The correlator's VBP node (230 um of poly onto a 30 um MIM) is still 177 mV off its idle value at the first frame, 1 us after power-down is released; it settles by about 2 us.
 - Idle current. 48 uA at tt against the plan's 15 uA: IB_CORR takes 10.8 uA, the VB_LNA reference 13.8 uA and the VCM buffer 6.5 uA. The energy per pulse stays under its limit.
-
-The leaf schematics of lna, amp5t, strongarm and bias_gen are drawn in their topology with wires; the correlator's is still the first cut's grid of labelled devices.
+- Stretch rows. detect_45dbm is met at tt and ff_cold and gives 2 of 6 at ss_hot and ss_cold; powerdown_current is 1.50 uA at ff_cold and 85 C against 1 uA.

@@ -74,24 +74,25 @@ A new device or net goes into its row with its nets in the order drain, gate, so
 
 ## Results
 
-From `signoff run signoff/rx_core.toml` on this layout: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched.
+From `signoff run signoff/rx_core.toml` on this layout: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched. The wiring figures come from `signoff extract` and `net_caps.py` on the same layout.
 
 | Figure | Value |
 | --- | --- |
-| Area | signoff's rx_core.area_um2 = 68996 |
-| Extracted wiring, whole core | 2943 fF |
-| Wiring on TANK_P, TANK_N | 69.2 fF, 66.5 fF |
-| Wiring on CORR_P, CORR_N | 91.6 fF, 103.3 fF |
-| Wiring on NS1, NS2, NA, NB | 11.4, 10.9, 13.5, 14.1 fF |
-| Wiring on PS1, PS2, PA, PB | 17.1, 17.1, 17.6, 18.3 fF |
-| Wiring on NTAIL, PTAIL | 20.3, 35.4 fF |
-| Wiring on the squarer's gates | 23 to 33 fF, of which 4 to 8 fF is each MIM's own fringe to its tank plate |
+| Area | signoff's rx_core.area_um2 = 72991 |
+| Extracted wiring, whole core | 3334 fF in 1631 capacitors |
+| Wiring on TANK_P, TANK_N | 68.8 fF, 66.5 fF |
+| Wiring on CORR_P, CORR_N | 56.7 fF, 43.2 fF, and C16 on CORR_N |
+| Wiring on the NMOS inner nodes (four halves) | 7.9 to 9.7 fF |
+| Wiring on NA, NB / PA, PB | 23.4, 24.1 / 17.6, 18.1 fF |
+| Wiring on NTAIL, PTAIL | 25.2, 35.4 fF |
+| Wiring on the squarer's gates | 30 to 37 fF, of which 4 to 8 fF is each MIM's own fringe to its tank plate |
+| Wiring on the memories' hold nodes | 15.7, 14.3 fF, under 1 fF of it to switching nets |
 
-| Corner | lna_wakeup, settle_ns (at most 1) | Gain at 4 GHz, trim code 0 to 3 (dB) |
+| Corner | lna_wakeup, settle_ns (at most 1) | Gain at 4 GHz over the trim codes (dB) |
 | --- | --- | --- |
-| tt | 0.93 | 30.1, 30.4, 30.7, 30.8 |
-| ss_hot | 0.93 | 30.2, 30.5, 30.7, 30.7 |
-| ss_cold | 0.94 | 31.4, 31.7, 31.9, 31.9 |
-| ff_cold | 0.93 | 31.8, 32.0, 32.1, 32.2 |
+| tt | 0.93 | 30.5 to 30.9 |
+| ss_hot | 0.93 | 30.6 to 30.9 |
+| ss_cold | 0.94 | 31.8 to 32.0 |
+| ff_cold | 0.93 | 32.1 to 32.4 |
 
-The squarer's nodes are still two to four times above what it needs at 4 GHz: in the receiver at tt (`signoff sim signoff/moipul.toml quick --corner tt`) the extracted core integrates 7.4 mV in 5 ns against about 35 mV on the schematic, and decodes one frame of two.
+The wake-up and gain figures come from the wake bench on the extracted core (`signoff sim signoff/moipul.toml wake`, all four corners) on this layout.
