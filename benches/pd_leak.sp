@@ -3,15 +3,18 @@
 .include spice/rx_core.spice
 .include spice/moipul_afe.spice
 .include benches/afe_only.spice
-.param trim0_code=0 trim1_code=0 margin=0.2
-.param tx0=5n
-.include benches/frame_drive.spice
-.include benches/no_noise.spice
 
-* PD high, every enable low
+* PD high, every enable low, every other input held: no source switches, so
+* the transient steps only as the leakage settles
+vground VSS 0 dc 0
 vsupply VDD VSS dc {vdd}
-vpd pd_src VSS dc {vdd}
-becho rf_emf rf_echo v = 0
+vpd PD VSS dc {vdd}
+vvth VTH VSS dc {vdd/2}
+vtrim0 TRIM0 VSS dc 0
+vtrim1 TRIM1 VSS dc 0
+vclk CLK VSS dc 0
+vrst RST_N VSS dc 0
+rrf RFIN VSS 50
 xrx RFIN PD VSS VSS VSS VSS VTH TRIM0 TRIM1 CLK RST_N DET RX_DATA VDD VSS afe_only
 
 .control
