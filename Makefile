@@ -63,19 +63,15 @@ demo: all
 	@signoff sim signoff/moipul.toml quick --corner tt
 
 # Build, test the bench runner, then sign off both configurations; only SIGNOFF PASS is signed off.
-# Four runs at once: with eight, the shared cores stretched each run's CPU
-# time by up to 1.9 (wake: 3.3 CPU minutes alone, 6.2 in the eight-job run).
-SIGNOFF_JOBS ?= 4
-
 test: all
 	@echo "test: bench runner"
 	@tclsh tests/receiver_test.tcl
 	@echo "test: pending items"
 	@cat signoff/pending
 	@echo "test: signoff run, drawn core"
-	@signoff run -j $(SIGNOFF_JOBS) signoff/rx_core.toml
+	@signoff run signoff/rx_core.toml
 	@echo "test: signoff run, receiver"
-	@signoff run -j $(SIGNOFF_JOBS) signoff/moipul.toml
+	@signoff run signoff/moipul.toml
 
 # Run each block's shortest bench at crossed corners, outside CI.
 crossed: all

@@ -65,7 +65,7 @@ XCORR TANK_P TANK_N CORR_P CORR_N EN_RX EN_LNA INT STB IB_CORR VCM VDD VSS corre
 set num_threads=1
 option klu
 echo corr_az: fifteen frames of 50 ns, transient to 750 ns
-tran 10p 750n 0 10p
+tran 25p 750n 0 25p
 let corr_diff = v(corr_p) - v(corr_n)
 let corr_cm = (v(corr_p) + v(corr_n))/2
 

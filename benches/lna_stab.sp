@@ -77,7 +77,7 @@ alterparam trim0 = $&bit0
 alterparam trim1 = $&bit1
 reset
 echo running the kick at trim code $best_code
-tran 1p 3.4n 0 1p
+tran 2p 3.4n 0 2p
 let tend = time[length(time) - 1]
 if tend < 3.39n
   echo transient stopped at $&tend

@@ -635,7 +635,7 @@ proc print_frames {label frames records} {
 proc bench_options {bench} {
     set options [dict create tx0 5e-9 noisy 1 budget 0 uic 0 \
         supply "vsupply VDD VSS dc {vdd}\nvpd pd_src VSS dc 0"]
-    if {$bench in {frames quick}} {
+    if {$bench eq "frames"} {
         dict set options budget 1
     }
     if {$bench eq "powerup"} {

@@ -105,7 +105,7 @@ Each receiver bench (quick, frames, frames45, recovery, powerup) first picks the
 
 | bench | frames after the threshold frame | prints |
 |---|---|---|
-| quick | -40 dBm echo at 5 ns, no input | DET counts, budget figures |
+| quick | -40 dBm echo at 5 ns, no input | DET counts |
 | frames | no input; echoes at 3, 5, 7 ns at 0 and 90 degrees; -20 dBm at 0 and 10 ns | DET counts, steps, droop, spread, hold change, noise at AMP_OUT, step-to-noise ratio |
 | frames45 | -45 dBm echoes at 3, 5, 7 ns, twice each | DET counts |
 | recovery | -20 dBm echo at 5 ns, -40 dBm echo at 5 ns, no input | DET counts |

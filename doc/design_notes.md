@@ -155,7 +155,18 @@ This design cut the CPU time of the receiver decks three ways, each checked on t
 | decks without noise carry no grid at all and run at reltol 2e-4 | frames noise-free deck 22742 to 8615 | at the default reltol the 5 ns echo's integral came out 14% low (39.5 against 46.1 mV with a 10 ps step cap); at 2e-4 it gave 46.10 mV |
 | a mismatch sample's noise-free deck stops after the first silent frame, the only figure a sampled row reads from it being the no-echo spread | 10 frames to 2 | the spread covers the same frames (threshold and first silent frame) |
 
-Reltol 2e-4 in the counting deck gave the same figures with 30% more steps, so that deck keeps the default. The KLU solver lost the initial timepoint on an earlier extraction, so every deck keeps the default solver.
+The block and power benches were trimmed in the same way, each checked against its previous figures:
+
+| bench | change | CPU | figures |
+|---|---|---|---|
+| search deck of every receiver bench | trim inputs altered in place instead of re-parsing the deck for each code | 11.9 to 8.6 s at tt | same trim code, gain, noise densities |
+| pd_leak | static inputs in place of the frame drive, whose clock set a breakpoint every 5 ns | 7713 to 208 steps | 0.16602 and 1.5042 uA at tt and ff_cold, as before |
+| powerup | 5 ns step cap in the microsecond before the frames, where there is no RF | about 10% | same DET counts and reference current at the four corners |
+| corr_az | 25 ps step cap in place of 10 ps (20 ps stopped with "timestep too small" at 100 ns) | 115 to 50 s at tt | residuals within 0.1%; echo integrals 3% lower (4.28 against 4.41 mV for the 3 ns echo) |
+| lna_stab | 2 ps step in place of 1 ps | 98 to 81 s over four corners | decay within 0.04 dB |
+| quick | no noise-free deck; its row reads only the DET counts | about 40% | same DET counts |
+
+Reltol 2e-4 in the counting deck gave the same figures with 30% more steps, so that deck keeps the default. A coarser noise grid (19.46 and 77.84 ps) saved 9% of the counting deck's steps and moved the noise estimate by 20%, reltol 4e-4 in the noise-free deck moved the 7 ns echo's step from 456 to 315 mV, a 10 ps cap in the wake bench moved ss_cold's settling from 0.94 to 1.00 ns, and the bench clock's edges cost 6% of the counting deck's steps; none of these was kept. Running the sign-off four jobs at a time instead of eight left its CPU time where it was (109 against 108 minutes) and took 29 minutes instead of 16. The KLU solver lost the initial timepoint on an earlier extraction, so every deck keeps the default solver.
 
 The search deck's operating point (LNA and correlator on) failed in ngspice's HSPICE-compatible mode on some extractions and fell back to a transient operating point with EN_LNA at its time-zero value, so the trim search saw an LNA that was off (gain 0.15 where it is 35.8) and sized the noise 36 times too large. The memories' hold nodes float in DC once the auto-zero ends; the search deck now ties each to VCM through 1 Gohm, the level it holds in a frame (a noise current far below the squarer's), and the runner refuses any deck whose log shows that source stepping failed.
 
