@@ -159,12 +159,12 @@ The block and power benches were trimmed in the same way, each checked against i
 
 | bench | change | CPU | figures |
 |---|---|---|---|
-| search deck of every receiver bench | trim inputs altered in place instead of re-parsing the deck for each code | 11.9 to 8.6 s at tt | same trim code, gain, noise densities |
+| search deck of every receiver bench | trim inputs altered in place instead of re-parsing the deck for each code; parsed twice instead of six times | about a quarter | same trim code, gain, noise densities (quick at tt) |
 | pd_leak | static inputs in place of the frame drive, whose clock set a breakpoint every 5 ns | 7713 to 208 steps | 0.16602 and 1.5042 uA at tt and ff_cold, as before |
-| powerup | 5 ns step cap in the microsecond before the frames, where there is no RF | about 10% | same DET counts and reference current at the four corners |
+| powerup | 5 ns step cap in the microsecond before the frames, where there is no RF | not measured on its own | same DET counts and reference current at the four corners |
 | corr_az | 25 ps step cap in place of 10 ps (20 ps stopped with "timestep too small" at 100 ns) | 115 to 50 s at tt | residuals within 0.1%; echo integrals 3% lower (4.28 against 4.41 mV for the 3 ns echo) |
 | lna_stab | 2 ps step in place of 1 ps | 98 to 81 s over four corners | decay within 0.04 dB |
-| quick | no noise-free deck; its row reads only the DET counts | about 40% | same DET counts |
+| quick | no noise-free deck; its row reads only the DET counts | the noise-free deck took 46 of its 110 s | the counting deck is unchanged |
 
 Reltol 2e-4 in the counting deck gave the same figures with 30% more steps, so that deck keeps the default. A coarser noise grid (19.46 and 77.84 ps) saved 9% of the counting deck's steps and moved the noise estimate by 20%, reltol 4e-4 in the noise-free deck moved the 7 ns echo's step from 456 to 315 mV, a 10 ps cap in the wake bench moved ss_cold's settling from 0.94 to 1.00 ns, and the bench clock's edges cost 6% of the counting deck's steps; none of these was kept. Running the sign-off four jobs at a time instead of eight left its CPU time where it was (109 against 108 minutes) and took 29 minutes instead of 16. The KLU solver lost the initial timepoint on an earlier extraction, so every deck keeps the default solver.
 
@@ -264,6 +264,7 @@ Attempts on the other missed budgets in this design:
 | benches | the trim search saw an LNA that was off and sized the noise 36 times too large | the AC operating point did not converge in ngspice's HSPICE-compatible mode with the memories' hold nodes floating, and ngspice went on from a transient operating point | hold nodes tied to VCM through 1 Gohm in the search deck; the runner refuses a log where source stepping failed |
 | benches | the silent deck's echo integral came out 14% low | without the grid's breakpoints the default reltol stepped over the 4 GHz tone | reltol 2e-4 in decks without noise |
 | benches | corr_az stopped with "timestep too small" at 100 ns with a 20 ps step cap | an edge at a frame boundary | the 10 ps cap stays |
+| benches | every receiver bench stopped in a clean-clone run with "no such plot named noise2" | the search deck, changed to parse once, read its second noise analysis from the plot name it had in a run outside signoff; in signoff's run ngspice numbered that plot noise1 | the deck is parsed again, with the chosen code, before the second noise analysis |
 
 ## Crossed corners
 
