@@ -17,69 +17,69 @@ The LNA and the correlator form rx_core, which is drawn in Magic by `layout/rx_c
 
 ## Results
 
-The figures below come from the clean-clone whole run of commit cdadedd (the commits after it change documents only): `bash .ci/run` in a fresh clone with an empty HOME, which ran `signoff run` on both configurations. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason. Mismatch rows ran 8 fixed seeds at tt.
+The figures below come from the clean-clone whole run of commit 99cb6c1 (the commits after it change documents only): `bash .ci/run` in a fresh clone with an empty HOME, which ran `signoff run` on both configurations. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and the circuit fault was caught. Mismatch rows ran 8 fixed seeds at tt.
 
-The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). On the extracted core the squarer integrates too little to detect: its inner nodes carry 11 to 35 fF of wiring, which puts their poles below 4 GHz (see "Drawn core" in the design notes). The rows that count DET therefore fail, and no_false_detect and quiet_after_strong_echo are met only because nothing is detected. Before the core was drawn, the schematic receiver of this design (with 5.5 nH tank halves) detected 6 of 6 echoes at every corner with a 0.03 V margin, and 6 of 6 with no false frame at tt with the 0.2 V margin (frames runs on the schematic while the benches of commit 360b17d were written). The auto-zero rows run the correlator's schematic alone.
+The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). The auto-zero rows run the correlator's schematic alone, with the drawn core's wiring as its wire-load estimates.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | simulated with |
 |---|---|---|---|---|---|---|
 | lna_wakeup | at most 1.0 ns | 0.93 | 0.93 | 0.94 | 0.93 | extracted core, LNA bench |
-| s11 | at most -6 dB | -14.52 | -13.50 | -12.95 | -13.18 | extracted core, LNA bench |
-| reject_2g4 | at least 10 dB | 15.60 | 16.17 | 15.91 | 14.58 | extracted core, LNA bench |
-| reject_5g5 | at least 6 dB | 11.94 | 12.94 | 13.56 | 10.28 | extracted core, LNA bench |
-| lna_stability | at least 20 dB | 68.73 | 66.81 | 64.33 | 72.00 | extracted core, LNA bench |
-| detect | at least 6 frames | 0 | 0 | 0 | 0 | receiver, extracted core |
+| s11 | at most -6 dB | -15.07 | -13.99 | -12.87 | -13.67 | extracted core, LNA bench |
+| reject_2g4 | at least 10 dB | 15.60 | 16.17 | 16.01 | 14.56 | extracted core, LNA bench |
+| reject_5g5 | at least 6 dB | 12.62 | 13.68 | 13.66 | 10.96 | extracted core, LNA bench |
+| lna_stability | at least 20 dB | 66.55 | 64.05 | 63.62 | 70.23 | extracted core, LNA bench |
+| detect | at least 6 frames | 6 | 6 | 6 | 6 | receiver, extracted core |
 | no_false_detect | at most 0 frames | 0 | 0 | 0 | 0 | receiver, extracted core |
-| ready | at least 2 frames | 0 | 0 | 0 | 0 | receiver, extracted core |
-| function_typical | at least 2 frames | 1 |  |  |  | receiver, extracted core |
-| energy | at most 230 pJ | 193.45 |  |  |  | receiver, extracted core |
+| ready | at least 2 frames | 2 | 2 | 0 | 2 | receiver, extracted core |
+| function_typical | at least 2 frames | 2 |  |  |  | receiver, extracted core |
+| energy | at most 230 pJ | 187.94 |  |  |  | receiver, extracted core |
 | bias_startup | at least 1 uA | 2.77 | 2.78 | 2.27 | 2.85 | receiver, extracted core |
-| recovery_after_strong_echo | at least 2 frames | 1 | 0 | 0 | 1 | receiver, extracted core |
+| recovery_after_strong_echo | at least 2 frames | 2 | 2 | 2 | 2 | receiver, extracted core |
 | quiet_after_strong_echo | at most 0 frames | 0 | 0 | 0 | 0 | receiver, extracted core |
-| noecho_spread | at most 10 mV | 55.50 | 41.30 | 113.02 | 18.64 | receiver, extracted core |
+| noecho_spread | at most 10 mV | 56.35 | 13.89 | 2.95 | 34.78 | receiver, extracted core |
 | kickback_error | -5 to 5 mV | -0.40 | -3.90 | -1.96 | 3.20 | amp5t, strongarm, bias_gen |
-| auto_zero_step_up | -0.05 to 0.05 uA | 0.114 | -0.048 | -0.000 | -0.033 | correlator schematic |
-| auto_zero_step_down | -0.05 to 0.05 uA | -0.016 | -0.203 | -0.054 | -0.098 | correlator schematic |
-| detect_45dbm | at least 6 frames (stretch) | 0 | 0 | 0 | 0 | receiver, extracted core |
-| powerdown_current | at most 1 uA at 85 C (stretch) | 0.13 | 0.01 | 0.01 | 1.17 | receiver, extracted core |
+| auto_zero_step_up | -0.05 to 0.05 uA | -0.900 | 4.107 | 6.521 | 3.114 | correlator schematic |
+| auto_zero_step_down | -0.05 to 0.05 uA | -1.997 | 3.765 | 5.838 | 3.276 | correlator schematic |
+| detect_45dbm | at least 6 frames (stretch) | 6 | 2 | 2 | 6 | receiver, extracted core |
+| powerdown_current | at most 1 uA at 85 C (stretch) | 0.17 | 0.02 | 0.02 | 1.50 | receiver, extracted core |
 
 | row, 8 samples at tt | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| detect_mismatch | 0 | 0 | 6 | 0 | 2 | 0 | 0 | 6 |
-| no_false_detect_mismatch | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 3 |
-| noecho_spread_mismatch | 41.33 | 65.67 | 12.21 | 36.84 | 31.23 | 8.17 | 19.99 | 121.42 |
+| detect_mismatch | 6 | 6 | 0 | 6 | 6 | 0 | 0 | 6 |
+| no_false_detect_mismatch | 0 | 3 | 0 | 3 | 3 | 0 | 0 | 2 |
+| noecho_spread_mismatch | 125.12 | 36.57 | 44.18 | 32.12 | 16.99 | 60 | 26.28 | 17.40 |
 
-The frames bench prints its budget figures from the noise-free deck and the noise estimate from both decks (noise at AMP_OUT at the latch instant, an estimate from injected noise over nine frames). On the extracted core the steps over the threshold frame's AMP_OUT are mostly the no-echo level's own movement, because the echoes integrate little.
+The frames bench prints its budget figures from the noise-free deck and the noise estimate from both decks (noise at AMP_OUT at the latch instant, an estimate from injected noise over nine frames).
 
 | corner | integral, 5 ns echo (mV) | step, 3 / 5 / 7 ns echo (mV) | droop, 3 ns echo (%) | hold change (mV) | noise at AMP_OUT (mV) | step-to-noise |
 |---|---|---|---|---|---|---|
-| tt | 18.0 | 92.6 / 104.1 / 111.5 | 100.0 | 4.1 | 15.3 | 6.0 |
-| ss_hot | -6.0 | 52.2 / 86.0 / 105.2 | 100.0 | 3.3 | 11.2 | 4.6 |
-| ss_cold | -2.0 | 124.4 / 123.3 / 112.7 | 100.0 | 6.0 | 37.4 | 3.0 |
-| ff_cold | 39.8 | 112.2 / 124.5 / 133.8 | -59.3 | 4.0 | 7.3 | 15.4 |
+| tt | 44.3 | 369.8 / 435.1 / 455.7 | 38.4 | 2.1 | 21.1 | 17.6 |
+| ss_hot | 17.1 | 85.4 / 164.7 / 270.9 | 67.3 | -2.4 | 9.9 | 8.6 |
+| ss_cold | 94.2 | 326.7 / 504.2 / 531.6 | -49.1 | 16.8 | 25.8 | 12.6 |
+| ff_cold | 88.3 | 538.9 / 593.9 / 582.9 | 18.0 | 4.7 | 15.6 | 34.6 |
 
 The comparator offset row gave a sigma of 4.81 mV over the 8 samples against 3 mV. Not built yet, and listed in `signoff/pending`: the model and model_agreement, the logic bench, the reset test and the logic's OpenROAD flow, and the planted faults that come with them. The two planted faults of this design (a decimal slip in the comparator's charge-return device, caught by kickback_error, and a decimal slip in the layout's tank load, caught by LVS) were both caught.
 
 ### CPU time
 
-The whole run took 188 CPU minutes (the `user` time of `.ci/run`) and 31 minutes on this 8-core machine, while another design job shared the machine, which is over the project's limit of 100 CPU minutes. The extracted core takes about 2.3 times the CPU of the schematic core, and the frames bench runs its frames twice (without and with noise) at 4 corners and 8 samples. On a 2-core machine the run would take about 94 minutes, inside CI's two hours. The table gives the sum of the run times of each bench's runs, with 8 runs sharing the cores, so it overstates the CPU time of a run alone.
+The whole run took 117 CPU minutes (the `user` time of `.ci/run`) and 16.6 minutes on this 8-core machine, with nothing else running: over the project's limit of 100 CPU minutes. Two earlier clean-clone runs of nearly the same benches took 108 and 109 CPU minutes, the second with four jobs at a time instead of signoff's eight; the same frames deck took 186 s in one run and 251 s in another, so the machine's own speed moves the total by about 10%. The previous design's run took 188 CPU minutes; the design notes ("Benches and CPU time") give each cut and what it was checked against. The table gives the sum of the run times of each bench's runs, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
-| frames | 12 | 161.7 min |
-| frames45 | 4 | 21.5 min |
-| wake | 4 | 8.1 min |
-| powerup | 4 | 12.8 min |
-| recovery | 4 | 7.1 min |
-| pd_leak | 4 | 3.7 min |
-| corr_az | 4 | 2.5 min |
-| quick | 1 | 2.1 min |
-| kickback | 4 | 2.2 min |
-| lna_stab | 4 | 1.4 min |
-| energy | 1 | 0.9 min |
-| lna_ac | 4 | 1.1 min |
-| comparator_offset | 8 | 0.7 min |
-| wake, drawn core configuration | 4 | 5.0 min |
+| frames | 12 | 68.3 min |
+| frames45 | 4 | 10.6 min |
+| wake | 4 | 5.6 min |
+| powerup | 4 | 8.7 min |
+| recovery | 4 | 5.9 min |
+| pd_leak | 4 | 0.2 min |
+| corr_az | 4 | 3.4 min |
+| quick | 1 | 1.2 min |
+| kickback | 4 | 2.3 min |
+| lna_stab | 4 | 1.1 min |
+| energy | 1 | 0.8 min |
+| lna_ac | 4 | 0.9 min |
+| comparator_offset | 8 | 0.9 min |
+| wake, drawn core configuration | 4 | 4.8 min |
 
 ## Getting started
 

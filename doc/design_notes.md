@@ -170,11 +170,13 @@ Reltol 2e-4 in the counting deck gave the same figures with 30% more steps, so t
 
 The search deck's operating point (LNA and correlator on) failed in ngspice's HSPICE-compatible mode on some extractions and fell back to a transient operating point with EN_LNA at its time-zero value, so the trim search saw an LNA that was off (gain 0.15 where it is 35.8) and sized the noise 36 times too large. The memories' hold nodes float in DC once the auto-zero ends; the search deck now ties each to VCM through 1 Gohm, the level it holds in a frame (a noise current far below the squarer's), and the runner refuses any deck whose log shows that source stepping failed.
 
+Where the time goes now (the README's run, sums of run times): frames 68 of 117 CPU minutes, of which the counting decks are about two thirds; frames45 11, powerup 9, wake 10 over the two configurations, recovery 6. Three clean-clone runs of nearly the same benches took 108, 109 and 117 CPU minutes, so the whole run stays over the 100-minute limit by 8 to 17%. What is left to cut is in the counting decks: the bench clock's edges (6% of their steps), the squarer noise through the early auto-zero, and the extraction's parallel fingers (15% when merged, but the merged netlist moved the figures).
+
 The extracted core (377 devices and 1631 capacitors) costs about twice the CPU of the schematic core per step: the same quick deck took 25 s against 12 s, with the same number of steps. Merging parallel fingers in the extraction (Magic's ext2spice merge) saved 15% and moved the figures, so the sign-off keeps signoff's own extraction.
 
 ## Budgets
 
-This design stands against the revised budgets of the plan as follows. Receiver figures come from the clean-clone run of commit d2ff010 (extracted core), whose design the later commits keep; the README names the run of its table. Block figures come from the block benches.
+This design stands against the revised budgets of the plan as follows. Receiver figures come from the clean-clone run of commit 99cb6c1 named in the README (extracted core); the run of commit d2ff010, the same design, gave the same receiver figures. Block figures come from the block benches.
 
 | budget | plan | this design | status |
 |---|---|---|---|
@@ -210,7 +212,7 @@ Attempts on the other missed budgets in this design:
 - Idle current. Attempt 1: IB_AMP from 10 to 2.76 uA, the VCM divider from 6 to 1.4 uA with a buffer, the VB_LNA reference from 20 to 2.76 uA (37 uA in all). Attempt 2: the VB_LNA reference had to return to the LNA's current density (13.8 uA), because the LNA's input devices mirror it; 48 uA.
 - Auto-zero residual. Thirteen sizings of the memory on the correlator schematic (memory pair 4/0.15 to 16/0.5, hold MIM 2 to 5 um, lvt and wider switches, memory tails 7.5/0.5 and 10/0.5) left the differential residual at 0.29 to 3.0 uA against 0.05 uA at tt: a node that starts low recovers only at the memory's standing current, about 6 uA, and a larger tail runs past what the common-mode loop can supply. With the drawn core's wire loads the differential residual is 0.01 to 0.31 uA and the common-mode residual 0.9 to 6.5 uA.
 - Spread. Attempt 1: VCM buffer (28 mV between frames with this LNA). Attempt 2: the memories' hold nodes on short spines away from the switching nets (7 to 9 fF of coupling to each of ZERO and IDLE removed). Attempt 3: CORR_N balanced to CORR_P (C16). The spread stays 3 to 56 mV: the auto-zero ends while each node is still rising from its memory's diode level.
-- ready at ss_cold. Attempt 1 (previous design): the VB_LNA reference restored. Attempt 2: the VBP filter MIM from 30 to 10 um (VBP settles in 0.15 us); ready at ss_cold stayed 0 and ss_hot fell to 1 of 2, so it was taken back.
+- ready at ss_cold (powerup, extracted core). Attempt 1, the first drawn core: 0 of 2 at every corner. Attempt 2, this design's squarer, common-mode loop and hold gate: 2 of 2 at tt, ss_hot and ff_cold, 0 at ss_cold, with CORR near 0.05 V through the first frames. Attempt 3: the VBP filter MIM from 30 to 10 um (VBP settles in 0.15 us); ss_cold stayed at 0 and ss_hot fell to 1 of 2, so it was taken back.
 
 ## Design failures
 
