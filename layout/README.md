@@ -66,7 +66,7 @@ The table `sizes` at the top of `rx_core.tcl` holds every device under its schem
 | Resistor | `{r035 L segments}` | res_high_po at 0.35, 0.69 or 1.41 um (r035, r069, r141). L is the schematic's total; it is drawn in that many series segments, an even count so that both ends come out at the top. |
 | MIM | `{mim W L}` | cap_mim_m3_1. Sizes over the generator's 30 um are drawn as given. |
 
-A device split for common centroid (M50, M51, M64, M65) appears once in the table; its halves in the rows are `NAME.a` and `NAME.b`, and each takes half of W and of the fingers, so keep the fingers even. Dummies are `dummy.n` and `dummy.p`.
+A device split for common centroid (M64, M65) appears once in the table; its halves in the rows are `NAME.a` and `NAME.b`, and each takes half of W and of the fingers, so keep the fingers even. The NMOS pair and quad are two halves in the schematic itself (M50a to M55a, M50b to M55b), each listed on its own. Dummies are `dummy.n` and `dummy.p`.
 
 Rows stack by their drawn heights, so a taller device never overlaps; a wider one pushes its neighbours right. Two numbers keep the tank aligned and want a look after a large change: the `gap` in the lna row centres Rload under C0, and `row_origin` places the squarer rows: squarer_n centres its quad over Rload, squarer_p ends where squarer_n does, so that the spines at the right stay close. The log prints each row's extent and any net that lacks a spine or a spine that would cross a MIM; `signoff extract` then tells you whether the layout still matches.
 
