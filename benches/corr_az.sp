@@ -11,7 +11,9 @@
 * supplies and bias
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VVCM VCM 0 {vdd/2}
+* VCM through 1 kohm, as the wake bench drives it; bias_gen's buffer is not in this bench
+VVCM VCM_SRC 0 {vdd/2}
+RVCM VCM_SRC VCM 1k
 IBIAS VDD IB_CORR 10u
 
 * frames of 50 ns, transmit at 5 ns of each:

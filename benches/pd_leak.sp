@@ -8,12 +8,19 @@
 * the transient steps only as the leakage settles
 vground VSS 0 dc 0
 vsupply VDD VSS dc {vdd}
-vpd PD VSS dc {vdd}
-vvth VTH VSS dc {vdd/2}
-vtrim0 TRIM0 VSS dc 0
-vtrim1 TRIM1 VSS dc 0
-vclk CLK VSS dc 0
-vrst RST_N VSS dc 0
+* inputs through the impedances of the frame drive
+vpd pd_src VSS dc {vdd}
+rpd pd_src PD 1k
+vvth vth_src VSS dc {vdd/2}
+rvth vth_src VTH 10k
+vtrim0 trim0_src VSS dc 0
+rtrim0 trim0_src TRIM0 1k
+vtrim1 trim1_src VSS dc 0
+rtrim1 trim1_src TRIM1 1k
+vclk clk_src VSS dc 0
+rclk clk_src CLK 1k
+vrst rst_n_src VSS dc 0
+rrst rst_n_src RST_N 1k
 rrf RFIN VSS 50
 xrx RFIN PD VSS VSS VSS VSS VTH TRIM0 TRIM1 CLK RST_N DET RX_DATA VDD VSS afe_only
 

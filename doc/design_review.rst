@@ -128,7 +128,7 @@ and G1 to G5 from a further review of the revised plan against the same logs.
      - corr_az starts the auto-zero with both nodes 0.2 V above and below VCM, and
        with them 0.2 V apart in both directions, and prints the residual current
        of each; the memory cell is a first-order loop. The common-mode residual
-       is 0.9 to 6.5 uA: the memory auto-zeroes each node at its diode level and
+       is 0.9 to 6.6 uA: the memory auto-zeroes each node at its diode level and
        integrates near VCM (open).
      - auto_zero_step_up and auto_zero_step_down at every corner;
        residual_diff_up_ua and residual_diff_down_ua printed by corr_az

@@ -155,14 +155,14 @@ This design cut the CPU time of the receiver decks three ways, each checked on t
 | decks without noise carry no grid at all and run at reltol 2e-4 | frames noise-free deck 22742 to 8615 | at the default reltol the 5 ns echo's integral came out 14% low (39.5 against 46.1 mV with a 10 ps step cap); at 2e-4 it gave 46.10 mV |
 | a mismatch sample's noise-free deck stops after the first silent frame, the only figure a sampled row reads from it being the no-echo spread | 10 frames to 2 | the spread covers the same frames (threshold and first silent frame) |
 
-The block and power benches were trimmed in the same way, each checked against its previous figures:
+The block and power benches were trimmed in the same way, each compared with its previous figures where the table says:
 
 | bench | change | CPU | figures |
 |---|---|---|---|
 | search deck of every receiver bench | trim inputs altered in place instead of re-parsing the deck for each code; parsed twice instead of six times | about a quarter | same trim code, gain, noise densities (quick at tt) |
-| pd_leak | static inputs in place of the frame drive, whose clock set a breakpoint every 5 ns | 7713 to 208 steps | 0.16602 and 1.5042 uA at tt and ff_cold, as before |
+| pd_leak | static inputs, through the frame drive's impedances, in place of the frame drive, whose clock set a breakpoint every 5 ns | 7713 to 208 steps | 0.16602 and 1.5042 uA at tt and ff_cold, as before |
 | powerup | 5 ns step cap in the microsecond before the frames, where there is no RF | not measured on its own | same DET counts and reference current at the four corners |
-| corr_az | 25 ps step cap in place of 10 ps (20 ps stopped with "timestep too small" at 100 ns) | 115 to 50 s at tt | residuals within 0.1%; echo integrals 3% lower (4.28 against 4.41 mV for the 3 ns echo) |
+| corr_az | 25 ps step cap in place of 10 ps (20 ps stopped with "timestep too small" at 100 ns) | 115 to 50 s at tt | at tt: residuals within 0.1%; echo integrals 3% lower (4.28 against 4.41 mV for the 3 ns echo) |
 | lna_stab | 2 ps step in place of 1 ps | 98 to 81 s over four corners | decay within 0.04 dB |
 | quick | no noise-free deck; its row reads only the DET counts | the noise-free deck took 46 of its 110 s | the counting deck is unchanged |
 
@@ -188,7 +188,7 @@ This design stands against the revised budgets of the plan as follows. Receiver 
 | comparator offset sigma | at most 3 mV | 4.8 mV | missed |
 | systematic kickback error | at most 5 mV | -3.9 to +3.2 mV | met |
 | amp5t gain and bandwidth, floor | 18 dB, 1 GHz | 18.6 dB at ff_cold, 1.16 GHz at ss_hot | met |
-| squarer residual after auto-zero | at most 0.05 uA | common mode 0.9 to 6.5 uA, differential 0.01 to 0.31 uA (corr_az, drawn wire loads) | missed |
+| squarer residual after auto-zero | at most 0.05 uA | common mode 0.9 to 6.6 uA, differential 0.02 to 0.32 uA (corr_az, drawn wire loads) | missed |
 | idle current | at most 15 uA | 48 uA at tt | missed |
 | energy per pulse | at most 230 pJ | 187.9 pJ at tt (energy bench, extracted core) | met |
 
@@ -210,7 +210,7 @@ Attempts on the other missed budgets in this design:
 - Step-to-noise ratio. Attempt 1 (first cut): squarer current, limited by moderate inversion. Attempt 2: tank swing, +8.5 dB of LNA gain. Attempt 3, the drawn tank: its 60 fF per side took the halves back to 3.7 nH and the gain to 30.8 dB at tt. Attempt 4, the drawn squarer: halves and doubled tails; the ratio is now 8.6 to 34.6.
 - Comparator offset. Attempt 1 (first cut): pair 6 um or L 0.4 um. Attempt 2: pair 8/0.5 (2.97 mV, but amp5t fell to 0.887 GHz at ss_hot and the latch missed 0.9 ns). Attempt 3: latch inputs 6/0.3 (2.85 mV), pair 12/0.5 (3.08 mV), weaker loads 2/0.7 (2.49 mV, slow at ss_cold away from 0.9 V), a constant-current tail (1.10 ns at ss_cold), pair 6/0.4 with 2/0.7 loads (3.06 mV, kickback -17 to -24 mV), larger charge-return devices (kickback +3.9 to +6.2 mV, 0.88 GHz). The first-cut comparator was kept.
 - Idle current. Attempt 1: IB_AMP from 10 to 2.76 uA, the VCM divider from 6 to 1.4 uA with a buffer, the VB_LNA reference from 20 to 2.76 uA (37 uA in all). Attempt 2: the VB_LNA reference had to return to the LNA's current density (13.8 uA), because the LNA's input devices mirror it; 48 uA.
-- Auto-zero residual. Thirteen sizings of the memory on the correlator schematic (memory pair 4/0.15 to 16/0.5, hold MIM 2 to 5 um, lvt and wider switches, memory tails 7.5/0.5 and 10/0.5) left the differential residual at 0.29 to 3.0 uA against 0.05 uA at tt: a node that starts low recovers only at the memory's standing current, about 6 uA, and a larger tail runs past what the common-mode loop can supply. With the drawn core's wire loads the differential residual is 0.01 to 0.31 uA and the common-mode residual 0.9 to 6.5 uA.
+- Auto-zero residual. Thirteen sizings of the memory on the correlator schematic (memory pair 4/0.15 to 16/0.5, hold MIM 2 to 5 um, lvt and wider switches, memory tails 7.5/0.5 and 10/0.5) left the differential residual at 0.29 to 3.0 uA against 0.05 uA at tt: a node that starts low recovers only at the memory's standing current, about 6 uA, and a larger tail runs past what the common-mode loop can supply. With the drawn core's wire loads and VCM through 1 kohm the differential residual is 0.02 to 0.32 uA and the common-mode residual 0.9 to 6.6 uA.
 - Spread. Attempt 1: VCM buffer (28 mV between frames with this LNA). Attempt 2: the memories' hold nodes on short spines away from the switching nets (7 to 9 fF of coupling to each of ZERO and IDLE removed). Attempt 3: CORR_N balanced to CORR_P (C16). The spread stays 3 to 56 mV: the auto-zero ends while each node is still rising from its memory's diode level.
 - ready at ss_cold (powerup, extracted core). Attempt 1, the first drawn core: 0 of 2 at every corner. Attempt 2, this design's squarer, common-mode loop and hold gate: 2 of 2 at tt, ss_hot and ff_cold, 0 at ss_cold, with CORR near 0.05 V through the first frames. Attempt 3: the VBP filter MIM from 30 to 10 um (VBP settles in 0.15 us); ss_cold stayed at 0 and ss_hot fell to 1 of 2, so it was taken back.
 
@@ -285,7 +285,7 @@ The kickback miss at fast transistors with slow passives is listed here and not 
 
 These are the causes behind the pending rows, as far as the runs of this design show them.
 
-- Auto-zero. During the auto-zero each output node is its memory's diode, 0.3 to 0.37 V, far under VCM, while the common-mode loop pulls the PMOS tail towards its limit; the node is still rising when the auto-zero ends at 2 ns. The memory therefore stores a current that fits neither the integrating state (common-mode residual 0.9 to 6.5 uA in corr_az) nor the frame before (the no-echo spread, 3 to 56 mV over the corners and 17 to 125 mV over mismatch, and with it the mismatch samples that miss echoes or detect silent frames). The memory needs to auto-zero its node near VCM, with the common-mode loop holding the common mode, which is a change of topology.
+- Auto-zero. During the auto-zero each output node is its memory's diode, 0.3 to 0.37 V, far under VCM, while the common-mode loop pulls the PMOS tail towards its limit; the node is still rising when the auto-zero ends at 2 ns. The memory therefore stores a current that fits neither the integrating state (common-mode residual 0.9 to 6.6 uA in corr_az) nor the frame before (the no-echo spread, 3 to 56 mV over the corners and 17 to 125 mV over mismatch, and with it the mismatch samples that miss echoes or detect silent frames). The memory needs to auto-zero its node near VCM, with the common-mode loop holding the common mode, which is a change of topology.
 - Hold edge and decision. The hold edge at 9.4 ns moves AMP_OUT by -110 mV at tt and -220 mV at ss_hot while the comparator's preamplifier runs (from 9.1 ns) and before its latch (9.6 to 9.8 ns). The trim reads AMP_OUT at 9.9 ns, after the edge; the comparator's decision weighs the level before it too. At ss_hot the counting deck detected the 3 ns echoes that the noise-free deck put 85 mV over the threshold frame against a 200 mV margin. The hold edge should carry no differential step, or come after the latch.
 - Squarer headroom. With doubled tails the NMOS cascode runs at 60 mV of drain-source voltage at ss_hot, behind a 0.11 V drop in the output switch, and the 3 ns echo's integral decays with about 2.6 ns (droop 67%). Wider output switches restored the headroom but added wiring and drift (attempt 6 above).
 - ready at ss_cold. One microsecond after power-down is released CORR sits near 0.05 V through the first frames at ss_cold although the correlator's ladders have settled; the cause is not found.

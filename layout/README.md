@@ -74,7 +74,7 @@ A new device or net goes into its row with its nets in the order drain, gate, so
 
 ## Results
 
-From `signoff run signoff/rx_core.toml` on this layout: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched. The wiring figures come from `signoff extract` and `net_caps.py` on the same layout.
+From `signoff run signoff/rx_core.toml` in the clean-clone run of commit 99cb6c1 named in the project's README: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched. The wiring figures come from `signoff extract` and `net_caps.py` on the layout of that commit, which later commits do not change.
 
 | Figure | Value |
 | --- | --- |
@@ -95,4 +95,4 @@ From `signoff run signoff/rx_core.toml` on this layout: SIGNOFF PASS, with DRC c
 | ss_cold | 0.94 | 31.8 to 32.0 |
 | ff_cold | 0.93 | 32.1 to 32.4 |
 
-The wake-up and gain figures come from the wake bench on the extracted core (`signoff sim signoff/moipul.toml wake`, all four corners) on this layout.
+The wake-up figures come from that run; the gains over the trim codes from `signoff sim signoff/moipul.toml wake` at the four corners on the same layout.
