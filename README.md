@@ -17,7 +17,7 @@ The LNA and the correlator form rx_core, which is drawn in Magic by `layout/rx_c
 
 ## Results
 
-The figures below come from the clean-clone whole run of commit 99cb6c1 (the commits after it change documents only): `bash .ci/run` in a fresh clone with an empty HOME, which ran `signoff run` on both configurations. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and the circuit fault was caught. Mismatch rows ran 8 fixed seeds at tt.
+The figures below come from the clean-clone whole run of commit cd66196 (the commits after it change documents only): `git clone . /tmp/clean && cd /tmp/clean && time HOME=$(mktemp -d) bash .ci/run`, which ran `signoff run` on both configurations. That clone had no `../shared` beside it, so signoff's lock check was not applicable there; `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and the circuit fault was caught. Mismatch rows ran 8 fixed seeds at tt.
 
 The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). The auto-zero rows run the correlator's schematic alone, with the drawn core's wiring as its wire-load estimates.
 
@@ -38,8 +38,8 @@ The receiver rows simulate the extracted rx_core with the schematic amp5t, stron
 | quiet_after_strong_echo | at most 0 frames | 0 | 0 | 0 | 0 | receiver, extracted core |
 | noecho_spread | at most 10 mV | 56.35 | 13.89 | 2.95 | 34.78 | receiver, extracted core |
 | kickback_error | -5 to 5 mV | -0.40 | -3.90 | -1.96 | 3.20 | amp5t, strongarm, bias_gen |
-| auto_zero_step_up | -0.05 to 0.05 uA | -0.900 | 4.107 | 6.521 | 3.114 | correlator schematic |
-| auto_zero_step_down | -0.05 to 0.05 uA | -1.997 | 3.765 | 5.838 | 3.276 | correlator schematic |
+| auto_zero_step_up | -0.05 to 0.05 uA | -0.871 | 4.130 | 6.644 | 3.143 | correlator schematic |
+| auto_zero_step_down | -0.05 to 0.05 uA | -1.944 | 3.831 | 5.978 | 3.314 | correlator schematic |
 | detect_45dbm | at least 6 frames (stretch) | 6 | 2 | 2 | 6 | receiver, extracted core |
 | powerdown_current | at most 1 uA at 85 C (stretch) | 0.17 | 0.02 | 0.02 | 1.50 | receiver, extracted core |
 
@@ -62,24 +62,24 @@ The comparator offset row gave a sigma of 4.81 mV over the 8 samples against 3 m
 
 ### CPU time
 
-The whole run took 117 CPU minutes (the `user` time of `.ci/run`) and 16.6 minutes on this 8-core machine, with nothing else running: over the project's limit of 100 CPU minutes. Two earlier clean-clone runs of nearly the same benches took 108 and 109 CPU minutes, the second with four jobs at a time instead of signoff's eight; the same frames deck took 186 s in one run and 251 s in another, so the machine's own speed moves the total by about 10%. The previous design's run took 188 CPU minutes; the design notes ("Benches and CPU time") give each cut and what it was checked against. The table gives the sum of the run times of each bench's runs, several sharing the cores at once.
+The whole run took 111 CPU minutes (the `user` time of `.ci/run`) and 15.9 minutes on this 8-core machine, with nothing else running: over the project's limit of 100 CPU minutes. Three earlier clean-clone runs of nearly the same benches took 108, 109 and 117 CPU minutes (the second with four jobs at a time instead of signoff's eight); the same frames deck took 186 s in one run and 251 s in another, so the machine's own speed moves the total by about 10%. The previous design's run took 188 CPU minutes; the design notes ("Benches and CPU time") give each cut and what it was compared with. The table gives the sum of the run times of each bench's runs, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
-| frames | 12 | 68.3 min |
-| frames45 | 4 | 10.6 min |
-| wake | 4 | 5.6 min |
-| powerup | 4 | 8.7 min |
-| recovery | 4 | 5.9 min |
+| frames | 12 | 60.6 min |
+| frames45 | 4 | 10.9 min |
+| wake | 4 | 5.2 min |
+| powerup | 4 | 8.8 min |
+| recovery | 4 | 6.3 min |
 | pd_leak | 4 | 0.2 min |
-| corr_az | 4 | 3.4 min |
-| quick | 1 | 1.2 min |
-| kickback | 4 | 2.3 min |
-| lna_stab | 4 | 1.1 min |
+| corr_az | 4 | 3.6 min |
+| quick | 1 | 1.3 min |
+| kickback | 4 | 2.8 min |
+| lna_stab | 4 | 1.4 min |
 | energy | 1 | 0.8 min |
-| lna_ac | 4 | 0.9 min |
+| lna_ac | 4 | 0.8 min |
 | comparator_offset | 8 | 0.9 min |
-| wake, drawn core configuration | 4 | 4.8 min |
+| wake, drawn core configuration | 4 | 5.2 min |
 
 ## Getting started
 

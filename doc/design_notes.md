@@ -170,13 +170,13 @@ Reltol 2e-4 in the counting deck gave the same figures with 30% more steps, so t
 
 The search deck's operating point (LNA and correlator on) failed in ngspice's HSPICE-compatible mode on some extractions and fell back to a transient operating point with EN_LNA at its time-zero value, so the trim search saw an LNA that was off (gain 0.15 where it is 35.8) and sized the noise 36 times too large. The memories' hold nodes float in DC once the auto-zero ends; the search deck now ties each to VCM through 1 Gohm, the level it holds in a frame (a noise current far below the squarer's), and the runner refuses any deck whose log shows that source stepping failed.
 
-Where the time goes now (the README's run, sums of run times): frames 68 of 117 CPU minutes, of which the counting decks are about two thirds; frames45 11, powerup 9, wake 10 over the two configurations, recovery 6. Three clean-clone runs of nearly the same benches took 108, 109 and 117 CPU minutes, so the whole run stays over the 100-minute limit by 8 to 17%. What is left to cut is in the counting decks: the bench clock's edges (6% of their steps), the squarer noise through the early auto-zero, and the extraction's parallel fingers (15% when merged, but the merged netlist moved the figures).
+Where the time goes now (the README's run, sums of run times): frames 61 of 111 CPU minutes, of which the counting decks are about two thirds; frames45 11, powerup 9, wake 10 over the two configurations, recovery 6. Four clean-clone runs of nearly the same benches took 108, 109, 117 and 111 CPU minutes, so the whole run stays over the 100-minute limit by 8 to 17%. What is left to cut is in the counting decks: the bench clock's edges (6% of their steps), the squarer noise through the early auto-zero, and the extraction's parallel fingers (15% when merged, but the merged netlist moved the figures).
 
 The extracted core (377 devices and 1631 capacitors) costs about twice the CPU of the schematic core per step: the same quick deck took 25 s against 12 s, with the same number of steps. Merging parallel fingers in the extraction (Magic's ext2spice merge) saved 15% and moved the figures, so the sign-off keeps signoff's own extraction.
 
 ## Budgets
 
-This design stands against the revised budgets of the plan as follows. Receiver figures come from the clean-clone run of commit 99cb6c1 named in the README (extracted core); the run of commit d2ff010, the same design, gave the same receiver figures. Block figures come from the block benches.
+This design stands against the revised budgets of the plan as follows. Receiver figures come from the clean-clone run of commit cd66196 named in the README (extracted core); the runs of commits d2ff010 and 99cb6c1, the same design, gave the same receiver figures. Block figures come from the block benches.
 
 | budget | plan | this design | status |
 |---|---|---|---|

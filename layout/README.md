@@ -74,7 +74,7 @@ A new device or net goes into its row with its nets in the order drain, gate, so
 
 ## Results
 
-From `signoff run signoff/rx_core.toml` in the clean-clone run of commit 99cb6c1 named in the project's README: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched. The wiring figures come from `signoff extract` and `net_caps.py` on the layout of that commit, which later commits do not change.
+From `signoff run signoff/rx_core.toml` in the clean-clone run of commit cd66196 named in the project's README: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched. The wiring figures come from `signoff extract` and `net_caps.py` on the layout of that commit, which later commits do not change.
 
 | Figure | Value |
 | --- | --- |
