@@ -62,6 +62,11 @@ doc/rx_core_layout.png: layout/picture.py $(BUILD)/layout/rx_core.gds
 demo: all
 	@signoff sim signoff/moipul.toml quick --corner tt
 
+# Eight simulations at once on this machine's eight cores cost each about 25%
+# more CPU time than six (185 against 148 s for one frames deck), for 7% more
+# throughput, so the sign-off runs at most six at a time.
+JOBS := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+
 # Build, test the bench runner, then sign off both configurations; only SIGNOFF PASS is signed off.
 test: all
 	@echo "test: bench runner"
@@ -69,9 +74,9 @@ test: all
 	@echo "test: pending items"
 	@cat signoff/pending
 	@echo "test: signoff run, drawn core"
-	@signoff run signoff/rx_core.toml
+	@signoff run -j $(JOBS) signoff/rx_core.toml
 	@echo "test: signoff run, receiver"
-	@signoff run signoff/moipul.toml
+	@signoff run -j $(JOBS) signoff/moipul.toml
 
 # Run each block's shortest bench at crossed corners, outside CI.
 crossed: all

@@ -157,14 +157,12 @@ set sizes {
     correlator.M75 {p 2 0.15 1}
     correlator.M76 {p 25.8 0.15 6}
     correlator.M77 {p 6.4 0.15 2}
-    correlator.M78 {nl 1.6 0.5 1}
-    correlator.M79 {n 1 0.15 1}
-    correlator.M80 {nl 0.8 0.5 1}
-    correlator.M81 {nl 6.4 0.5 2}
-    correlator.M82 {n 4 0.15 1}
-    correlator.M83 {nl 2 0.5 1}
-    correlator.M84 {nl 2 0.5 1}
-    correlator.M85 {nl 4 0.5 1}
+    correlator.M78 {nl 3.2 0.5 1}
+    correlator.M80 {nl 1.6 0.5 1}
+    correlator.M81 {nl 3.2 0.5 1}
+    correlator.M83 {nl 1 0.5 1}
+    correlator.M84 {nl 1 0.5 1}
+    correlator.M85 {nl 2 0.5 1}
     correlator.M86 {nl 5 0.5 1}
     correlator.M87 {n 4 0.15 1}
     correlator.M88 {n 2 0.5 1}
@@ -319,8 +317,7 @@ set rows {
         correlator.M104 {MD_N MG_N MS_N}
         correlator.M103 {MS_N EN_RX MT_N}
         correlator.M102 {MT_N VBN VSS}
-        correlator.M81 {CMS_T VBN VSS}
-        correlator.M82 {CMS EN_RX CMS_T}
+        correlator.M81 {CMS VBN VSS}
         correlator.M85 {VBP_T VCM CMS}
         correlator.M86 {MT_P VBN VSS}
         correlator.M87 {MS_P EN_RX MT_P}
@@ -407,9 +404,8 @@ set rows {
     bias_n {
         correlator.M45 {VBN VBN VSS}
         correlator.M46 {VBP2 VBN VSS}
-        correlator.M78 {CMF_S VBN VSS}
+        correlator.M78 {VBP_T VBN VSS}
         correlator.M80 {VBP_T VBN VSS}
-        correlator.M79 {VBP_T EN_RX CMF_S}
     }
     bias_p {
         correlator.M47 {VBP_D VBP VDD}

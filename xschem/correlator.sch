@@ -85,7 +85,6 @@ N 880 -250 880 50 {}
 N 160 -380 160 -250 {}
 N 160 -250 160 1150 {}
 N 580 -80 180 -80 {}
-N 580 480 180 480 {}
 N 1410 230 900 230 {}
 N 2100 -80 1750 -80 {}
 N 2100 400 1750 400 {}
@@ -93,7 +92,6 @@ N 0 -360 180 -360 {}
 N 180 -270 1750 -270 {}
 N 180 -360 180 -270 {}
 N 180 -270 180 -80 {}
-N 180 -80 180 480 {}
 N 900 -270 900 230 {}
 N 1750 -270 1750 -80 {}
 N 1750 -80 1750 400 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Correlator bias ladders and common-mode loop} 200 200 0 0 0.6 0.6 {}
 T {IB_CORR flows down the nmos ladder into the diode M45; M46 mirrors it through the pmos ladder. The taps set the squarer's gate and cascode biases.} 200 250 0 0 0.25 0.25 {}
-T {The sense pair M83, M84 against M85 steers the common-mode diode M76 so that the mean of CORR_P and CORR_N follows VCM while EN_RX is high.} 200 275 0 0 0.25 0.25 {}
+T {The sense pair M83, M84 against M85 steers the common-mode diode M76 so that the mean of CORR_P and CORR_N follows VCM. The loop runs in idle too, where the idle switches hold both outputs at VCM, so VBP_T starts each frame at its level.} 200 275 0 0 0.25 0.25 {}
 N 200 400 3000 400 {}
 N 200 1440 3000 1440 {}
 C {iopin.sym} 200 400 0 1 {name=p1 lab=VDD}
@@ -115,13 +115,13 @@ C {opin.sym} 1400 1230 0 0 {name=p9 lab=VBP2}
 N 960 1300 960 1360 {}
 N 1000 1330 1000 1350 {}
 C {lab_pin.sym} 1000 1350 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1000 0 0 {name=M83 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1000 0 0 {name=M83 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {common-mode sense, W with} 1675 1014 0 1 0.2 0.2 {}
 T {its tail current} 1675 1027 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2060 1000 0 0 {name=M84 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2060 1000 0 0 {name=M84 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -131,7 +131,7 @@ C {ipin.sym} 1680 1000 0 0 {name=p10 lab=CORR_P}
 C {ipin.sym} 2040 1000 0 0 {name=p11 lab=CORR_N}
 N 1720 970 1720 400 {}
 N 2080 970 2080 400 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 1000 0 1 {name=M85 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 1000 0 1 {name=M85 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -142,23 +142,15 @@ N 1720 1080 2260 1080 {}
 N 2260 1080 2260 1030 {}
 N 2080 1030 2080 1080 {}
 C {lab_wire.sym} 2220 1080 0 0 {name=l7 lab=CMS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1160 0 0 {name=M82 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 2020 1260 2020 1080 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1290 0 0 {name=M81 W=3.2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {sense pair tail switch} 1975 1174 0 1 0.2 0.2 {}
-N 2020 1130 2020 1080 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1290 0 0 {name=M81 W=6.4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {sense pair tail: most of the diode current, for range} 1975 1304 0 1 0.2 0.2 {}
-N 2020 1190 2020 1260 {}
-C {lab_wire.sym} 2020 1225 0 0 {name=l8 lab=CMS_T}
+T {sense pair tail: low gain, so the loop stays damped while the memories hold} 1975 1304 0 1 0.2 0.2 {}
 N 1980 1290 1980 1360 {}
 N 2020 1320 2020 1340 {}
 C {lab_pin.sym} 2020 1340 0 0 {name=l9 lab=VSS}
-C {ipin.sym} 1980 1160 0 0 {name=p13 lab=EN_RX}
 C {capa.sym} 2160 1180 0 0 {name=CW40 value=21f}
 T {wire load estimate} 2175 1220 0 0 0.2 0.2 {}
 N 2160 1150 2160 1080 {}
@@ -185,31 +177,23 @@ N 2140 880 2260 880 {}
 C {lab_pin.sym} 2220 780 0 0 {name=l12 lab=VBP1}
 N 2260 880 3000 880 {}
 C {opin.sym} 3000 880 0 0 {name=p14 lab=VBP_T}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 1120 0 0 {name=M79 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 1260 0 0 {name=M78 W=3.2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {fixed share switch} 2495 1134 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 1260 0 0 {name=M78 W=1.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {fixed share of the diode} 2495 1274 0 1 0.2 0.2 {}
-T {current} 2495 1287 0 1 0.2 0.2 {}
-N 2540 1090 2540 880 {}
-N 2540 1150 2540 1230 {}
-C {lab_wire.sym} 2540 1180 0 0 {name=l13 lab=CMF_S}
+T {fixed share of the diode current,} 2495 1274 0 1 0.2 0.2 {}
+T {for the smaller sense tail} 2495 1287 0 1 0.2 0.2 {}
+N 2540 1230 2540 880 {}
 N 2540 1290 2540 1310 {}
 C {lab_pin.sym} 2540 1310 0 0 {name=l14 lab=VSS}
 N 2500 1260 2500 1360 {}
-C {lab_pin.sym} 2500 1120 0 0 {name=l15 lab=EN_RX}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 1260 0 0 {name=M80 W=0.8 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 1260 0 0 {name=M80 W=1.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {keeper current: the diode} 2795 1274 0 1 0.2 0.2 {}
-T {stays near its level while} 2795 1287 0 1 0.2 0.2 {}
-T {idle} 2795 1300 0 1 0.2 0.2 {}
+T {static share of the diode} 2795 1274 0 1 0.2 0.2 {}
+T {current, with M78 centres} 2795 1287 0 1 0.2 0.2 {}
+T {the loop at VCM} 2795 1300 0 1 0.2 0.2 {}
 N 2840 1230 2840 880 {}
 N 2840 1290 2840 1310 {}
 C {lab_pin.sym} 2840 1310 0 0 {name=l16 lab=VSS}
@@ -225,10 +209,8 @@ C {lab_pin.sym} 1000 540 0 1 {name=l20 lab=VDD}
 C {lab_pin.sym} 2260 640 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 2260 780 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 2540 1260 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 2540 1120 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 2840 1260 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 2020 1290 0 1 {name=l26 lab=VSS}
-C {lab_pin.sym} 2020 1160 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1720 1000 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 2080 1000 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 2260 1000 0 0 {name=l30 lab=VSS}

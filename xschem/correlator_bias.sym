@@ -9,9 +9,6 @@ P 4 5 100 -80 -100 -80 -100 80 100 80 100 -80 {}
 B 5 -122.5 -62.5 -117.5 -57.5 {name=IB_CORR dir=in}
 L 4 -120 -60 -100 -60 {}
 T {IB_CORR} -95 -64 0 0 0.2 0.2 {}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=EN_RX dir=in}
-L 4 -120 -40 -100 -40 {}
-T {EN_RX} -95 -44 0 0 0.2 0.2 {}
 B 5 -122.5 -22.5 -117.5 -17.5 {name=CORR_P dir=in}
 L 4 -120 -20 -100 -20 {}
 T {CORR_P} -95 -24 0 0 0.2 0.2 {}
