@@ -155,10 +155,14 @@ and G1 to G5 from a further review of the revised plan against the same logs.
        because the auto-zero did not settle and slow bias nodes carried state.
      - fatal
      - VCM held by a buffer, so the correlator's dumps no longer build up over a
-       frame train. The spread is still 3 to 56 mV over the corners and 17 to
-       125 mV over mismatch on the extracted core: the auto-zero holds a node
-       that is still rising from its diode level at 2 ns (open, pending rows
-       noecho_spread and auto_zero_step_up/down).
+       frame train; the common-mode loop runs in idle, so the nodes no longer
+       collapse at the start of each frame. The spread is 9.9 mV at tt and 4.1
+       to 44.7 mV at the other corners, 5.5 to 117 mV over mismatch, on the
+       extracted core (run of commit aa44c79): RESET still overlaps the end of
+       the auto-zero, the memories cannot null the squarer halves' mismatch, and
+       the idle switches barely conduct at ss_cold (open, pending rows
+       noecho_spread and auto_zero_step_up/down; design notes, "Auto-zero: what
+       this design's attempts showed").
      - noecho_spread and noecho_spread_mismatch (at most 10 mV, noise-free run);
        corr_az differential and common-mode steps
    * - F4
@@ -187,7 +191,10 @@ and G1 to G5 from a further review of the revised plan against the same logs.
        an echo is present, 38.92 ps while the LNA is on and 97.3 ps through the
        auto-zero, entered through behavioural pwl() sources that set no
        breakpoints; decks without noise run at reltol 2e-4 with no grid, and a
-       mismatch sample's noise-free deck stops after the spread frames.
+       mismatch sample's noise-free deck stops after the spread frames. The
+       power-up deck, which carries the logic and with it trtol 1, runs at the
+       default reltol, and signoff runs at most six simulations at once: 86.3
+       CPU minutes and 15.6 minutes on 8 cores in the run of commit aa44c79.
      - the user time of the whole run, recorded in the README
    * - G1
      - Squarer current cannot buy the step-to-noise ratio in moderate inversion,
@@ -209,8 +216,9 @@ and G1 to G5 from a further review of the revised plan against the same logs.
        error, and the reset switch settled only 60 to 87%.
      - serious
      - Memory gm, hold capacitance and reset switch to be sized with the node
-       capacitance; thirteen recorded sizings of the memory did not meet the
-       residual (design notes); open.
+       capacitance; thirteen recorded sizings of the memory, and five attempts
+       on the common-mode loop, the phase logic and the memory in this design,
+       did not meet the residual (design notes); open.
      - auto_zero_step rows at every corner; corr_az's differential steps
    * - G4
      - The 30 mV margin was over-allocated once the comparator's own offset stays

@@ -17,69 +17,69 @@ The LNA and the correlator form rx_core, which is drawn in Magic by `layout/rx_c
 
 ## Results
 
-The figures below come from the clean-clone whole run of commit cd66196 (the commits after it change documents only): `git clone . /tmp/clean && cd /tmp/clean && time HOME=$(mktemp -d) bash .ci/run`, which ran `signoff run` on both configurations. That clone had no `../shared` beside it, so signoff's lock check was not applicable there; `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and the circuit fault was caught. Mismatch rows ran 8 fixed seeds at tt.
+The figures below come from the clean-clone whole run of commit aa44c79 (the commits after it change documents, the layout picture and the reasons in `signoff/pending` only): `git clone . /tmp/clean2 && cd /tmp/clean2 && time HOME=$(mktemp -d) bash .ci/run`, which ran `signoff run` on both configurations. That clone had no `../shared` beside it, so signoff's lock check was not applicable there; `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and the circuit fault was caught. Mismatch rows ran 8 fixed seeds at tt.
 
 The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). The auto-zero rows run the correlator's schematic alone, with the drawn core's wiring as its wire-load estimates.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | simulated with |
 |---|---|---|---|---|---|---|
-| lna_wakeup | at most 1.0 ns | 0.93 | 0.93 | 0.94 | 0.93 | extracted core, LNA bench |
+| lna_wakeup | at most 1.0 ns | 0.93 | 0.94 | 0.94 | 0.93 | extracted core, LNA bench |
 | s11 | at most -6 dB | -15.07 | -13.99 | -12.87 | -13.67 | extracted core, LNA bench |
 | reject_2g4 | at least 10 dB | 15.60 | 16.17 | 16.01 | 14.56 | extracted core, LNA bench |
 | reject_5g5 | at least 6 dB | 12.62 | 13.68 | 13.66 | 10.96 | extracted core, LNA bench |
 | lna_stability | at least 20 dB | 66.55 | 64.05 | 63.62 | 70.23 | extracted core, LNA bench |
 | detect | at least 6 frames | 6 | 6 | 6 | 6 | receiver, extracted core |
 | no_false_detect | at most 0 frames | 0 | 0 | 0 | 0 | receiver, extracted core |
-| ready | at least 2 frames | 2 | 2 | 0 | 2 | receiver, extracted core |
+| ready | at least 2 frames | 2 | 0 | 0 | 2 | receiver, extracted core |
 | function_typical | at least 2 frames | 2 |  |  |  | receiver, extracted core |
-| energy | at most 230 pJ | 187.94 |  |  |  | receiver, extracted core |
+| energy | at most 230 pJ | 221.29 |  |  |  | receiver, extracted core |
 | bias_startup | at least 1 uA | 2.77 | 2.78 | 2.27 | 2.85 | receiver, extracted core |
 | recovery_after_strong_echo | at least 2 frames | 2 | 2 | 2 | 2 | receiver, extracted core |
 | quiet_after_strong_echo | at most 0 frames | 0 | 0 | 0 | 0 | receiver, extracted core |
-| noecho_spread | at most 10 mV | 56.35 | 13.89 | 2.95 | 34.78 | receiver, extracted core |
+| noecho_spread | at most 10 mV | 9.85 | 4.08 | 44.67 | 11.13 | receiver, extracted core |
 | kickback_error | -5 to 5 mV | -0.40 | -3.90 | -1.96 | 3.20 | amp5t, strongarm, bias_gen |
-| auto_zero_step_up | -0.05 to 0.05 uA | -0.871 | 4.130 | 6.644 | 3.143 | correlator schematic |
-| auto_zero_step_down | -0.05 to 0.05 uA | -1.944 | 3.831 | 5.978 | 3.314 | correlator schematic |
-| detect_45dbm | at least 6 frames (stretch) | 6 | 2 | 2 | 6 | receiver, extracted core |
+| auto_zero_step_up | -0.05 to 0.05 uA | 0.966 | 2.389 | 0.289 | 0.392 | correlator schematic |
+| auto_zero_step_down | -0.05 to 0.05 uA | -0.042 | -2.050 | -1.074 | -0.285 | correlator schematic |
+| detect_45dbm | at least 6 frames (stretch) | 6 | 5 | 6 | 6 | receiver, extracted core |
 | powerdown_current | at most 1 uA at 85 C (stretch) | 0.17 | 0.02 | 0.02 | 1.50 | receiver, extracted core |
 
 | row, 8 samples at tt | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| detect_mismatch | 6 | 6 | 0 | 6 | 6 | 0 | 0 | 6 |
-| no_false_detect_mismatch | 0 | 3 | 0 | 3 | 3 | 0 | 0 | 2 |
-| noecho_spread_mismatch | 125.12 | 36.57 | 44.18 | 32.12 | 16.99 | 60 | 26.28 | 17.40 |
+| detect_mismatch | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| no_false_detect_mismatch | 3 | 3 | 3 | 3 | 2 | 3 | 3 | 3 |
+| noecho_spread_mismatch | 102.05 | 37.83 | 5.53 | 116.70 | 5.96 | 7.54 | 5.60 | 14.57 |
 
 The frames bench prints its budget figures from the noise-free deck and the noise estimate from both decks (noise at AMP_OUT at the latch instant, an estimate from injected noise over nine frames).
 
 | corner | integral, 5 ns echo (mV) | step, 3 / 5 / 7 ns echo (mV) | droop, 3 ns echo (%) | hold change (mV) | noise at AMP_OUT (mV) | step-to-noise |
 |---|---|---|---|---|---|---|
-| tt | 44.3 | 369.8 / 435.1 / 455.7 | 38.4 | 2.1 | 21.1 | 17.6 |
-| ss_hot | 17.1 | 85.4 / 164.7 / 270.9 | 67.3 | -2.4 | 9.9 | 8.6 |
-| ss_cold | 94.2 | 326.7 / 504.2 / 531.6 | -49.1 | 16.8 | 25.8 | 12.6 |
-| ff_cold | 88.3 | 538.9 / 593.9 / 582.9 | 18.0 | 4.7 | 15.6 | 34.6 |
+| tt | 31.4 | 301.0 / 367.7 / 321.8 | 57.2 | 4.0 | 40.0 | 7.5 |
+| ss_hot | 10.2 | 80.9 / 169.1 / 270.1 | 100.3 | 1.1 | 10.9 | 7.4 |
+| ss_cold | 126.4 | 585.2 / 589.9 / 589.3 | -10.1 | 11.4 | 24.0 | 24.4 |
+| ff_cold | 75.4 | 496.8 / 555.4 / 523.2 | 37.3 | 4.4 | 28.1 | 17.6 |
 
 The comparator offset row gave a sigma of 4.81 mV over the 8 samples against 3 mV. Not built yet, and listed in `signoff/pending`: the model and model_agreement, the logic bench, the reset test and the logic's OpenROAD flow, and the planted faults that come with them. The two planted faults of this design (a decimal slip in the comparator's charge-return device, caught by kickback_error, and a decimal slip in the layout's tank load, caught by LVS) were both caught.
 
 ### CPU time
 
-The whole run took 111 CPU minutes (the `user` time of `.ci/run`) and 15.9 minutes on this 8-core machine, with nothing else running: over the project's limit of 100 CPU minutes. Three earlier clean-clone runs of nearly the same benches took 108, 109 and 117 CPU minutes (the second with four jobs at a time instead of signoff's eight); the same frames deck took 186 s in one run and 251 s in another, so the machine's own speed moves the total by about 10%. The previous design's run took 188 CPU minutes; the design notes ("Benches and CPU time") give each cut and what it was compared with. The table gives the sum of the run times of each bench's runs, several sharing the cores at once.
+The whole run took 86.3 CPU minutes (the `user` time of `.ci/run`) and 15.6 minutes on this 8-core machine, with nothing else running, within the project's limit of 100 CPU minutes. `make test` runs signoff with at most six simulations at once: on this machine eight at once slowed each run by about a quarter (the design notes, "Benches and CPU time"). The previous design's run, at eight at once, took 111 CPU minutes. The table gives the sum of the run times of each bench's runs, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
-| frames | 12 | 60.6 min |
-| frames45 | 4 | 10.9 min |
-| wake | 4 | 5.2 min |
-| powerup | 4 | 8.8 min |
-| recovery | 4 | 6.3 min |
+| frames | 12 | 53.9 min |
+| frames45 | 4 | 7.2 min |
+| wake | 4 | 3.2 min |
+| powerup | 4 | 4.1 min |
+| recovery | 4 | 4.4 min |
 | pd_leak | 4 | 0.2 min |
-| corr_az | 4 | 3.6 min |
-| quick | 1 | 1.3 min |
-| kickback | 4 | 2.8 min |
-| lna_stab | 4 | 1.4 min |
-| energy | 1 | 0.8 min |
-| lna_ac | 4 | 0.8 min |
-| comparator_offset | 8 | 0.9 min |
-| wake, drawn core configuration | 4 | 5.2 min |
+| corr_az | 4 | 2.5 min |
+| quick | 1 | 0.7 min |
+| kickback | 4 | 1.8 min |
+| lna_stab | 4 | 0.8 min |
+| energy | 1 | 0.6 min |
+| lna_ac | 4 | 0.9 min |
+| comparator_offset | 8 | 0.7 min |
+| wake, drawn core configuration | 4 | 3.2 min |
 
 ## Getting started
 
@@ -101,7 +101,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## Receiver benches
 
-Each receiver bench (quick, frames, frames45, recovery, powerup) first picks the tank trim code with an AC run and sizes the noise from `.noise`: the input noise at RFIN and the squarer's output current noise across the integrating nodes. For that operating point the search deck ties each current memory's hold node to VCM through 1 Gohm, and the runner refuses any deck whose operating point was not found. ngspice's devices are silent in a transient, so the counting deck adds that noise as seeded samples that behavioural sources interpolate, and every noise figure is an estimate. The frames bench also runs its frames once without noise or logic and prints the budget figures from that run; in a mismatch sample that run stops after the first frame with no input, because only the no-echo spread is read from it there. Each deck trims VTH in a first frame of its own, with no echo and no noise, to the no-echo AMP_OUT at the latch instant (9.9 ns after transmit, where the comparator latches) plus a 0.2 V margin, the same at every corner.
+Each receiver bench (quick, frames, frames45, recovery, powerup) first picks the tank trim code with an AC run and sizes the noise from `.noise`: the input noise at RFIN and the squarer's output current noise across the integrating nodes. For that operating point the search deck ties each current memory's hold node to VCM through 1 Gohm and holds INT high, so that the correlator's reset is open, and the runner refuses any deck whose operating point was not found. ngspice's devices are silent in a transient, so the counting deck adds that noise as seeded samples that behavioural sources interpolate, and every noise figure is an estimate. The frames bench also runs its frames once without noise or logic and prints the budget figures from that run; in a mismatch sample that run stops after the first frame with no input, because only the no-echo spread is read from it there. Each deck trims VTH in a first frame of its own, with no echo and no noise, to the no-echo AMP_OUT at the latch instant (9.9 ns after transmit, where the comparator latches) plus a 0.2 V margin, the same at every corner.
 
 | bench | frames after the threshold frame | prints |
 |---|---|---|
