@@ -173,10 +173,10 @@ set sizes {
     correlator.M93 {n 1 0.15 1}
     correlator.M94 {n 0.42 0.15 1}
     correlator.M95 {p 0.42 0.15 1}
-    correlator.M96 {n 0.42 0.15 1}
+    correlator.M96 {nl 0.42 0.15 1}
     correlator.M97 {p 0.42 0.15 1}
-    correlator.M98 {n 0.42 0.15 1}
-    correlator.M99 {p 0.42 0.15 1}
+    correlator.M98 {nl 1 0.15 1}
+    correlator.M99 {p 1 0.15 1}
     correlator.C14 {mim 2 2}
     correlator.M100 {n 1 0.15 1}
     correlator.M101 {p 1 0.15 1}
@@ -190,10 +190,10 @@ set sizes {
     correlator.M109 {n 1 0.15 1}
     correlator.M110 {n 0.42 0.15 1}
     correlator.M111 {p 0.42 0.15 1}
-    correlator.M112 {n 0.42 0.15 1}
+    correlator.M112 {nl 0.42 0.15 1}
     correlator.M113 {p 0.42 0.15 1}
-    correlator.M114 {n 0.42 0.15 1}
-    correlator.M115 {p 0.42 0.15 1}
+    correlator.M114 {nl 1 0.15 1}
+    correlator.M115 {p 1 0.15 1}
     correlator.C15 {mim 2 2}
     correlator.C16 {mim 2.7 2.7}
     correlator.M116 {n 1 0.15 1}

@@ -116,7 +116,7 @@ N 840 470 1100 470 {}
 N 840 530 1100 530 {}
 N 840 470 840 200 {}
 N 840 530 840 700 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M96 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 500 0 0 {name=M96 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -124,20 +124,20 @@ C {sky130_fd_pr/pfet_01v8.sym} 560 500 2 1 {name=M97 W=0.42 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {M96, M97: presets the memory while idle} 280 545 0 0 0.2 0.2 {}
+T {M96, M97: presets the memory while idle; lvt nmos conducts at mid-rail at ss_cold} 280 545 0 0 0.2 0.2 {}
 N 320 470 580 470 {}
 N 320 530 580 530 {}
 N 320 470 320 320 {}
 N 320 530 320 700 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2150 260 0 0 {name=M98 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2150 260 0 0 {name=M98 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 2410 260 2 1 {name=M99 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2410 260 2 1 {name=M99 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {M98, M99: presets the output while idle} 2130 305 0 0 0.2 0.2 {}
+T {M98, M99: presets the output while idle; lvt nmos, as M96} 2130 305 0 0 0.2 0.2 {}
 N 2170 230 2430 230 {}
 N 2170 290 2430 290 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 260 0 0 {name=M100 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
