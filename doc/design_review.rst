@@ -156,11 +156,11 @@ and G1 to G5 from a further review of the revised plan against the same logs.
      - fatal
      - VCM held by a buffer, so the correlator's dumps no longer build up over a
        frame train; the common-mode loop runs in idle, so the nodes no longer
-       collapse at the start of each frame. The spread is 9.9 mV at tt and 4.1
-       to 44.7 mV at the other corners, 5.5 to 117 mV over mismatch, on the
-       extracted core (run of commit aa44c79): RESET still overlaps the end of
-       the auto-zero, the memories cannot null the squarer halves' mismatch, and
-       the idle switches barely conduct at ss_cold (open, pending rows
+       collapse at the start of each frame, and the idle presets are lvt, so
+       they clear the nodes at ss_cold. The spread is 0.43 to 16.7 mV over the
+       corners and 1.4 to 27.8 mV over mismatch on the extracted core (run of
+       commit ae1102b): RESET still overlaps the end of the auto-zero and the
+       memories cannot null the squarer halves' mismatch (open, pending rows
        noecho_spread and auto_zero_step_up/down; design notes, "Auto-zero: what
        this design's attempts showed").
      - noecho_spread and noecho_spread_mismatch (at most 10 mV, noise-free run);
@@ -193,8 +193,8 @@ and G1 to G5 from a further review of the revised plan against the same logs.
        breakpoints; decks without noise run at reltol 2e-4 with no grid, and a
        mismatch sample's noise-free deck stops after the spread frames. The
        power-up deck, which carries the logic and with it trtol 1, runs at the
-       default reltol, and signoff runs at most six simulations at once: 86.3
-       CPU minutes and 15.6 minutes on 8 cores in the run of commit aa44c79.
+       default reltol, and signoff runs at most six simulations at once: 93.7
+       CPU minutes and 17.1 minutes on 8 cores in the run of commit ae1102b.
      - the user time of the whole run, recorded in the README
    * - G1
      - Squarer current cannot buy the step-to-noise ratio in moderate inversion,

@@ -17,7 +17,7 @@ The LNA and the correlator form rx_core, which is drawn in Magic by `layout/rx_c
 
 ## Results
 
-The figures below come from the clean-clone whole run of commit aa44c79 (the commits after it change documents, the layout picture and the reasons in `signoff/pending` only): `git clone . /tmp/clean2 && cd /tmp/clean2 && time HOME=$(mktemp -d) bash .ci/run`, which ran `signoff run` on both configurations. That clone had no `../shared` beside it, so signoff's lock check was not applicable there; `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and the circuit fault was caught. Mismatch rows ran 8 fixed seeds at tt.
+The figures below come from the clean-clone whole run of commit ae1102b (the commits after it change documents only): `git clone . /tmp/clean4 && cd /tmp/clean4 && time HOME=$(mktemp -d) bash .ci/run`, which ran `signoff run` on both configurations. That clone had no `../shared` beside it, so signoff's lock check was not applicable there; `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and the circuit fault was caught. Mismatch rows ran 8 fixed seeds at tt.
 
 The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). The auto-zero rows run the correlator's schematic alone, with the drawn core's wiring as its wire-load estimates.
 
@@ -32,53 +32,53 @@ The receiver rows simulate the extracted rx_core with the schematic amp5t, stron
 | no_false_detect | at most 0 frames | 0 | 0 | 0 | 0 | receiver, extracted core |
 | ready | at least 2 frames | 2 | 0 | 0 | 2 | receiver, extracted core |
 | function_typical | at least 2 frames | 2 |  |  |  | receiver, extracted core |
-| energy | at most 230 pJ | 221.29 |  |  |  | receiver, extracted core |
+| energy | at most 230 pJ | 221.10 |  |  |  | receiver, extracted core |
 | bias_startup | at least 1 uA | 2.77 | 2.78 | 2.27 | 2.85 | receiver, extracted core |
 | recovery_after_strong_echo | at least 2 frames | 2 | 2 | 2 | 2 | receiver, extracted core |
 | quiet_after_strong_echo | at most 0 frames | 0 | 0 | 0 | 0 | receiver, extracted core |
-| noecho_spread | at most 10 mV | 9.85 | 4.08 | 44.67 | 11.13 | receiver, extracted core |
+| noecho_spread | at most 10 mV | 10.01 | 0.43 | 16.72 | 10.99 | receiver, extracted core |
 | kickback_error | -5 to 5 mV | -0.40 | -3.90 | -1.96 | 3.20 | amp5t, strongarm, bias_gen |
-| auto_zero_step_up | -0.05 to 0.05 uA | 0.966 | 2.389 | 0.289 | 0.392 | correlator schematic |
-| auto_zero_step_down | -0.05 to 0.05 uA | -0.042 | -2.050 | -1.074 | -0.285 | correlator schematic |
-| detect_45dbm | at least 6 frames (stretch) | 6 | 5 | 6 | 6 | receiver, extracted core |
+| auto_zero_step_up | -0.05 to 0.05 uA | 0.991 | 2.151 | 0.854 | 0.405 | correlator schematic |
+| auto_zero_step_down | -0.05 to 0.05 uA | -0.022 | -1.742 | -0.928 | -0.285 | correlator schematic |
+| detect_45dbm | at least 6 frames (stretch) | 6 | 4 | 6 | 6 | receiver, extracted core |
 | powerdown_current | at most 1 uA at 85 C (stretch) | 0.17 | 0.02 | 0.02 | 1.50 | receiver, extracted core |
 
 | row, 8 samples at tt | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| detect_mismatch | 6 | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
-| no_false_detect_mismatch | 3 | 3 | 3 | 3 | 2 | 3 | 3 | 3 |
-| noecho_spread_mismatch | 102.05 | 37.83 | 5.53 | 116.70 | 5.96 | 7.54 | 5.60 | 14.57 |
+| detect_mismatch | 0 | 0 | 6 | 6 | 0 | 6 | 6 | 6 |
+| no_false_detect_mismatch | 0 | 0 | 3 | 3 | 0 | 3 | 2 | 0 |
+| noecho_spread_mismatch | 3.18 | 3.47 | 5.87 | 1.43 | 27.77 | 8.47 | 12.17 | 2.49 |
 
 The frames bench prints its budget figures from the noise-free deck and the noise estimate from both decks (noise at AMP_OUT at the latch instant, an estimate from injected noise over nine frames).
 
 | corner | integral, 5 ns echo (mV) | step, 3 / 5 / 7 ns echo (mV) | droop, 3 ns echo (%) | hold change (mV) | noise at AMP_OUT (mV) | step-to-noise |
 |---|---|---|---|---|---|---|
-| tt | 31.4 | 301.0 / 367.7 / 321.8 | 57.2 | 4.0 | 40.0 | 7.5 |
-| ss_hot | 10.2 | 80.9 / 169.1 / 270.1 | 100.3 | 1.1 | 10.9 | 7.4 |
-| ss_cold | 126.4 | 585.2 / 589.9 / 589.3 | -10.1 | 11.4 | 24.0 | 24.4 |
-| ff_cold | 75.4 | 496.8 / 555.4 / 523.2 | 37.3 | 4.4 | 28.1 | 17.6 |
+| tt | 31.0 | 299.9 / 366.2 / 411.2 | 57.2 | 3.9 | 14.3 | 21.0 |
+| ss_hot | 10.7 | 75.2 / 163.1 / 263.0 | 98.7 | 1.2 | 8.5 | 8.8 |
+| ss_cold | 128.0 | 542.9 / 565.2 / 554.5 | -44.1 | 11.2 | 21.0 | 25.8 |
+| ff_cold | 75.3 | 497.1 / 555.3 / 523.6 | 37.1 | 4.4 | 28.7 | 17.3 |
 
 The comparator offset row gave a sigma of 4.81 mV over the 8 samples against 3 mV. Not built yet, and listed in `signoff/pending`: the model and model_agreement, the logic bench, the reset test and the logic's OpenROAD flow, and the planted faults that come with them. The two planted faults of this design (a decimal slip in the comparator's charge-return device, caught by kickback_error, and a decimal slip in the layout's tank load, caught by LVS) were both caught.
 
 ### CPU time
 
-The whole run took 86.3 CPU minutes (the `user` time of `.ci/run`) and 15.6 minutes on this 8-core machine, with nothing else running, within the project's limit of 100 CPU minutes. `make test` runs signoff with at most six simulations at once: on this machine eight at once slowed each run by about a quarter (the design notes, "Benches and CPU time"). The previous design's run, at eight at once, took 111 CPU minutes. The table gives the sum of the run times of each bench's runs, several sharing the cores at once.
+The whole run took 93.7 CPU minutes (the `user` time of `.ci/run`) and 17.1 minutes on this 8-core machine, with nothing else running, within the project's limit of 100 CPU minutes. Two other clean-clone runs of the same benches on the same day took 86.3 CPU minutes (commit aa44c79) and 77.5 CPU minutes (commit 540ba84, whose run gave these same figures and failed only because `signoff/pending` no longer listed detect_mismatch), so the machine moves the total by about 10%. `make test` runs signoff with at most six simulations at once: on this machine eight at once slowed each run by about a quarter (the design notes, "Benches and CPU time"). The previous design's run, at eight at once, took 111 CPU minutes. The table gives the sum of the run times of each bench's runs, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
-| frames | 12 | 53.9 min |
-| frames45 | 4 | 7.2 min |
-| wake | 4 | 3.2 min |
-| powerup | 4 | 4.1 min |
-| recovery | 4 | 4.4 min |
+| frames | 12 | 52.2 min |
+| frames45 | 4 | 11.6 min |
+| wake | 4 | 3.7 min |
+| powerup | 4 | 4.8 min |
+| recovery | 4 | 6.0 min |
 | pd_leak | 4 | 0.2 min |
-| corr_az | 4 | 2.5 min |
-| quick | 1 | 0.7 min |
-| kickback | 4 | 1.8 min |
-| lna_stab | 4 | 0.8 min |
-| energy | 1 | 0.6 min |
-| lna_ac | 4 | 0.9 min |
-| comparator_offset | 8 | 0.7 min |
+| corr_az | 4 | 3.4 min |
+| quick | 1 | 1.4 min |
+| kickback | 4 | 2.5 min |
+| lna_stab | 4 | 1.3 min |
+| energy | 1 | 0.5 min |
+| lna_ac | 4 | 0.7 min |
+| comparator_offset | 8 | 1.0 min |
 | wake, drawn core configuration | 4 | 3.2 min |
 
 ## Getting started

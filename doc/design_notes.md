@@ -30,7 +30,8 @@ Three changes of this design come from the drawn core (section "Drawn core"):
 - The NMOS pair and quad are two halves with inner nodes of their own (NS1A, NS2A, NS1B, NS2B), so that each inner node joins three neighbouring devices and the quad stays common-centroid in one row.
 - The tails carry twice the first cut's current. The inner nodes' pole is the quad's transconductance over the node's capacitance. In scratch runs of the quick deck's noise-free frames on an extraction of the regrouped layout at tt, the echo frame's integral at 9 ns stood 1.5 mV above the silent frame's with the first cut's tails and 42 mV above it with both tails doubled in the extracted netlist. The current costs about 3 pJ a pulse.
 - The common-mode loop got the range to balance the doubled tails: its sense pair's tail carries a large share of the diode current, so that the PMOS tail can move by about +-25% around its centre against +-14% before. With the old split the nodes ran to 1.4 V on the extracted core.
-- The common-mode loop runs in idle too. With its sense tail and fixed share switched by EN_RX, VBP_T rose to 1.19 V between frames and the loop took most of the auto-zero to pull it back to about 1.01 V through a few uA into about 400 fF; meanwhile the NMOS squarer sank more than the PMOS tail gave, each node fell to 0.35 V (the memory can only sink) and the common mode then rose and rang through the integration (corr_az at tt: 111 mV of common-mode spread over the silent frames, 4.7 uA of common-mode drift). In idle the idle switches hold both outputs at VCM, so the loop keeps VBP_T at its level for the next frame. Its sense gain is halved (sense tail 3.2/0.5, pair 1/0.5 against 2/0.5, the fixed share 3.2/0.5 and 1.6/0.5), which keeps it damped against the memories; the tail and share switches are gone. The idle current rises by about 16 uA (63.8 uA at tt) and the energy per pulse from 187.9 to 221.3 pJ, under its 230 pJ.
+- The common-mode loop runs in idle too. With its sense tail and fixed share switched by EN_RX, VBP_T rose to 1.19 V between frames and the loop took most of the auto-zero to pull it back to about 1.01 V through a few uA into about 400 fF; meanwhile the NMOS squarer sank more than the PMOS tail gave, each node fell to 0.35 V (the memory can only sink) and the common mode then rose and rang through the integration (corr_az at tt: 111 mV of common-mode spread over the silent frames, 4.7 uA of common-mode drift). In idle the idle switches hold both outputs at VCM, so the loop keeps VBP_T at its level for the next frame. Its sense gain is halved (sense tail 3.2/0.5, pair 1/0.5 against 2/0.5, the fixed share 3.2/0.5 and 1.6/0.5), which keeps it damped against the memories; the tail and share switches are gone. The idle current rises by about 16 uA (63.7 uA at tt) and the energy per pulse from 187.9 to 221.1 pJ, under its 230 pJ.
+- The idle presets (output to VCM, memory gate to VCM) have lvt NMOS halves and the output preset is 1 um. With 0.42 um standard-threshold devices they hardly conducted at mid-rail at ss_cold, and once the nodes stopped collapsing at each frame start, what an echo left on them reached the next frame (corr_az at ss_cold: 42.9 mV of no-echo spread against 2.7 mV now).
 
 Each output node has a current-memory cell: an NMOS (2/0.5) that is diode-connected to its node through a minimum transmission gate during auto-zero and then holds its gate on a 2x2 um MIM. This nulls each node's net current, differential and common mode together. The phases are derived inside the cell with transistor gates:
 
@@ -43,17 +44,17 @@ Each output node has a current-memory cell: an NMOS (2/0.5) that is diode-connec
 
 The hold gate (LINK) drives 155 fF of drawn wiring and the steering switches of both squarer halves and both memories. With the first cut's 3/0.15 NAND it fell at 9.84 ns on the extracted core, after EN_LNA had fallen at 9.59 ns, so the squarer integrated the LNA's turn-off and the comparator, which latches at 9.62 ns, saw it. The NAND is now 12/0.15 and the inverter 6/12; LINK falls at 9.38 ns at tt and 9.42 ns at ss_hot.
 
-| figure (corr_az, correlator schematic with the drawn core's wire loads, 40 mV tank peak, clean-clone run of commit aa44c79) | tt | ss_hot | ss_cold | ff_cold |
+| figure (corr_az, correlator schematic with the drawn core's wire loads, 40 mV tank peak, clean-clone run of commit ae1102b) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| common-mode residual after a 0.2 V start, both nodes up / down | 0.97 / -0.04 uA | 2.39 / -2.05 uA | 0.29 / -1.07 uA | 0.39 / -0.28 uA |
-| differential residual after a 0.2 V start, one node up / down | -3.45 / +3.48 uA | -3.48 / +3.57 uA | -2.34 / +2.00 uA | -3.37 / +3.34 uA |
-| spread of the no-echo integral at 9 ns over five frames | 4.0 mV | 16.9 mV | 42.9 mV | 0.17 mV |
-| spread of the common mode at 9 ns over the same frames | 2.8 mV | 9.7 mV | 5.8 mV | 1.3 mV |
-| integral after a 1 V tank echo, next frame | -3.6 mV | -18.0 mV | 9.7 mV | 0.6 mV |
-| common mode at 9 ns | 0.908 V | 0.859 V | 0.833 V | 0.907 V |
-| integrating node capacitance | 126 fF | 144 fF | 99 fF | 129 fF |
+| common-mode residual after a 0.2 V start, both nodes up / down | 0.99 / -0.02 uA | 2.15 / -1.74 uA | 0.85 / -0.93 uA | 0.41 / -0.29 uA |
+| differential residual after a 0.2 V start, one node up / down | -3.38 / +3.41 uA | -3.21 / +3.30 uA | -2.73 / +2.87 uA | -3.36 / +3.33 uA |
+| spread of the no-echo integral at 9 ns over five frames | 0.32 mV | 0.58 mV | 2.66 mV | 0.18 mV |
+| spread of the common mode at 9 ns over the same frames | 3.0 mV | 4.5 mV | 10.0 mV | 1.3 mV |
+| integral after a 1 V tank echo, next frame | 0.32 mV | -2.8 mV | 1.0 mV | 0.68 mV |
+| common mode at 9 ns | 0.908 V | 0.853 V | 0.835 V | 0.907 V |
+| integrating node capacitance | 124 fF | 133 fF | 115 fF | 130 fF |
 
-With the loop off in idle (the previous design) the common-mode spread was 111 mV at tt, and the common-mode residuals -0.87 to 6.64 uA; the differential residuals were 0.02 to 0.32 uA only because the collapse to 0.35 V erased any differential start. At ss_cold the idle switches (0.42 um, standard threshold, at mid-rail) barely conduct, so what an echo leaves on the nodes now reaches the next frame.
+With the loop off in idle (the previous design) the common-mode spread was 111 mV at tt, and the common-mode residuals -0.87 to 6.64 uA; the differential residuals were 0.02 to 0.32 uA only because the collapse to 0.35 V erased any differential start; now a node that starts 0.2 V off slews back at the memory's standing current, about 6 uA.
 
 ### amp5t
 
@@ -186,21 +187,21 @@ The extracted core (377 devices and 1631 capacitors) costs about twice the CPU o
 
 ## Budgets
 
-This design stands against the revised budgets of the plan as follows. Receiver figures come from the clean-clone run of commit aa44c79 named in the README (extracted core); block figures come from the block benches. Where the previous design's run (commit cd66196) differs, its figure is given for comparison.
+This design stands against the revised budgets of the plan as follows. Receiver figures come from the clean-clone run of commit ae1102b named in the README (extracted core); block figures come from the block benches. Where the previous design's run (commit cd66196) differs, its figure is given for comparison.
 
 | budget | plan | this design | status |
 |---|---|---|---|
 | LNA gain at the best code, tt / floor | 22 dB / 19 dB, more as the step-to-noise ratio needs | 30.9 dB at tt on the extracted core | met |
 | LNA current | at most 9 mA | 5.5 mA at tt, 8.1 mA at ff_cold (both sides) | met |
-| step-to-noise ratio of the weakest echo | about 10 at every corner | 7.5 at tt, 7.4 at ss_hot, 24.4 at ss_cold, 17.6 at ff_cold (frames, extracted core; 17.6, 8.6, 12.6, 34.6 before); the noise estimate at tt rose from 21 to 40 mV, an estimate over nine frames | missed at tt and ss_hot |
-| droop of the 3 ns echo | at most 15% | 57% at tt, 100% at ss_hot, -10% at ss_cold, 37% at ff_cold (frames, extracted core) | missed |
-| spread of the no-echo AMP_OUT | at most 10 mV | 9.9 mV at tt, 4.1 to 44.7 mV at the other corners, 5.5 to 117 mV over mismatch (extracted core; 3 to 56 and 17 to 125 mV before) | missed except at tt and ss_hot |
+| step-to-noise ratio of the weakest echo | about 10 at every corner | 21.0 at tt, 8.8 at ss_hot, 25.8 at ss_cold, 17.3 at ff_cold (frames, extracted core; 17.6, 8.6, 12.6, 34.6 before) | missed at ss_hot |
+| droop of the 3 ns echo | at most 15% | 57% at tt, 99% at ss_hot, -44% at ss_cold, 37% at ff_cold (frames, extracted core) | missed |
+| spread of the no-echo AMP_OUT | at most 10 mV | 10.0, 0.43, 16.7, 11.0 mV at tt, ss_hot, ss_cold, ff_cold, 1.4 to 27.8 mV over mismatch (extracted core; 3 to 56 and 17 to 125 mV before) | met at ss_hot and on 6 of 8 samples |
 | comparator offset sigma | at most 3 mV | 4.8 mV | missed |
 | systematic kickback error | at most 5 mV | -3.9 to +3.2 mV | met |
 | amp5t gain and bandwidth, floor | 18 dB, 1 GHz | 18.6 dB at ff_cold, 1.16 GHz at ss_hot | met |
-| squarer residual after auto-zero | at most 0.05 uA | common mode -2.05 to 2.39 uA (-0.04 uA met at tt, step down), differential -3.6 to 3.6 uA (corr_az, drawn wire loads) | missed |
-| idle current | at most 15 uA | 63.8 uA at tt, 16 uA of it the common-mode loop, which now runs in idle | missed |
-| energy per pulse | at most 230 pJ | 221.3 pJ at tt (energy bench, extracted core; 187.9 pJ before) | met |
+| squarer residual after auto-zero | at most 0.05 uA | common mode -1.74 to 2.15 uA (-0.02 uA met at tt, step down), differential -3.4 to 3.4 uA (corr_az, drawn wire loads) | missed |
+| idle current | at most 15 uA | 63.7 uA at tt, about 16 uA of it the common-mode loop, which now runs in idle | missed |
+| energy per pulse | at most 230 pJ | 221.1 pJ at tt (energy bench, extracted core; 187.9 pJ before) | met |
 
 Attempts on the receiver's rows on the drawn core, in this design (frames at the four corners, extracted core):
 
@@ -228,12 +229,13 @@ Attempts on the other missed budgets in this design:
   | 2 | 1, and RESET waits for ZERO (ZERO in place of EN_LNA_B in its NOR, so that it also runs in idle), ZERO's drivers 2 to 4 um, lvt idle and reset switches, EN_LNA at 1 ns | -0.52 to 0.48 / -0.53 to 0.36 uA; differential within 0.16 uA, 0.9 uA at ff_cold | spread 10.1 mV; on the samples the integration started -61 to +136 mV off, the 2 um reset unfinished at INT; detect_mismatch missed on 4 samples |
   | 3 | 2 with a 6 um reset, a 12 um stack in RESET's NOR and memories three times larger (lvt pair 4/0.5, tail 15/0.5) | the common mode fell to 0.81 to 0.85 V at the slow corners | spread 23.1 mV; the search deck's operating point failed on 5 of 8 samples |
   | 4 | 2 with a 6 um reset and a 12 um stack, ZERO from one 4-input NOR (EN_RX_B, EN_LNA, INT, STB) that opens 0.13 ns after EN_LNA, RESET after EN_LNA only as in the first cut, the search deck with INT high | 0.37 to 1.66 / 0.09 to 1.15 uA; differential -5.1 / +5.1 uA at tt | spread 42.6 mV; the samples drifted -57 to +465 mV during the integration; detect_mismatch missed on 5 samples |
-  | 5, kept | 1 without the wider auto-zero switch; the search deck with INT high | 0.29 to 2.39 / -2.05 to -0.04 uA; differential -2.0 to -3.6 uA | spread 9.85 mV; detect_mismatch met on all 8 samples; 2 or 3 false frames on every sample |
+  | 5 | 1 without the wider auto-zero switch; the search deck with INT high (clean-clone run of commit aa44c79) | 0.29 to 2.39 / -2.05 to -0.04 uA; differential -2.0 to -3.6 uA | spread 9.85, 4.08, 44.7, 11.1 mV at the four corners, 5.5 to 117 mV over the samples; detect_mismatch met on all 8 samples; 2 or 3 false frames on every sample |
+  | 6, kept | 5 with lvt idle presets, the output preset 1 um (clean-clone run of commit ae1102b) | 0.41 to 2.15 / -1.74 to -0.02 uA; differential -2.7 to -3.4 uA | spread 10.0, 0.43, 16.7, 11.0 mV, 1.4 to 27.8 mV over the samples; detect_mismatch missed on samples 1, 2 and 5 (no-echo AMP_OUT 1.28 to 1.79 V); false frames on samples 3, 4, 6 and 7 |
 
-  Attempts 2 to 4 were taken back. What they showed is in the section "Auto-zero: what this design's attempts showed".
+  Attempts 2 to 5 were taken back or built on. What they showed is in the section "Auto-zero: what this design's attempts showed".
 - Auto-zero residual, previous design. Thirteen sizings of the memory on the correlator schematic (memory pair 4/0.15 to 16/0.5, hold MIM 2 to 5 um, lvt and wider switches, memory tails 7.5/0.5 and 10/0.5) left the differential residual at 0.29 to 3.0 uA against 0.05 uA at tt: a node that starts low recovers only at the memory's standing current, about 6 uA, and a larger tail runs past what the common-mode loop can supply. With the drawn core's wire loads and VCM through 1 kohm the differential residual is 0.02 to 0.32 uA and the common-mode residual 0.9 to 6.6 uA.
-- Spread. Attempt 1: VCM buffer (28 mV between frames with this LNA). Attempt 2: the memories' hold nodes on short spines away from the switching nets (7 to 9 fF of coupling to each of ZERO and IDLE removed). Attempt 3: CORR_N balanced to CORR_P (C16); 3 to 56 mV, because the auto-zero ended while each node was still rising from its memory's diode level. Attempt 4: the common-mode loop in idle (the auto-zero attempts above); 4.1 to 11.1 mV except 44.7 mV at ss_cold, where the idle switches no longer clear what an echo leaves on the nodes.
-- ready at ss_cold (powerup, extracted core). Attempt 1, the first drawn core: 0 of 2 at every corner. Attempt 2, this design's squarer, common-mode loop and hold gate: 2 of 2 at tt, ss_hot and ff_cold, 0 at ss_cold, with CORR near 0.05 V through the first frames. Attempt 3: the VBP filter MIM from 30 to 10 um (VBP settles in 0.15 us); ss_cold stayed at 0 and ss_hot fell to 1 of 2, so it was taken back. Attempt 4, the common-mode loop in idle (kept for the spread and detect_mismatch): ss_cold stays at 0 with CORR at 0.03 to 0.08 V, and ss_hot falls to 0 because the silent frame gives DET 130 mV under VTH (section "Open problems").
+- Spread. Attempt 1: VCM buffer (28 mV between frames with this LNA). Attempt 2: the memories' hold nodes on short spines away from the switching nets (7 to 9 fF of coupling to each of ZERO and IDLE removed). Attempt 3: CORR_N balanced to CORR_P (C16); 3 to 56 mV, because the auto-zero ended while each node was still rising from its memory's diode level. Attempt 4: the common-mode loop in idle (the auto-zero attempts above); 4.1 to 11.1 mV except 44.7 mV at ss_cold, where the idle switches no longer cleared what an echo left on the nodes. Attempt 5: lvt idle presets; 0.43 to 16.7 mV over the corners and 1.4 to 27.8 mV over the samples.
+- ready at ss_cold (powerup, extracted core). Attempt 1, the first drawn core: 0 of 2 at every corner. Attempt 2, this design's squarer, common-mode loop and hold gate: 2 of 2 at tt, ss_hot and ff_cold, 0 at ss_cold, with CORR near 0.05 V through the first frames. Attempt 3: the VBP filter MIM from 30 to 10 um (VBP settles in 0.15 us); ss_cold stayed at 0 and ss_hot fell to 1 of 2, so it was taken back. Attempt 4, the common-mode loop in idle and lvt idle presets (kept for the spread): ss_cold stays at 0 with CORR at 0.03 to 0.08 V, and ss_hot falls to 0 because the silent frame gives DET 140 mV under VTH (section "Open problems").
 
 ## Design failures
 
@@ -288,6 +290,7 @@ Attempts on the other missed budgets in this design:
 | benches | the silent deck's echo integral came out 14% low | without the grid's breakpoints the default reltol stepped over the 4 GHz tone | reltol 2e-4 in decks without noise |
 | benches | corr_az stopped with "timestep too small" at 100 ns with a 20 ps step cap | an edge at a frame boundary | the 10 ps cap stays |
 | correlator | the nodes fell to 0.35 V at the start of every frame and the common mode rang through the integration | the common-mode loop was switched off in idle, so VBP_T started each frame at 1.19 V instead of about 1.01 V | the loop runs in idle, at half its sense gain |
+| correlator | at ss_cold a silent frame after an echo differed by 10 to 40 mV once the nodes stopped collapsing at each frame start | the idle presets, 0.42 um standard-threshold switches at mid-rail, hardly conduct at ss_cold | lvt NMOS halves, output preset 1 um |
 | benches | with the common-mode loop running in idle, the search deck's operating point failed on one mismatch sample | the reset, closed in that operating point, ties both nodes to VCM against the squarer's mismatch current | the search deck holds INT high, so the reset is open, as in the squarer noise analysis |
 | benches | every receiver bench stopped in a clean-clone run with "no such plot named noise2" | the search deck, changed to parse once, read its second noise analysis from the plot name it had in a run outside signoff; in signoff's run ngspice numbered that plot noise1 | the deck is parsed again, with the chosen code, before the second noise analysis |
 
@@ -319,10 +322,10 @@ The same sample showed VCM drooping by 0.19 V at the start of the frame, where a
 These are the causes behind the pending rows, as far as the runs of this design show them.
 
 - Auto-zero. The common-mode loop now runs in idle and the nodes no longer collapse at the start of a frame, but three things still set the common mode during the auto-zero (the loop and the two memories), and the loop is still settling when the auto-zero ends (common-mode residual -2.05 to 2.39 uA). RESET still overlaps the end of the auto-zero, so each memory holds roughly its current at VCM; removing the overlap (attempts 2 to 4 of the auto-zero table) made the memories null each node at the voltage where the auto-zero left it, and the mismatch between the squarer halves, over the memory's transconductance, then left -57 to +465 mV of drift by 9 ns over the samples. Nulling the halves to a few mV needs several times the memory's transconductance, or a squarer with far less mismatch, with a common-mode loop and a VCM buffer that can carry it.
-- Decision against the trimmed level. The hold edge at 9.4 ns moves AMP_OUT by about -110 mV at tt and -220 mV at ss_hot while the comparator's preamplifier runs (from 9.1 ns), before its latch (9.6 to 9.8 ns); the trim reads AMP_OUT at 9.9 ns. In every mismatch sample the silent and out-of-window frames give DET with AMP_OUT at the latch instant 43 to 297 mV under VTH, and at ss_hot the power-up bench's silent frame gives DET 130 mV under VTH (ready). The samples' no-echo AMP_OUT also lies 0.06 to 0.85 V, low for the StrongARM's NMOS input pair. The hold edge should carry no differential step, or come after the latch, and AMP_OUT's no-echo level should not move with the correlator's mismatch.
-- Idle switches at ss_cold. The idle presets (0.42 um, standard threshold) hardly conduct at mid-rail at ss_cold, so what an echo leaves on the nodes reaches the next frame (noecho_spread 44.7 mV at ss_cold; corr_az 42.9 mV). lvt switches cleared it in attempt 2 of the auto-zero table.
-- Squarer headroom. With doubled tails the NMOS cascode runs at 60 mV of drain-source voltage at ss_hot, behind a 0.11 V drop in the output switch, and the 3 ns echo's integral decays (droop 100% at ss_hot in this run). Wider output switches restored the headroom but added wiring and drift (attempt 6 of the receiver table).
+- AMP_OUT's no-echo level over mismatch. The squarer halves' mismatch, which the memories do not null, and amp5t's gain move the no-echo AMP_OUT from 0.18 to 1.79 V over the 8 samples (0.75 V at tt). Near the top, at 1.28 to 1.79 V, the echoes' steps no longer reach VTH (detect_mismatch missed on samples 1, 2 and 5); near the bottom, at 0.18 to 0.25 V, the StrongARM's NMOS input pair cannot decide and every frame gives DET (samples 3 and 4).
+- Decision against the trimmed level. The hold edge at 9.4 ns moves AMP_OUT by about -110 mV at tt and -220 mV at ss_hot while the comparator's preamplifier runs (from 9.1 ns), before its latch (9.6 to 9.8 ns); the trim reads AMP_OUT at 9.9 ns. At ss_hot the power-up bench's silent frame gives DET 140 mV under VTH (ready), and on samples 6 and 7 silent and out-of-window frames give DET with AMP_OUT in range. The hold edge should carry no differential step, or come after the latch.
+- Squarer headroom. With doubled tails the NMOS cascode runs at 60 mV of drain-source voltage at ss_hot, behind a 0.11 V drop in the output switch, and the 3 ns echo's integral decays (droop 99% at ss_hot in this run). Wider output switches restored the headroom but added wiring and drift (attempt 6 of the receiver table).
 - ready at ss_cold. One microsecond after power-down is released CORR sits at 0.03 to 0.08 V through the frames at ss_cold although the correlator's ladders have settled; the cause is not found.
 - Comparator offset. Sigma 4.8 mV over 8 samples against 3 mV; every larger preamplifier tried cost amp5t bandwidth at ss_hot or kickback error.
-- Idle current. 63.8 uA at tt against the plan's 15 uA: IB_CORR takes 10.8 uA, the VB_LNA reference 13.8 uA, the VCM buffer 6.5 uA and the common-mode loop, which now runs in idle, about 16 uA. The energy per pulse, 221.3 pJ, stays under its limit.
-- Stretch rows. detect_45dbm is met at tt, ss_cold and ff_cold and gives 5 of 6 at ss_hot; powerdown_current is 1.50 uA at ff_cold and 85 C against 1 uA.
+- Idle current. 63.7 uA at tt against the plan's 15 uA: IB_CORR takes 10.8 uA, the VB_LNA reference 13.8 uA, the VCM buffer 6.5 uA and the common-mode loop, which now runs in idle, about 16 uA. The energy per pulse, 221.1 pJ, stays under its limit.
+- Stretch rows. detect_45dbm is met at tt, ss_cold and ff_cold and gives 4 of 6 at ss_hot; powerdown_current is 1.50 uA at ff_cold and 85 C against 1 uA.
