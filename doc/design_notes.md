@@ -296,16 +296,17 @@ Attempts on the other missed budgets in this design:
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench, outside CI, at crossings that the specification's ranges allow: fast and hot at low supply (ff, 1.71 V, 85 C, passives low), fast and cold with passives high, slow and hot or cold with passives low, and the skewed processes (sf at 1.71 V and 85 C, fs at 1.89 V and -20 C). The configuration is `benches/crossed/crossed.toml`; the sign-off corners stay those of the locked limits. These runs were made on the schematic blocks of this design before the drawn core was merged into the receiver sign-off.
+`make crossed` runs each block's shortest bench, outside CI, at crossings that the specification's ranges allow: fast and hot at low supply (ff, 1.71 V, 85 C, passives low), fast and cold with passives high, slow and hot or cold with passives low, and the skewed processes (sf at 1.71 V and 85 C, fs at 1.89 V and -20 C). The configuration is `benches/crossed/crossed.toml`; the sign-off corners stay those of the locked limits. It simulates the schematic blocks, lna and correlator included, with their wire-load estimates, not the drawn core. The figures below are from `make crossed` on commit 15210ef (the design of ae1102b), 12 CPU minutes.
 
 | bench | result at the crossed corners |
 |---|---|
-| lna_ac | met everywhere: reject_2g4 14.4 to 15.7 dB, reject_5g5 11.3 to 13.2 dB, S11 -22.6 to -14.0 dB (worst ff_cold_rc_high) |
-| lna_stab | met everywhere: 69.3 to 76.1 dB of decay |
-| kickback | kickback_error 5.99 mV at ff_cold_rc_high, past the 5 mV of the project row (-3.0 to +3.5 mV elsewhere); amp5t gain 17.3 dB at ff_hot_low, under its 18 dB floor |
-| corr_az, powerup | not run: they wait for the correlator of the next design step |
+| lna_ac | met everywhere: reject_2g4 14.0 to 15.2 dB, reject_5g5 7.6 to 10.3 dB, S11 -7.8 to -6.25 dB (worst sf_hot_low); the trim picks code 0 at every crossing |
+| lna_stab | met everywhere: 65.8 to 77.2 dB of decay |
+| corr_az | the auto-zero rows miss at every crossing, as at the locked corners (common-mode residual -1.37 to 2.85 uA); the no-echo spread stays under 1.6 mV, but the common mode spreads by 122 mV at ss_cold_rc_low, where it sits at 0.76 V |
+| kickback | kickback_error 5.99 mV at ff_cold_rc_high, past the 5 mV of the project row (-3.0 to +2.1 mV elsewhere); amp5t gain 17.3 dB at ff_hot_low, under its 18 dB floor |
+| powerup | ready missed at five of six crossings: no DET on either echo frame at ff_hot_low, ff_cold_rc_high, ss_hot_rc_low and sf_hot_low, and a DET in the silent frame at ss_cold_rc_low; 2 of 2 at fs_cold_high; bias_startup met (2.0 to 4.0 uA) |
 
-The kickback miss at fast transistors with slow passives is listed here and not fixed: the charge-return devices were tuned at the four locked corners, and the crossed corner moves the VTH filter's time constant against them.
+None of these misses is mended here, and none is a row of the sign-off: the kickback miss comes from the VTH filter's time constant moving against the charge-return devices, which were tuned at the four locked corners; the powerup misses at the crossings were not looked into beyond this run, and the drawn core was not run there.
 
 ## Auto-zero: what this design's attempts showed
 
