@@ -63,7 +63,7 @@ demo: all
 	@signoff sim signoff/moipul.toml quick --corner tt
 
 # Eight simulations at once on this machine's eight cores cost each about 25%
-# more CPU time than six (185 against 148 s for one frames deck), for 7% more
+# more CPU time than six (183 against 148 s for one frames deck), for 7% more
 # throughput, so the sign-off runs at most six at a time.
 JOBS := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 

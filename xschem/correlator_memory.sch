@@ -137,7 +137,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2410 260 2 1 {name=M99 W=1 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {M98, M99: presets the output while idle; lvt nmos, as M96} 2130 305 0 0 0.2 0.2 {}
+T {M98, M99: presets the output while idle; lvt nmos, as M96; 1 um clears an echo's residue within the idle time at ss_cold} 2130 305 0 0 0.2 0.2 {}
 N 2170 230 2430 230 {}
 N 2170 290 2430 290 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 260 0 0 {name=M100 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X

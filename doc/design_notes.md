@@ -174,7 +174,7 @@ Reltol 2e-4 in the counting deck gave the same figures with 30% more steps, so t
 
 The search deck's operating point (LNA and correlator on) failed in ngspice's HSPICE-compatible mode on some extractions and fell back to a transient operating point with EN_LNA at its time-zero value, so the trim search saw an LNA that was off (gain 0.15 where it is 35.8) and sized the noise 36 times too large. The memories' hold nodes float in DC once the auto-zero ends; the search deck now ties each to VCM through 1 Gohm, the level it holds in a frame (a noise current far below the squarer's), and the runner refuses any deck whose log shows that source stepping failed.
 
-This design cut the whole run's CPU time in two ways:
+This design cut the whole run's CPU time in two ways. The measurements below are scratch runs of copies of the tt decks that the clean-clone run of commit cd66196 left (design of that commit, extracted core, signoff's ngspice start-up file), run by hand with ngspice and timed; they are not committed.
 
 - `make test` runs signoff with at most six simulations at once. One frames counting deck (tt, extracted core) took 136 s of CPU alone, 145 s with four copies running, 148 s with six and 183 s with eight: at eight the runs slow one another by a quarter, for 7% more throughput than six.
 - The power-up counting deck no longer sets reltol 2e-4. The logic's XSPICE devices hold trtol at 1 in every deck that carries the logic ("Reducing trtol to 1 for xspice 'A' devices"), which follows the tone as closely as reltol 2e-4 does in the decks without the logic. The deck took 62 against 92 s at tt, with the same DET counts and the 5 ns integral within 0.9% (49.22 against 49.66 mV).

@@ -74,25 +74,25 @@ A new device or net goes into its row with its nets in the order drain, gate, so
 
 ## Results
 
-From `signoff run signoff/rx_core.toml` in the clean-clone run of commit cd66196 named in the project's README: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched. The wiring figures come from `signoff extract` and `net_caps.py` on the layout of that commit, which later commits do not change.
+From `signoff run signoff/rx_core.toml` in the clean-clone run of commit ae1102b named in the project's README: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched. The wiring figures come from `signoff extract` and `net_caps.py` on the layout of that commit, which the later commits do not change. The NMOS inner nodes' figure was taken on the layout of commit cd66196 and not again; the commits since then resized and removed devices in the bias and memory rows only.
 
 | Figure | Value |
 | --- | --- |
-| Area | signoff's rx_core.area_um2 = 72991 |
-| Extracted wiring, whole core | 3334 fF in 1631 capacitors |
+| Area | signoff's rx_core.area_um2 = 72526 |
+| Extracted wiring, whole core | 3307 fF in 1603 capacitors |
 | Wiring on TANK_P, TANK_N | 68.8 fF, 66.5 fF |
-| Wiring on CORR_P, CORR_N | 56.7 fF, 43.2 fF, and C16 on CORR_N |
+| Wiring on CORR_P, CORR_N | 55.8 fF, 43.3 fF, and C16 on CORR_N |
 | Wiring on the NMOS inner nodes (four halves) | 7.9 to 9.7 fF |
 | Wiring on NA, NB / PA, PB | 23.4, 24.1 / 17.6, 18.1 fF |
 | Wiring on NTAIL, PTAIL | 25.2, 35.4 fF |
 | Wiring on the squarer's gates | 30 to 37 fF, of which 4 to 8 fF is each MIM's own fringe to its tank plate |
-| Wiring on the memories' hold nodes | 15.7, 14.3 fF, under 1 fF of it to switching nets |
+| Wiring on the memories' hold nodes | 15.6, 14.2 fF, under 1 fF of it to switching nets |
 
 | Corner | lna_wakeup, settle_ns (at most 1) | Gain at 4 GHz over the trim codes (dB) |
 | --- | --- | --- |
 | tt | 0.93 | 30.5 to 30.9 |
-| ss_hot | 0.93 | 30.6 to 30.9 |
+| ss_hot | 0.94 | 30.6 to 30.9 |
 | ss_cold | 0.94 | 31.8 to 32.0 |
 | ff_cold | 0.93 | 32.1 to 32.4 |
 
-The wake-up figures come from that run; the gains over the trim codes from `signoff sim signoff/moipul.toml wake` at the four corners on the same layout.
+The wake-up figures and the gains over the trim codes come from the wake bench of that run (the drawn core configuration).
