@@ -193,8 +193,8 @@ and G1 to G5 from a further review of the revised plan against the same logs.
        breakpoints; decks without noise run at reltol 2e-4 with no grid, and a
        mismatch sample's noise-free deck stops after the spread frames. The
        power-up deck, which carries the logic and with it trtol 1, runs at the
-       default reltol, and signoff runs at most six simulations at once: 93.7
-       CPU minutes and 17.1 minutes on 8 cores in the run of commit ae1102b.
+       default reltol, and signoff runs at most six simulations at once: 87.7
+       CPU minutes and 16.0 minutes on 8 cores in the run of commit baa3a61.
      - the user time of the whole run, recorded in the README
    * - G1
      - Squarer current cannot buy the step-to-noise ratio in moderate inversion,

@@ -17,7 +17,7 @@ The LNA and the correlator form rx_core, which is drawn in Magic by `layout/rx_c
 
 ## Results
 
-The figures below come from the clean-clone whole run of commit ae1102b (the commits after it change documents only): `git clone . /tmp/clean4 && cd /tmp/clean4 && time HOME=$(mktemp -d) bash .ci/run`, which ran `signoff run` on both configurations. That clone had no `../shared` beside it, so signoff's lock check was not applicable there; `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and the circuit fault was caught. Mismatch rows ran 8 fixed seeds at tt.
+The figures below come from the clean-clone whole run of commit baa3a61 (the commits after it change documents only): `git clone . /tmp/clean && cd /tmp/clean && time HOME=$(mktemp -d) bash .ci/run`, which ran `signoff run` on both configurations. That clone had no `../shared` beside it, so signoff's lock check was not applicable there; `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The clean-clone run of commit ae1102b, whose design is the same, gave the same figures. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and the circuit fault was caught. Mismatch rows ran 8 fixed seeds at tt.
 
 The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). The auto-zero rows run the correlator's schematic alone, with the drawn core's wiring as its wire-load estimates.
 
@@ -62,24 +62,24 @@ The comparator offset row gave a sigma of 4.81 mV over the 8 samples against 3 m
 
 ### CPU time
 
-The whole run took 93.7 CPU minutes (the `user` time of `.ci/run`) and 17.1 minutes on this 8-core machine, with nothing else running, within the project's limit of 100 CPU minutes. Two other clean-clone runs of the same benches on the same day took 86.3 CPU minutes (commit aa44c79) and 77.5 CPU minutes (commit 540ba84, whose run gave these same figures and failed only because `signoff/pending` no longer listed detect_mismatch), so the machine moves the total by about 10%. `make test` runs signoff with at most six simulations at once: on this machine eight at once slowed each run by about a quarter (the design notes, "Benches and CPU time"). The previous design's run, at eight at once, took 111 CPU minutes. The table gives the sum of the run times of each bench's runs, several sharing the cores at once.
+The whole run took 87.7 CPU minutes (the `user` time of `.ci/run`) and 16.0 minutes on this 8-core machine, with nothing else running, within the project's limit of 100 CPU minutes. Three other clean-clone runs of the same benches on the same day took 86.3 (commit aa44c79), 77.5 (commit 540ba84, which failed only because `signoff/pending` no longer listed detect_mismatch) and 93.7 CPU minutes (commit ae1102b), so the machine moves the total by about 10%. `make test` runs signoff with at most six simulations at once: on this machine eight at once slowed each run by about a quarter (the design notes, "Benches and CPU time"). The previous design's run, at eight at once, took 111 CPU minutes. The table gives the sum of the run times of each bench's runs, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
-| frames | 12 | 52.2 min |
-| frames45 | 4 | 11.6 min |
-| wake | 4 | 3.7 min |
-| powerup | 4 | 4.8 min |
-| recovery | 4 | 6.0 min |
+| frames | 12 | 54.2 min |
+| frames45 | 4 | 6.7 min |
+| wake | 4 | 4.6 min |
+| powerup | 4 | 3.6 min |
+| recovery | 4 | 4.5 min |
 | pd_leak | 4 | 0.2 min |
-| corr_az | 4 | 3.4 min |
-| quick | 1 | 1.4 min |
-| kickback | 4 | 2.5 min |
-| lna_stab | 4 | 1.3 min |
+| corr_az | 4 | 2.7 min |
+| quick | 1 | 0.7 min |
+| kickback | 4 | 2.0 min |
+| lna_stab | 4 | 0.8 min |
 | energy | 1 | 0.5 min |
-| lna_ac | 4 | 0.7 min |
-| comparator_offset | 8 | 1.0 min |
-| wake, drawn core configuration | 4 | 3.2 min |
+| lna_ac | 4 | 0.5 min |
+| comparator_offset | 8 | 0.8 min |
+| wake, drawn core configuration | 4 | 3.8 min |
 
 ## Getting started
 

@@ -187,7 +187,7 @@ The extracted core (377 devices and 1631 capacitors) costs about twice the CPU o
 
 ## Budgets
 
-This design stands against the revised budgets of the plan as follows. Receiver figures come from the clean-clone run of commit ae1102b named in the README (extracted core); block figures come from the block benches. Where the previous design's run (commit cd66196) differs, its figure is given for comparison.
+This design stands against the revised budgets of the plan as follows. Receiver figures come from the clean-clone run of commit baa3a61 named in the README (the run of ae1102b gave the same) (extracted core); block figures come from the block benches. Where the previous design's run (commit cd66196) differs, its figure is given for comparison.
 
 | budget | plan | this design | status |
 |---|---|---|---|

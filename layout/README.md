@@ -74,7 +74,7 @@ A new device or net goes into its row with its nets in the order drain, gate, so
 
 ## Results
 
-From `signoff run signoff/rx_core.toml` in the clean-clone run of commit ae1102b named in the project's README: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched. The wiring figures come from `signoff extract` and `net_caps.py` on the layout of that commit, which the later commits do not change. The NMOS inner nodes' figure was taken on the layout of commit cd66196 and not again; the commits since then resized and removed devices in the bias and memory rows only.
+From `signoff run signoff/rx_core.toml` in the clean-clone runs of commits ae1102b and baa3a61 named in the project's README: SIGNOFF PASS, with DRC clean in KLayout's deck and Magic's full rules and LVS matched. The wiring figures come from `signoff extract` and `net_caps.py` on the layout of that commit, which the later commits do not change. The NMOS inner nodes' figure was taken on the layout of commit cd66196 and not again; the commits since then resized and removed devices in the bias and memory rows only.
 
 | Figure | Value |
 | --- | --- |
