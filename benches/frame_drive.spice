@@ -10,7 +10,9 @@ ven_rx en_rx_src VSS dc {ac_op*vdd} pulse(0 {vdd} {tx0-5n} {edge} {edge} {17n-ed
 ven_lna en_lna_src VSS dc {ac_op*vdd} pulse(0 {vdd} {tx0+2n} {edge} {edge} {7.5n-edge} {frame_period})
 vint int_src VSS dc {int_dc*vdd} pulse(0 {vdd} {tx0+3n} {edge} {edge} {6n-edge} {frame_period})
 vstb stb_src VSS dc 0 pulse(0 {vdd} {tx0+9n} {edge} {edge} {10n-edge} {frame_period})
-vclk clk_src VSS dc 0 pulse(0 {vdd} {tx0} {edge} {edge} {5n-edge} 10n)
+* CLK rises 5 ns after transmit, so the logic takes COMP at 15 ns, 5 ns
+* after the latch has decided at the slowest corner
+vclk clk_src VSS dc 0 pulse(0 {vdd} {tx0+5n} {edge} {edge} {5n-edge} 10n)
 vrst rst_n_src VSS dc 0 pwl(0 0 1n 0 {1n+edge} {vdd})
 vtrim0 trim0_src VSS dc {trim0_code*vdd}
 vtrim1 trim1_src VSS dc {trim1_code*vdd}

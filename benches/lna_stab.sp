@@ -81,7 +81,6 @@ tran 2p 3.4n 0 2p
 let tend = time[length(time) - 1]
 if tend < 3.39n
   echo transient stopped at $&tend
-  echo decay_db = 0
   quit 1
 end
 let vdiff = v(tank_p) - v(tank_n)
@@ -92,11 +91,12 @@ let early = 0
 let late = 1
 meas tran early max ring from=1n to=1.25n
 meas tran late max ring from=3n to=3.25n
-let decay = 0
-if early > 0 and late > 0
-  let decay = 20 * log10(early / late)
-end
 echo first peak $&early V and 2 ns later $&late V
+if early <= 0 or late <= 0
+  echo no ringing to measure
+  quit 1
+end
+let decay = 20 * log10(early / late)
 echo decay_db = $&decay
 .endc
 .end

@@ -21,8 +21,16 @@ vclk clk_src VSS dc 0
 rclk clk_src CLK 1k
 vrst rst_n_src VSS dc 0
 rrst rst_n_src RST_N 1k
+ven_rx en_rx_src VSS dc 0
+ren_rx en_rx_src EN_RX 1k
+ven_lna en_lna_src VSS dc 0
+ren_lna en_lna_src EN_LNA 1k
+vint int_src VSS dc 0
+rint int_src INT 1k
+vstb stb_src VSS dc 0
+rstb stb_src STB 1k
 rrf RFIN VSS 50
-xrx RFIN PD VSS VSS VSS VSS VTH TRIM0 TRIM1 CLK RST_N DET RX_DATA VDD VSS afe_only
+xrx RFIN PD EN_LNA EN_RX INT STB VTH TRIM0 TRIM1 CLK RST_N DET RX_DATA VDD VSS afe_only
 
 .control
 set num_threads=1

@@ -108,6 +108,11 @@ proc check_log {name log} {
         if {[string match "*failed!" $line] || [string match "Error*" $line]} {
             fail "$name: $line"
         }
+        # a logic that did not load leaves DET low, which reads as no detection
+        if {[string match "*Unable to open input file*" $line]
+            || [string match "*mismatched XSPICE/co-simulator*" $line]} {
+            fail "$name: the logic did not load ($line)"
+        }
         # the last of ngspice's operating-point aids; it goes on from a
         # transient op with the time-zero sources, which is not the state asked
         if {[string match "*source stepping failed*" $line]} {
@@ -347,7 +352,7 @@ proc frame_setup {frames tx0 noisy} {
         [format "let margin = %g" $::margin_volts]] "\n"]
 }
 
-# Per-frame records "frame K det D amp A vth V start S mid M hold H late L cm C"
+# Per-frame records "frame K det D amp A vth V start S mid M hold H late L cm C rise R"
 proc frame_records {log count} {
     set records {}
     foreach line [split $log "\n"] {
@@ -356,7 +361,7 @@ proc frame_records {log count} {
             continue
         }
         set fields [lrange $line 2 end]
-        if {[llength $fields] != 16} {
+        if {[llength $fields] != 18} {
             fail "garbled frame line: $line"
         }
         set record [dict create index [lindex $line 1]]
@@ -377,6 +382,21 @@ proc frame_records {log count} {
         }
     }
     return $records
+}
+
+# Latest COMP rise over the frames after the threshold frame, in ns from
+# transmit; none where COMP never rose
+proc comp_rise {records} {
+    set rises {}
+    foreach record [lrange $records 1 end] {
+        if {[dict get $record rise] > 0} {
+            lappend rises [dict get $record rise]
+        }
+    }
+    if {[llength $rises] == 0} {
+        return {}
+    }
+    return [tcl::mathfunc::max {*}$rises]
 }
 
 # DET counts of the counting run
@@ -572,14 +592,25 @@ proc hold_ties {nodes} {
     return [join $lines \n]
 }
 
-proc deck_text {root name frames options parameters control logic noise_file {solver ""}} {
-    set rx_file $::env(SIGNOFF_DIR)/moipul_rx.spice
-    set model [expr {$logic ? "moipul_rx" : "afe_only"}]
-    if {$logic} {
-        write_file $rx_file [string map [list {$ROOT} $root] [read_file $root/spice/moipul_rx.spice]]
-    } else {
-        write_file $rx_file "* moipul_rx is not used in this deck\n"
+# ngspice lowercases the co-simulation's path, so moipul_rx loads the logic
+# by a relative name from the run folder, where ngspice runs.
+set logic_image moipul_logic_cosim.vvp
+
+proc logic_line {root logic} {
+    if {!$logic} {
+        return "* this deck holds no logic"
     }
+    set image $root/build/rtl/$::logic_image
+    if {![file readable $image]} {
+        fail "the logic is not built: missing $image"
+    }
+    file copy -force $image [file join $::env(SIGNOFF_DIR) $::logic_image]
+    return ".include $root/spice/moipul_rx.spice"
+}
+
+proc deck_text {root name frames options parameters control logic noise_file {solver ""}} {
+    set model [expr {$logic ? "moipul_rx" : "afe_only"}]
+    set rx_line [logic_line $root $logic]
     set tx0 [dict get $options tx0]
     # A drawn rx_core comes extracted in the cell netlist; its schematic
     # level is included only when it does not.
@@ -593,7 +624,7 @@ proc deck_text {root name frames options parameters control logic noise_file {so
         ".include $root/spice/inductors.spice" \
         $core \
         ".include $root/spice/moipul_afe.spice" \
-        ".include $rx_file" \
+        $rx_line \
         ".include $root/benches/afe_only.spice" \
         $solver \
         [format ".param tx0=%.6g margin=%g %s" $tx0 $::margin_volts $parameters] \
@@ -607,12 +638,22 @@ proc deck_text {root name frames options parameters control logic noise_file {so
     return "[join $lines \n]\n"
 }
 
+set ngspice_command {ngspice -b}
+
 proc run_deck {name text} {
     set deck $::env(SIGNOFF_DIR)/$name.sp
     set log $::env(SIGNOFF_DIR)/$name.log
     write_file $deck $text
     puts "receiver: running $name"
-    if {[catch {exec ngspice -b $deck >& $log}]} {
+    set here [pwd]
+    cd $::env(SIGNOFF_DIR)
+    set failed [catch {exec {*}$::ngspice_command $deck >& $log}]
+    cd $here
+    if {$failed} {
+        # name the cause where the log shows one
+        if {[file readable $log]} {
+            check_log $name [read_file $log]
+        }
         fail "ngspice failed on $name, see $log"
     }
     set text [read_file $log]
@@ -624,10 +665,11 @@ proc print_frames {label frames records} {
     set all [linsert $frames 0 {threshold}]
     set k 0
     foreach record $records {
-        puts [format "receiver: %s frame %d %-14s det %s AMP_OUT %.4f V, AMP_OUT - VTH %+.1f mV, integral %+.1f mV, cm %.3f V" \
+        puts [format "receiver: %s frame %d %-14s det %s AMP_OUT %.4f V, AMP_OUT - VTH %+.1f mV, integral %+.1f mV, cm %.3f V, COMP rise %.3f ns" \
             $label $k [join [lindex $all $k] " "] [dict get $record det] [dict get $record amp] \
             [expr {1e3*([dict get $record amp] - [dict get $record vth])}] \
-            [expr {1e3*([dict get $record hold] - [dict get $record start])}] [dict get $record cm]]
+            [expr {1e3*([dict get $record hold] - [dict get $record start])}] [dict get $record cm] \
+            [dict get $record rise]]
         incr k
     }
 }
@@ -730,6 +772,12 @@ proc main {bench} {
     set counted [frame_records $log $count]
     print_frames counted $frames $counted
     set figures [det_counts $frames $counted]
+    set latest [comp_rise $counted]
+    if {$latest eq {}} {
+        puts "receiver: COMP rose in no frame, so no COMP rise time"
+    } else {
+        dict set figures comp_rise_ns $latest
+    }
     if {$bench eq "powerup"} {
         # a DET in the silent frame fails both echo frames
         dict set figures det_frames [expr {[dict get $figures det_false] > 0 ? 0 : [dict get $figures det_echo]}]

@@ -17,10 +17,14 @@ proc check {name condition} {
     }
 }
 
-proc refuses {name script} {
-    if {[catch {uplevel 1 $script}]} {
+# The script must fail with a message that matches the pattern.
+proc refuses {name pattern script} {
+    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
         incr ::passed
         puts "pass: $name"
+    } elseif {[info exists message]} {
+        incr ::failed
+        puts "FAIL: $name (said: $message)"
     } else {
         incr ::failed
         puts "FAIL: $name"
@@ -32,8 +36,8 @@ proc near {a b tolerance} {
 }
 
 # Build a frame line as the measuring script prints it
-proc frame_line {k det amp vth start mid hold late cm} {
-    return "frame $k det $det amp $amp vth $vth start $start mid $mid hold $hold late $late cm $cm"
+proc frame_line {k det amp vth start mid hold late cm {rise -1}} {
+    return "frame $k det $det amp $amp vth $vth start $start mid $mid hold $hold late $late cm $cm rise $rise"
 }
 
 puts "tests: search results"
@@ -42,25 +46,25 @@ set found [search_results $log {trim_code rf_density squarer_density}]
 check "search reads the trim code" {[dict get $found trim_code] == 2}
 check "search reads the squarer density" {[near [dict get $found squarer_density] 3e-12 1e-24]}
 check "search reads the input density" {[near [dict get $found rf_density] 1.6e-9 1e-21]}
-refuses "search without the squarer density fails" {
+refuses "search without the squarer density fails" "*search gave no squarer_density" {
     search_results "result trim_code 1\nresult rf_density 1e-9\n" {trim_code rf_density squarer_density}
 }
-refuses "search with an unset value fails" {
+refuses "search with an unset value fails" "*search result * is not a number*" {
     search_results "result trim_code 1\nresult rf_density \nresult squarer_density &squarer_density\n" {trim_code rf_density squarer_density}
 }
 
 puts "tests: figure lines and logs"
 set figures [figure_lines "x\nfigure iref_ua = 2.5\ndet_peak = 1.8 at= 2e-8\nfigure other = 0\n"]
 check "figures pass through in order" {$figures eq {{iref_ua = 2.5} {other = 0}}}
-refuses "a figure of an unset vector fails" {figure_lines "figure iref_ua = &iref_ua\n"}
+refuses "a figure of an unset vector fails" "*garbled figure line*" {figure_lines "figure iref_ua = &iref_ua\n"}
 check "a clean log passes" {[catch {check_log run "No. of Data Rows : 12\ndet_peak = 1.8 at= 2e-8\n"}] == 0}
-refuses "a failed meas fails the run" {
+refuses "a failed meas fails the run" "*run: *failed!" {
     check_log run " meas tran amp_latch find v(xrx.xafe.amp_out) at=1.4e-08 failed!\n"
 }
-refuses "an ngspice error fails the run" {
+refuses "an ngspice error fails the run" "*run: Error: measure*" {
     check_log run "Error: measure  amp_latch  find(AT) : out of interval\n"
 }
-refuses "a lost operating point fails the run" {
+refuses "a lost operating point fails the run" "*operating point not found*" {
     check_log search "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\n"
 }
 check "a gmin step that gives way to another passes" {
@@ -75,9 +79,9 @@ check "an extraction names its hold nodes flat" {
 check "a schematic names them in its hierarchy" {
     [hold_nodes ".subckt correlator_memory OUT VCM\nXC14 MG VSS cap\n.ends\n"] eq {xrx.xafe.xcore.xcorrelator.xmemory_p.mg xrx.xafe.xcore.xcorrelator.xmemory_n.mg}
 }
-refuses "one hold node alone fails" {hold_nodes "X1 CORR_P xcorrelator_xmemory_p_mg VCM VSS nfet\n"}
-refuses "a netlist without hold nodes fails" {hold_nodes "X1 a b c VSS nfet\n"}
-refuses "a longer net name is no hold node" {hold_nodes "X1 xcorrelator_xmemory_p_mg2 xcorrelator_xmemory_n_mg_b c VSS nfet\n"}
+refuses "one hold node alone fails" "*no memory hold nodes*" {hold_nodes "X1 CORR_P xcorrelator_xmemory_p_mg VCM VSS nfet\n"}
+refuses "a netlist without hold nodes fails" "*no memory hold nodes*" {hold_nodes "X1 a b c VSS nfet\n"}
+refuses "a longer net name is no hold node" "*no memory hold nodes*" {hold_nodes "X1 xcorrelator_xmemory_p_mg2 xcorrelator_xmemory_n_mg_b c VSS nfet\n"}
 check "each hold node is tied to VCM" {
     [hold_ties {a.mg b.mg}] eq "rhold0 a.mg xrx.xafe.vcm 1e9\nrhold1 b.mg xrx.xafe.vcm 1e9"
 }
@@ -89,7 +93,7 @@ check "a strong echo at 0 ns expects none" {[expects_det {strong 0 0}] == 0}
 check "a strong echo at 10 ns expects none" {[expects_det {strong 10 0}] == 0}
 check "a strong echo at 5 ns expects DET" {[expects_det {strong 5 0}] == 1}
 check "no input expects none" {[expects_det {none}] == 0}
-refuses "an unknown kind fails" {expects_det {loud 5 0}}
+refuses "an unknown kind fails" "*unknown frame kind loud" {expects_det {loud 5 0}}
 set source [echo_source {{none} {echo 3 90}} 5e-9]
 check "the echo starts 3 ns after its frame's transmit" {[string match "*echo_at(1.08e-07, 0.00632, 1.5708)*" $source]}
 check "a frame with no input adds no term" {[llength [regexp -all -inline {echo_at} $source]] == 1}
@@ -182,7 +186,7 @@ check "a switch of 10 is no sample" {![is_mismatch_sample ".param MC_MM_SWITCH=1
 check "the spread frames end at the first quiet frame" {
     [spread_frames {{echo 3 0} {none} {echo 5 0}}] eq [list {echo 3 0} none]
 }
-refuses "a frame list with no quiet frame fails" {spread_frames {{echo 3 0} {strong 0 0}}}
+refuses "a frame list with no quiet frame fails" "*no frame without input*" {spread_frames {{echo 3 0} {strong 0 0}}}
 set records [list {amp 0.90} {amp 1.40} {amp 0.95}]
 check "the spread covers the threshold and quiet frames" {
     [near [dict get [spread_figure {{echo 3 0} {none}} $records] noecho_spread_mv] 50.0 1e-6]
@@ -199,10 +203,29 @@ set lines [join [list \
     [frame_line 2 0 0.91 0.93 0.001 0.001 0.002 0.003 0.9]] "\n"]
 set records [frame_records $lines 3]
 check "records read every frame" {[llength $records] == 3 && [dict get [lindex $records 1] amp] == 1.50}
-refuses "a missing frame fails" {frame_records $lines 4}
-refuses "a garbled value fails" {frame_records [string map {"amp 1.50" "amp &amp_latch"} $lines] 3}
-refuses "a short frame line fails" {frame_records [string map {" cm 0.9" ""} $lines] 3}
-refuses "frames out of order fail" {frame_records [string map {"frame 2" "frame 5"} $lines] 3}
+refuses "a missing frame fails" "*expected 4 frame records, found 3" {frame_records $lines 4}
+refuses "a garbled value fails" "*frame value amp is not a number*" {frame_records [string map {"amp 1.50" "amp &amp_latch"} $lines] 3}
+refuses "a short frame line fails" "*garbled frame line*" {frame_records [string map {" cm 0.9" ""} $lines] 3}
+refuses "a line without COMP's rise fails" "*garbled frame line*" {frame_records [string map {" rise -1" ""} $lines] 3}
+refuses "frames out of order fail" "*out of order" {frame_records [string map {"frame 2" "frame 5"} $lines] 3}
+
+puts "tests: COMP rise"
+set rise_lines [join [list \
+    [frame_line 0 -1 0.90 0.93 0 0 0 0 0.9 -1] \
+    [frame_line 1 1 1.50 0.93 0 0 0 0 0.9 9.93] \
+    [frame_line 2 0 0.91 0.93 0 0 0 0 0.9 -1] \
+    [frame_line 3 1 1.40 0.93 0 0 0 0 0.9 9.71]] "\n"]
+check "the latest rise is taken" {[near [comp_rise [frame_records $rise_lines 4]] 9.93 1e-9]}
+set reordered [join [list \
+    [frame_line 0 -1 0.90 0.93 0 0 0 0 0.9 -1] \
+    [frame_line 1 1 1.40 0.93 0 0 0 0 0.9 9.71] \
+    [frame_line 2 0 0.91 0.93 0 0 0 0 0.9 -1] \
+    [frame_line 3 1 1.50 0.93 0 0 0 0 0.9 9.93]] "\n"]
+check "the latest rise does not depend on the order" {[near [comp_rise [frame_records $reordered 4]] 9.93 1e-9]}
+check "the threshold frame's rise is not counted" {
+    [near [comp_rise [frame_records [string map {"cm 0.9 rise -1\nframe 1" "cm 0.9 rise 11.5\nframe 1"} $rise_lines] 4]] 9.93 1e-9]
+}
+check "no rise gives no figure" {[comp_rise [frame_records $lines 3]] eq {}}
 
 puts "tests: DET counts"
 set counts [det_counts {{echo 5 0} {none}} $records]
@@ -261,7 +284,7 @@ set noise_frames_least 4
 set noise [noise_figures $frames $quiet $noisy $budget]
 check "noise is the deviation of the differences" {[near [dict get $noise noise_mv] 11.547 0.001]}
 check "step to noise takes the weakest echo" {[near [dict get $noise step_to_noise] [expr {300.0/11.547}] 0.01]}
-refuses "one frame gives no deviation" {deviation {1.0}}
+refuses "one frame gives no deviation" "*deviation needs two values" {deviation {1.0}}
 
 puts "tests: deck assembly"
 set work [file join [pwd] build test_receiver]
@@ -280,15 +303,46 @@ check "an extracted core is not included twice" {![string match "*spice/rx_core.
 check "the counting deck holds the logic" {[string match "*DET RX_DATA VDD VSS moipul_rx*" $deck]}
 file delete -force $work
 
+puts "tests: logic load"
+refuses "a log in which the logic did not load fails" "*the logic did not load*" {
+    check_log counting "moipul_logic_cosim.vvp: Unable to open input file.\nCircuit: * Moipul quick run\n"
+}
+refuses "a co-simulator with no ports fails" "*the logic did not load*" {
+    check_log counting "Instance: a.xrx.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.\n"
+}
+set work [file join [pwd] build test_receiver]
+file mkdir $work/Capital_Run $work/no_logic/build/rtl
+set ::env(SIGNOFF_DIR) $work/no_logic
+refuses "a deck with logic fails when the logic is not built" "*the logic is not built*" {logic_line $work/no_logic 1}
+check "a deck without logic needs none" {[string match "\\**" [logic_line $work/no_logic 0]]}
+
+# ngspice runs moipul_rx in a folder whose path has a capital letter, with the
+# logic there and without it
+set probe "* Logic load probe\n.param vdd=1.8\n.include $root/spice/moipul_rx.spice\n"
+append probe ".subckt moipul_afe RFIN PD EN_LNA EN_RX INT STB VTH TRIM0 TRIM1 COMP VDD VSS\nrcomp COMP VSS 1k\n.ends moipul_afe\n"
+append probe "vdd VDD 0 1.8\nvclk CLK 0 pulse(0 1.8 1n 100p 100p 5n 10n)\nvrst RST_N 0 pwl(0 0 2n 0 2.1n 1.8)\n"
+append probe "xrx 0 0 0 0 0 0 0 0 0 CLK RST_N DET RX_DATA VDD 0 moipul_rx\n.control\nset num_threads=1\ntran 1n 30n\n.endc\n.end\n"
+set ::env(SIGNOFF_DIR) $work/Capital_Run
+check "the built logic loads in a folder with capitals" {
+    [catch {logic_line $root 1}] == 0 && [catch {run_deck probe $probe}] == 0
+}
+# Without its logic, ngspice's co-simulation hung in some of these runs, so the
+# test bounds the run to show the log either way.
+file delete [file join $work/Capital_Run $logic_image]
+set ngspice_command {timeout 20 ngspice -b}
+refuses "the same run without the logic fails" "*the logic did not load*" {run_deck probe $probe}
+set ngspice_command {ngspice -b}
+file delete -force $work
+
 puts "tests: runner"
 set saved [array get ::env]
 unset -nocomplain ::env(SIGNOFF_HEADER)
-refuses "a run without a header fails" {main quick}
+refuses "a run without a header fails" "*SIGNOFF_HEADER is not set" {main quick}
 array set ::env $saved
 set ::env(SIGNOFF_HEADER) /nonexistent
 set ::env(SIGNOFF_NETLIST) /nonexistent
 set ::env(SIGNOFF_DIR) /nonexistent
-refuses "an unknown bench fails" {main nokit}
+refuses "an unknown bench fails" "*unknown bench nokit" {main nokit}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
