@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 LOGIC_VVP := $(BUILD)/rtl/moipul_logic_cosim.vvp
 
-.PHONY: all netlists rtl demo test crossed clean layout layout-doc
+.PHONY: all netlists rtl demo test crossed plots clean layout layout-doc
 
 all: netlists rtl layout
 
@@ -71,6 +71,10 @@ JOBS := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 test: all
 	@echo "test: bench runner"
 	@tclsh tests/receiver_test.tcl
+	@echo "test: logic runner"
+	@tclsh tests/logic/logic_test.tcl
+	@echo "test: flow reports"
+	@tclsh tests/flow_test.tcl
 	@echo "test: pending items"
 	@cat signoff/pending
 	@echo "test: signoff run, drawn core"
@@ -84,6 +88,19 @@ crossed: all
 		echo "crossed: $$bench"; \
 		signoff sim benches/crossed/crossed.toml $$bench | grep -E '^(row|[a-z_]+ [a-z_]+:)' || exit 1; \
 	done
+
+# Datasheet plots at tt, outside CI: the plot decks' runs, then the pictures.
+PLOT_BENCHES := lna_gain wake_envelope corr_integral energy_split
+
+plots: all
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q -r doc/plots/requirements.txt
+	@echo "plots: tests of the plot script"
+	@python3 doc/plots/test_plots.py
+	@for bench in $(PLOT_BENCHES); do \
+		echo "plots: $$bench"; \
+		signoff sim doc/plots/plots.toml $$bench --corner tt || exit 1; \
+	done
+	@python3 doc/plots/plots.py $(PLOT_BENCHES)
 
 clean:
 	rm -rf $(BUILD)

@@ -55,7 +55,7 @@ echo gain_db = $gain_db
 echo bw_ghz = $bw_ghz
 destroy all
 
-* static level at 9.1 ns with the strobe held low
+* static level with the strobe held low, read where it would rise
 alterparam leak=1meg
 alterparam strobe=0
 reset

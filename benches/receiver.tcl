@@ -336,6 +336,24 @@ proc noise_sources {frames tx0 densities seed} {
         [pwl_source isquarer_noise "xrx.xafe.corr_p xrx.xafe.corr_n" $squarer]] "\n"]
 }
 
+# Breakpoints every coarse step over each frame's active part, from EN_RX's
+# rise to its fall, for a deck whose step cap is too long for the frames
+proc step_grid {count tx0} {
+    set points {}
+    for {set k 0} {$k < $count} {incr k} {
+        set tx [expr {$tx0 + $k*$::frame_period}]
+        for {set offset -5.0} {$offset <= 12.0} {set offset [expr {$offset + $::coarse_step*1e9}]} {
+            lappend points [format "%.13g 0" [expr {$tx + [clear_of_edges $offset]*1e-9}]]
+        }
+    }
+    set lines [list "* Breakpoint grid over the frames" "vgrid grid VSS pwl("]
+    foreach point $points {
+        lappend lines "+ $point"
+    }
+    lappend lines "+ )" "rgrid grid VSS 1meg"
+    return [join $lines \n]
+}
+
 # Control lines that describe the frames to the measuring script
 proc frame_setup {frames tx0 noisy} {
     set expected {0}
@@ -757,6 +775,7 @@ proc main {bench} {
     # deck's 5 ns integral moved by 0.9% and took a third less time.
     set control ".control\n[frame_setup $frames $tx0 1]\n"
     if {[dict get $options uic]} {
+        set control "[step_grid $count $tx0]\n$control"
         append control "let use_ic = 1\n"
     }
     if {$bench eq "powerup"} {

@@ -1,13 +1,18 @@
 Design review
 =============
 
-The receiver plan was reviewed before any design work. Each finding below was
-worked as a concrete case at the worst corner, and the plan was changed before
-the first circuit was drawn. The table gives the case, its severity, the fix, and
-the test or run that covers it in this project. Cases R1 to R5 come from a second
-review of the plan and were checked against the first-cut circuits. Cases F1 to F6
-come from a review of the first cut's netlists and of the logs of its whole run,
-and G1 to G5 from a further review of the revised plan against the same logs.
+The receiver plan, the Moipul receiver architecture, was reviewed before any
+design work. Each finding below was worked as a concrete case at the worst
+corner, and the plan was changed before the first circuit was drawn. The table
+gives the case, its severity, the fix, and the test or run that covers it in
+this project. Cases R1 to R5 come from a second review of the plan and were
+checked against the first-cut circuits. Cases F1 to F6 come from a review of the
+first cut's netlists and of the logs of its whole run, G1 to G5 from a further
+review of the revised plan against the same logs, H1 to H12 from a review of the
+drawn core by measurement, and J1 to J4 from a review of the offset loop that
+the architecture's section "Revision after the drawn core" plans. Where a row
+says open, the finding is not mended in this design, and the rows that would
+show it stand unmet in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +43,8 @@ and G1 to G5 from a further review of the revised plan against the same logs.
        PMOS halves drifts 0.6 V in 6 ns.
      - serious
      - The same auto-zero nulls the common-mode current; VCM is low impedance.
-     - frames prints the CORR common mode at 9 ns (noecho_cm_v)
+     - frames prints the CORR common mode at 9 ns of every frame in its log
+       (the "cm" column of each frame line)
    * - D4
      - The worst-corner signal budget was optimistic and the 7 ns echo reached only
        19 to 27 mV against a 30 mV margin.
@@ -52,7 +58,9 @@ and G1 to G5 from a further review of the revised plan against the same logs.
      - fatal
      - Weak-inversion squarer at tens of microamps with high-resistance outputs;
        node time constant at least 20 ns and droop at most 15%.
-     - frames prints droop_3ns_pct
+     - frames prints droop_3ns_pct. The 15% droop budget is not met: 57.2,
+       98.7, -44.1 and 37.1% at tt, ss_hot, ss_cold and ff_cold in the run named
+       in the README (open, H2)
    * - D6
      - StrongARM kickback dips VTH and AMP_OUT unequally while the latch decides.
      - serious
@@ -231,3 +239,108 @@ and G1 to G5 from a further review of the revised plan against the same logs.
      - serious
      - Reset closed only from 2 to 3 ns, as built.
      - corr_az and frames
+   * - H1
+     - The squarer's differential output current with no input has a sigma of
+       about 6 uA, mostly from the NMOS quad; the memories remove about half of
+       it, and the no-echo AMP_OUT spans 0.13 to 1.79 V over the 8 samples.
+     - fatal
+     - Open: an offset loop through amp5t replaces both memories (the next
+       design step).
+     - detect_mismatch, no_false_detect_mismatch and noecho_spread_mismatch,
+       unmet and pending; frames prints the no-echo AMP_OUT of every sample; the
+       model's yield record draws 200 parts from the samples' offset spread
+   * - H2
+     - The squarer's output cascodes are in triode at the slow corners behind
+       the series steering switches, so the node time constant is 1.8 to 4.5 ns.
+     - fatal
+     - Open: the next design step steers at the cascode gates.
+     - frames prints droop_3ns_pct at every corner (unmet, D5)
+   * - H3
+     - ready fails at ss_cold because VCM is at 0.35 V when the first frame
+       starts.
+     - serious
+     - Open: the next design step.
+     - ready, unmet and pending at ss_hot and ss_cold
+   * - H4
+     - The logic took COMP at the 10 ns clock edge, 5 to 100 ps after the latch
+       resolved at the slow corners.
+     - serious
+     - CLK rises 5 ns after transmit, so COMP is taken at 15 ns and DET is high
+       from 15 to 25 ns. The flow's SDC takes COMP's arrival from the slowest
+       COMP rise that the frames bench prints at the four corners, with margin.
+     - frames prints comp_rise_ns at every corner; flow_setup and flow_hold;
+       logic_bench checks that COMP is taken only in the cycle after the strobe
+   * - H5
+     - The comparator's preamplifier runs across the hold edge, so the decision
+       weighs a level that the trim does not read.
+     - serious
+     - Open: the next design step.
+     - ready at ss_hot and no_false_detect_mismatch, unmet and pending
+   * - H6
+     - ngspice lowercases the co-simulation's path, so in a folder whose path has
+       a capital letter the logic did not load, DET stayed low, and the
+       false-detection rows passed with zero counts.
+     - serious
+     - moipul_rx loads the logic by a relative name from the run folder, where
+       the runner copies it and runs ngspice; the runner refuses a log with
+       "Unable to open input file" or "mismatched XSPICE/co-simulator", and a
+       deck whose logic is not built.
+     - the runner tests: the logic loads in a folder with capitals, the same
+       deck without it fails, and a missing build fails; make demo from a path
+       with capitals
+   * - H7
+     - The LNA and correlator block benches take their bias from ideal sources.
+     - serious
+     - Open: the next design step feeds them from bias_gen.
+     - lna_wakeup, s11, the rejection rows and lna_stability as rerun then; the
+       datasheet's plots already use bias_gen
+   * - H8
+     - The VCM buffer and the common-mode loop have no stability shown.
+     - serious
+     - Open: the next design step adds a phase-margin row for each loop.
+     - none yet
+   * - H9
+     - The receiver missed ready at five of six crossed corners.
+     - serious
+     - Open: the crossed corners are rerun after the next design step.
+     - make crossed, with its misses in the design notes, "Crossed corners"
+   * - H10
+     - The whole run took 88 to 98 CPU minutes before the model, the logic bench
+       and the flow.
+     - minor
+     - The new benches are short; the CPU time is recorded.
+     - the user time of the whole run, recorded in the README
+   * - H11
+     - A typical or fast part at 85 C detects 2 of 6 echoes or none, because the
+       integrating nodes leak.
+     - fatal
+     - Open: the next design step, with detection rows at 85 C.
+     - none yet
+   * - H12
+     - The comparator's preamplifier carries state from one frame to the next, so
+       the 50 ns benches are optimistic against the 1 us frame spacing.
+     - serious
+     - Open: the next design step resets the preamplifier between decisions.
+     - none yet
+   * - J1
+     - A correction injected into the output nodes keeps flowing after the hold.
+     - fatal
+     - Open: the offset loop of the next design step injects at the cascode
+       sources.
+     - none yet
+   * - J2
+     - A one-integrator offset loop cannot meet range, noise, phase margin and
+       energy together at ss_hot.
+     - fatal
+     - Open: a two-integrator loop with a zero in the next design step.
+     - none yet
+   * - J3
+     - A fast loop freezes about ten times the window's own noise variance.
+     - serious
+     - Open: a slow final phase in the next design step.
+     - none yet
+   * - J4
+     - 0.5 pJ of correction current carries less than a 3 sigma part needs.
+     - minor
+     - Open: a correction range of 18 uA each way in the next design step.
+     - none yet

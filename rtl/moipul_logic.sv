@@ -16,8 +16,9 @@ module moipul_logic (
   logic [3:0] remaining;
   logic       accept;
 
-  // STB rises 1 ns before the CLK edge that takes COMP, so COMP has settled
-  // by then; neither input passes a synchroniser, to keep DET in the frame.
+  // STB rises 6 ns before the CLK edge that takes COMP, and COMP settles
+  // about 5 ns before it; neither input passes a synchroniser, to keep DET in
+  // the frame.
   assign accept = stb & ~stb_seen;
 
   always_ff @(posedge clk or negedge rst_n) begin

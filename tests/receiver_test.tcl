@@ -134,6 +134,29 @@ set late [frame_grid 0 {strong 10 0}]
 check "a late strong echo extends the grid" {[lindex $late end 0] > 12.1e-9 && [grid_ok $late]}
 check "a silent frame has no fine step" {[lsearch -index 1 -real [frame_grid 0 {none}] $fine_step] < 0}
 
+puts "tests: breakpoint grid"
+set grid_text [step_grid 2 5e-9]
+set grid_times {}
+foreach line [split $grid_text "\n"] {
+    if {[regexp {^\+ (\S+) 0$} $line -> time]} {
+        lappend grid_times $time
+    }
+}
+# 17 ns at 97.3 ps steps is 175 points a frame
+check "the grid has 175 points a frame" {[llength $grid_times] == 350}
+check "the grid starts at EN_RX's rise" {[near [lindex $grid_times 0] 0.0 2e-12]}
+check "the second frame starts 50 ns later" {[near [lindex $grid_times 175] 50e-9 2e-12]}
+check "the grid ends before EN_RX's fall" {[lindex $grid_times 174] <= 17e-9 && [lindex $grid_times 174] > 16.9e-9}
+set rising 1
+set previous -1
+foreach time $grid_times {
+    if {$time <= $previous} {set rising 0}
+    set previous $time
+}
+check "grid times rise" {$rising}
+check "grid times stay off the control edges" {[grid_ok [lmap time $grid_times {list $time 0}]]}
+check "the grid source carries no signal" {[string match "*rgrid grid VSS 1meg" $grid_text]}
+
 puts "tests: noise sources"
 set frames {{echo 5 0} {none}}
 set densities {rf 1e-9 squarer 3e-12 threshold 14e-9}

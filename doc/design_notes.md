@@ -1,23 +1,26 @@
 # Moipul design notes
 
-These notes describe the receiver's second design: its blocks, the drawn core, where it stands against the revised budgets of the plan, every design attempt with the figure it gave, and the design failures met on the way with their cause and fix. Block tables come from the committed block benches run with `signoff sim` at the named corner, on the schematic unless they say otherwise; a figure from a scratch run says so. Figures of the locked rows come from the whole run named in the README.
+These notes describe the receiver's second design: its blocks, the drawn core, where it stands against the revised budgets of the Moipul receiver architecture (its sections "Budgets", "Revision after the first cut" and "Revision after the drawn core"), every design attempt with the figure it gave, and the design failures met on the way with their cause and fix. Block tables come from the committed block benches run with `signoff sim` at the named corner, on the schematic unless they say otherwise; a figure from a scratch run says so. Figures of the locked rows come from the whole run named in the README.
 
 ## Blocks
 
 ### LNA
 
-The LNA is two common-source devices, M1 and M3 (nfet_01v8, 60/0.15 in 10 fingers, sources on VSS), each under a cascode (M2 and M4, 36/0.15) into one side of the centre-tapped tank. M1 takes the signal through the 2.05 pF MIM DC block Cblk. M3's gate sits on the bias node BIAS, which is decoupled by 1.8 pF (Cby), so M3 carries the same current and the turn-on stays common mode. The input match is a 63 fF MIM (Cmatch) that, with M1's gate capacitance, resonates with the 8 nH L1, and a 1.37 kohm poly resistor that gives the real part, both returned to BIAS rather than to VSS. BIAS comes from VB_LNA through 2.4 kohm and is pulled to VSS in power-down. VB_LNA is the gate of a 0.42/0.15 diode in bias_gen at 33 uA/um, so M1 and M3 run at about 2.8 mA each at tt.
+The LNA is two common-source devices, M1 and M3 (nfet_01v8, 60/0.15 in 10 fingers, sources on VSS), each under a cascode (M2 and M4, 36/0.15) into one side of the centre-tapped tank. M1 takes the signal through the 2.05 pF MIM DC block Cblk. M3's gate sits on the bias node BIAS, which is decoupled by 1.8 pF (Cby), so M3 carries the same current and the turn-on stays common mode. The input match is a 20 fF MIM (Cmatch, 2.8 um square) that, with M1's gate capacitance, resonates with the 8 nH L1, and a 1.37 kohm poly resistor that gives the real part, both returned to BIAS rather than to VSS. BIAS comes from VB_LNA through 2.4 kohm and is pulled to VSS in power-down. VB_LNA is the gate of a 0.42/0.15 diode in bias_gen at 33 uA/um, so M1 and M3 run at about 2.8 mA each at tt.
 
-EN_LNA drives the cascode gates through two inverters (2/4 and 8/16). A MOS capacitor (Mcomp, nfet 10.8/0.15) driven from the inverted cascode gate cancels the charge that M1's drain step couples into its gate (see failure 2 below). The tank is the LCT (5.5 nH per half, k = 0.6) loaded by 3.0 kohm of res_high_po, with a 2x2 um MIM across it and two switched MIM pairs (2.4 and 3.4 um square per side, switches 5 and 10 um) for the 2-bit trim. There is no feedback capacitor C1: the match's real part comes from the shunt resistor, which keeps the input impedance the same whether the LNA is on or off.
+EN_LNA drives the cascode gates through two inverters (2/4 and 8/16). A MOS capacitor (Mcomp, nfet 8/0.15) driven from the inverted cascode gate cancels the charge that M1's drain step couples into its gate (see failure 2 below). The tank is the LCT (3.7 nH per half, k = 0.6) loaded by 1.4 kohm of res_high_po (1.41/5.3), with a 2x2 um MIM across it and two switched MIM pairs (2.4 and 3.4 um square per side, switches 5 and 10 um) for the 2-bit trim. There is no feedback capacitor C1: the match's real part comes from the shunt resistor, which keeps the input impedance the same whether the LNA is on or off.
 
-The decision's step-to-noise ratio grows with the square of the tank swing, so the second design raised the LNA gain by 8.5 dB over the first cut. The larger inductance (5.5 against 3.5 nH per half) raises the tank's parallel resistance at the same loaded Q, and the removed 45 fF centring capacitor and smaller trim capacitors make room for it. The wider input devices at 2.4 times the current add transconductance, and Cmatch shrinks by the added gate capacitance.
+The decision's step-to-noise ratio grows with the square of the tank swing, so the second design raised the LNA gain over the first cut with wider input devices at 2.4 times the current. The drawn tank then carried about 60 fF more per side than the schematic estimate, and the tank was re-centred on the extraction (section "Drawn core"): 3.7 nH halves, a 1.4 kohm load for a loaded Q of about 3, Cmatch 20 fF and Mcomp 8 um.
 
-| figure (lna_ac and wake, schematic) | tt | ss_hot | ss_cold | ff_cold |
+| figure (lna_ac, extracted core, `signoff sim signoff/moipul.toml lna_ac` at each corner on the design of this section) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| trim code, peak frequency | 1, 4.04 GHz | 0, 4.05 GHz | 0, 4.03 GHz | 2, 4.02 GHz |
-| gain at 4 GHz, matched input to tank | 33.5 dB | 33.6 dB | 34.6 dB | 34.3 dB |
-| M1 drain current | 2.76 mA | 2.78 mA | 2.80 mA | 3.81 mA |
-| wake-up, longest of four carrier phases | 0.74 ns | 0.87 ns | 0.81 ns | 0.74 ns |
+| trim code, peak frequency | 3, 4.01 GHz | 2, 4.00 GHz | 2, 3.98 GHz | 3, 4.00 GHz |
+| gain at 4 GHz, matched input to tank | 30.9 dB | 30.9 dB | 32.0 dB | 32.4 dB |
+| rejection at 2.4 / 5.5 GHz | 15.6 / 12.6 dB | 16.2 / 13.7 dB | 16.0 / 13.7 dB | 14.6 / 11.0 dB |
+| S11 at 4 GHz | -15.1 dB | -14.0 dB | -12.9 dB | -13.7 dB |
+| M1 drain current | 2.84 mA | 2.82 mA | 2.85 mA | 4.03 mA |
+
+The wake-up on the extracted core is 0.93 to 0.94 ns at every corner (wake, longest of four carrier phases; README results).
 
 ### Correlator
 
@@ -93,7 +96,7 @@ With the first-cut LNA current the buffer held VCM to 2.9 mV between frame start
 
 ## Drawn core
 
-rx_core (the LNA and the correlator) is drawn by `layout/rx_core.tcl` in Magic from the kit's device generators, in rows with a channel of metal3 tracks above each row; `layout/README.md` is its guide. It is DRC clean in KLayout's deck and Magic's full rules and matches the schematic in LVS. The receiver sign-off simulates its capacitance extraction in place of the lna and correlator schematics.
+rx_core (the LNA and the correlator) is drawn by `layout/rx_core.tcl` in Magic from the kit's device generators, in rows with a channel of metal3 tracks above each row; the layout guide beside the script describes it. It is DRC clean in KLayout's deck and Magic's full rules and matches the schematic in LVS. The receiver sign-off simulates its capacitance extraction in place of the lna and correlator schematics.
 
 The first drawn core detected nothing. To find why, scratch runs of the quick deck's noise-free frames at tt took the extracted netlist and removed, or turned into capacitance to ground, the wiring capacitors of one group of nets at a time (a scratch script over the extraction; not committed). They showed four causes, in this order of weight, none of them the coupling of one net to another alone:
 
@@ -170,11 +173,11 @@ The block and power benches were trimmed in the same way, each compared with its
 | lna_stab | 2 ps step in place of 1 ps | 98 to 81 s over four corners | decay within 0.04 dB |
 | quick | no noise-free deck; its row reads only the DET counts | the noise-free deck took 46 of its 110 s | the counting deck is unchanged |
 
-Reltol 2e-4 in the counting deck gave the same figures with 30% more steps, so that deck keeps the default. A coarser noise grid (19.46 and 77.84 ps) saved 9% of the counting deck's steps and moved the noise estimate by 20%, reltol 4e-4 in the noise-free deck moved the 7 ns echo's step from 456 to 315 mV, a 10 ps cap in the wake bench moved ss_cold's settling from 0.94 to 1.00 ns, and the bench clock's edges cost 6% of the counting deck's steps; none of these was kept. Running the sign-off four jobs at a time instead of eight left its CPU time where it was (109 against 108 minutes) and took 29 minutes instead of 16. The KLU solver lost the initial timepoint on an earlier extraction, so every deck keeps the default solver.
+Reltol 2e-4 in the counting deck gave the same figures with 30% more steps, so that deck keeps the default. A coarser noise grid (19.46 and 77.84 ps) saved 9% of the counting deck's steps and moved the noise estimate by 20%, reltol 4e-4 in the noise-free deck moved the 7 ns echo's step from 456 to 315 mV, a 10 ps cap in the wake bench moved ss_cold's settling from 0.94 to 1.00 ns, and the bench clock's edges cost 6% of the counting deck's steps; none of these was kept. Running the sign-off four jobs at a time instead of eight left its CPU time where it was (109 against 108 minutes) and took 29 minutes instead of 16. The KLU solver lost the initial timepoint on an earlier extraction, so the receiver decks keep the default solver. corr_az, which runs the correlator schematic alone, sets KLU.
 
 The search deck's operating point (LNA and correlator on) failed in ngspice's HSPICE-compatible mode on some extractions and fell back to a transient operating point with EN_LNA at its time-zero value, so the trim search saw an LNA that was off (gain 0.15 where it is 35.8) and sized the noise 36 times too large. The memories' hold nodes float in DC once the auto-zero ends; the search deck now ties each to VCM through 1 Gohm, the level it holds in a frame (a noise current far below the squarer's), and the runner refuses any deck whose log shows that source stepping failed.
 
-This design cut the whole run's CPU time in two ways. The measurements below are scratch runs of copies of the tt decks that the clean-clone run of commit cd66196 left (design of that commit, extracted core, signoff's ngspice start-up file), run by hand with ngspice and timed; they are not committed.
+This design cut the whole run's CPU time in two ways. The measurements below are scratch runs of copies of the tt decks that the clean-clone run of commit cd66196 left (design of that commit, extracted core, signoff's ngspice start-up file), run with ngspice outside signoff and timed; they are not committed.
 
 - `make test` runs signoff with at most six simulations at once. One frames counting deck (tt, extracted core) took 136 s of CPU alone, 145 s with four copies running, 148 s with six and 183 s with eight: at eight the runs slow one another by a quarter, for 7% more throughput than six.
 - The power-up counting deck no longer sets reltol 2e-4. The logic's XSPICE devices hold trtol at 1 in every deck that carries the logic ("Reducing trtol to 1 for xspice 'A' devices"), which follows the tone as closely as reltol 2e-4 does in the decks without the logic. The deck took 62 against 92 s at tt, with the same DET counts and the 5 ns integral within 0.9% (49.22 against 49.66 mV).
@@ -183,11 +186,27 @@ Tried and not kept: the KLU solver took 22% off the frames counting deck at tt, 
 
 Where the time went before this design (the README's run, sums of run times): frames 61 of 111 CPU minutes, of which the counting decks are about two thirds; frames45 11, powerup 9, wake 10 over the two configurations, recovery 6. Four clean-clone runs of nearly the same benches took 108, 109, 117 and 111 CPU minutes, so the whole run stays over the 100-minute limit by 8 to 17%. What is left to cut is in the counting decks: the bench clock's edges (6% of their steps), the squarer noise through the early auto-zero, and the extraction's parallel fingers (15% when merged, but the merged netlist moved the figures).
 
+### Step cap of the receiver decks
+
+When CLK moved by half a period (COMP taken at 15 ns, design review H4), the frames bench at tt gave a 7 ns echo step of 318 mV against 411 mV before and a noise estimate of 43 mV against 14 mV, although CLK drives nothing but the logic, and the noise-free deck holds no logic. The decks capped their steps at 1 ns, and steps that long in the quiet parts of a frame (auto-zero, hold, idle) leave an error on the high-impedance integrating nodes that depends on where the breakpoints fall. Scratch runs of copies of the frames decks at tt (extracted core, run with ngspice outside signoff, not committed) showed it:
+
+| deck | step cap | CLK | threshold frame AMP_OUT | no-echo integral | 7 ns echo integral, 0 / 90 degrees | CPU |
+|---|---|---|---|---|---|---|
+| noise-free | 1 ns | rising at 0, 10 ns | 0.814 V | +3.0 mV | 38.9 / 38.4 mV | 82 s |
+| noise-free | 1 ns | rising at 5, 15 ns | 0.750 V | -9.2 mV | 21.5 / 35.2 mV | 138 s |
+| noise-free | 100 ps | rising at 5, 15 ns | 0.814 V | +3.1 mV | 39.8 / 40.2 mV | 117 s |
+| noise-free | 20 ps | rising at 5, 15 ns | 0.814 V | +3.1 mV | 39.7 / 39.9 mV | 140 s |
+| counting | 1 ns | rising at 5, 15 ns | 0.751 V | -9.9 mV | 39.0 / 33.9 mV | 189 s |
+| counting | 100 ps | rising at 5, 15 ns | 0.815 V | +5.6 mV | 40.7 / 37.7 mV | 163 s |
+| counting | 20 ps | rising at 5, 15 ns | 0.814 V | +5.6 mV | 39.9 / 38.3 mV | 237 s |
+
+The 1 ns runs with the new clock ran while other simulations shared the machine, so their CPU times are high by up to a fifth. Every receiver deck now caps its steps at 100 ps, which gives the frames of a 20 ps cap within 10 mV at AMP_OUT at no more CPU time than the 1 ns cap. The power-up deck caps its steps at 5 ns to cross its first microsecond cheaply, and a breakpoint grid of 97.3 ps steps over each frame's active part (-5 to 12 ns, a PWL source into 1 Mohm) holds its frames. At tt its frames came within 4 mV at AMP_OUT of a run with the 100 ps cap throughout, in 92 s of CPU against 185 s (62 s with the 5 ns cap alone and no grid), in `signoff sim` runs of the power-up bench.
+
 The extracted core (377 devices and 1631 capacitors) costs about twice the CPU of the schematic core per step: the same quick deck took 25 s against 12 s, with the same number of steps. Merging parallel fingers in the extraction (Magic's ext2spice merge) saved 15% and moved the figures, so the sign-off keeps signoff's own extraction.
 
 ## Budgets
 
-This design stands against the revised budgets of the plan as follows. Receiver figures come from the clean-clone run of commit baa3a61 named in the README (the run of ae1102b gave the same) (extracted core); block figures come from the block benches. Where the previous design's run (commit cd66196) differs, its figure is given for comparison.
+This design stands against the revised budgets of the receiver architecture as follows. Receiver figures come from the clean-clone run of commit baa3a61 named in the README (the run of ae1102b gave the same) (extracted core); block figures come from the block benches. Where the previous design's run (commit cd66196) differs, its figure is given for comparison.
 
 | budget | plan | this design | status |
 |---|---|---|---|
@@ -225,7 +244,7 @@ Attempts on the other missed budgets in this design:
 
   | attempt | change | common-mode residual, step up / down | receiver at tt |
   |---|---|---|---|
-  | 1 (helper) | common-mode loop in idle, sense gain halved, auto-zero switch 0.84 um | 1.05 / -0.20 uA at tt, 2.65 / -1.79 uA at ss_hot; differential -3.3 / +3.4 uA; a silent frame after a strong echo -41 mV at ss_cold | not run |
+  | 1 | common-mode loop in idle, sense gain halved, auto-zero switch 0.84 um | 1.05 / -0.20 uA at tt, 2.65 / -1.79 uA at ss_hot; differential -3.3 / +3.4 uA; a silent frame after a strong echo -41 mV at ss_cold | not run |
   | 2 | 1, and RESET waits for ZERO (ZERO in place of EN_LNA_B in its NOR, so that it also runs in idle), ZERO's drivers 2 to 4 um, lvt idle and reset switches, EN_LNA at 1 ns | -0.52 to 0.48 / -0.53 to 0.36 uA; differential within 0.16 uA, 0.9 uA at ff_cold | spread 10.1 mV; on the samples the integration started -61 to +136 mV off, the 2 um reset unfinished at INT; detect_mismatch missed on 4 samples |
   | 3 | 2 with a 6 um reset, a 12 um stack in RESET's NOR and memories three times larger (lvt pair 4/0.5, tail 15/0.5) | the common mode fell to 0.81 to 0.85 V at the slow corners | spread 23.1 mV; the search deck's operating point failed on 5 of 8 samples |
   | 4 | 2 with a 6 um reset and a 12 um stack, ZERO from one 4-input NOR (EN_RX_B, EN_LNA, INT, STB) that opens 0.13 ns after EN_LNA, RESET after EN_LNA only as in the first cut, the search deck with INT high | 0.37 to 1.66 / 0.09 to 1.15 uA; differential -5.1 / +5.1 uA at tt | spread 42.6 mV; the samples drifted -57 to +465 mV during the integration; detect_mismatch missed on 5 samples |
@@ -278,9 +297,8 @@ Attempts on the other missed budgets in this design:
 | layout | LVS saw wrong widths and lengths | Tcl integer division in the size table (18/4) | floating-point division |
 | layout | two nets shorted through one metal4 spine | a free spine landed in another net's slot | free spines step over the slots |
 | layout | tank wiring 210 fF and wake-up 3.5 to 5 ns | every shared net on a spine at the far right | the tank and the LNA share one channel with their MIMs above them |
-| benches | "timestep too small" at time zero on the drawn core | the KLU solver, which had been 18% faster on the previous extraction | the default solver in every deck |
+| benches | "timestep too small" at time zero on the drawn core | the KLU solver, which had been 18% faster on the previous extraction | the default solver in the receiver decks |
 | benches | a frames run on the drawn core printed no DET count | the runner stopped on a 3 ns echo whose integral had not risen by 5.5 ns | such an echo counts as 100% droop and the run goes on |
-
 | correlator, drawn | the common mode ran to 1.25 to 1.4 V, or to 0.55 V, once the tails were doubled | the common-mode loop could move the PMOS tail by +-14% only | the sense pair's tail carries most of the diode current (+-57%) |
 | correlator, drawn | a silent frame drifted by -33 mV by 9 ns | CORR_P carried 14 fF more wiring than CORR_N, and the common mode moves through the frame | C16 on CORR_N |
 | correlator, drawn | a silent frame after a strong echo gave DET with AMP_OUT 107 mV under VTH at 9.1 ns | the hold gate fell at 9.84 ns, after EN_LNA, so the squarer integrated the LNA's turn-off while the comparator decided | hold gate 12/0.15 with a 6/12 inverter (LINK falls at 9.38 ns), latch instant at 9.9 ns |
@@ -288,7 +306,7 @@ Attempts on the other missed budgets in this design:
 | layout | metal4 and via3 spacing errors beside the CORR_N spine | the balance MIM's drop landed 0.4 um from the spine | MIM row moved right |
 | benches | the trim search saw an LNA that was off and sized the noise 36 times too large | the AC operating point did not converge in ngspice's HSPICE-compatible mode with the memories' hold nodes floating, and ngspice went on from a transient operating point | hold nodes tied to VCM through 1 Gohm in the search deck; the runner refuses a log where source stepping failed |
 | benches | the silent deck's echo integral came out 14% low | without the grid's breakpoints the default reltol stepped over the 4 GHz tone | reltol 2e-4 in decks without noise |
-| benches | corr_az stopped with "timestep too small" at 100 ns with a 20 ps step cap | an edge at a frame boundary | the 10 ps cap stays |
+| benches | corr_az stopped with "timestep too small" at 100 ns with a 20 ps step cap | an edge at a frame boundary | a 25 ps cap, with the KLU solver |
 | correlator | the nodes fell to 0.35 V at the start of every frame and the common mode rang through the integration | the common-mode loop was switched off in idle, so VBP_T started each frame at 1.19 V instead of about 1.01 V | the loop runs in idle, at half its sense gain |
 | correlator | at ss_cold a silent frame after an echo differed by 10 to 40 mV once the nodes stopped collapsing at each frame start | the idle presets, 0.42 um standard-threshold switches at mid-rail, hardly conduct at ss_cold | lvt NMOS halves, output preset 1 um |
 | benches | with the common-mode loop running in idle, the search deck's operating point failed on one mismatch sample | the reset, closed in that operating point, ties both nodes to VCM against the squarer's mismatch current | the search deck holds INT high, so the reset is open, as in the squarer noise analysis |
@@ -328,5 +346,5 @@ These are the causes behind the pending rows, as far as the runs of this design 
 - Squarer headroom. With doubled tails the NMOS cascode runs at 60 mV of drain-source voltage at ss_hot, behind a 0.11 V drop in the output switch, and the 3 ns echo's integral decays (droop 99% at ss_hot in this run). Wider output switches restored the headroom but added wiring and drift (attempt 6 of the receiver table).
 - ready at ss_cold. One microsecond after power-down is released CORR sits at 0.03 to 0.08 V through the frames at ss_cold although the correlator's ladders have settled; the cause is not found.
 - Comparator offset. Sigma 4.8 mV over 8 samples against 3 mV; every larger preamplifier tried cost amp5t bandwidth at ss_hot or kickback error.
-- Idle current. 63.7 uA at tt against the plan's 15 uA: IB_CORR takes 10.8 uA, the VB_LNA reference 13.8 uA, the VCM buffer 6.5 uA and the common-mode loop, which now runs in idle, about 16 uA. The energy per pulse, 221.1 pJ, stays under its limit.
+- Idle current. 63.7 uA at tt against the 15 uA of the architecture's energy table: IB_CORR takes 10.8 uA, the VB_LNA reference 13.8 uA, the VCM buffer 6.5 uA and the common-mode loop, which now runs in idle, about 16 uA. The energy per pulse, 221.1 pJ, stays under its limit.
 - Stretch rows. detect_45dbm is met at tt, ss_cold and ff_cold and gives 4 of 6 at ss_hot; powerdown_current is 1.50 uA at ff_cold and 85 C against 1 uA.
