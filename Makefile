@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 LOGIC_VVP := $(BUILD)/rtl/moipul_logic_cosim.vvp
 
-.PHONY: all netlists rtl demo test crossed plots clean layout layout-doc
+.PHONY: all netlists rtl demo test crossed plots model-map model-yield clean layout layout-doc
 
 all: netlists rtl layout
 
@@ -75,6 +75,8 @@ test: all
 	@tclsh tests/logic/logic_test.tcl
 	@echo "test: flow reports"
 	@tclsh tests/flow_test.tcl
+	@echo "test: model bench"
+	@tclsh tests/model_test.tcl
 	@echo "test: pending items"
 	@cat signoff/pending
 	@echo "test: signoff run, drawn core"
@@ -101,6 +103,18 @@ plots: all
 		signoff sim doc/plots/plots.toml $$bench --corner tt || exit 1; \
 	done
 	@python3 doc/plots/plots.py $(PLOT_BENCHES)
+
+# Detection map and mismatch yield from the model, outside CI
+model-map: all
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q -r doc/plots/requirements.txt
+	signoff sim signoff/moipul.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2
+	tclsh model/records.tcl map
+
+# One sample stops the model bench, so make goes on and the record lists it
+model-yield: all
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q -r doc/plots/requirements.txt
+	-signoff sim signoff/moipul.toml model --corner tt --samples 8 -j 2
+	tclsh model/records.tcl yield
 
 clean:
 	rm -rf $(BUILD)

@@ -51,7 +51,9 @@ show it stand unmet in the pending list.
      - fatal
      - Budget rebuilt at the latch instant for the 7 ns echo with an 80 mV floor.
      - detect at every corner; frames prints step_3ns_mv, step_5ns_mv and
-       step_7ns_mv
+       step_7ns_mv at every corner, whose weakest must reach the 80 mV floor
+       (the README's results give where it does not); the model's detection
+       map against input level and echo delay
    * - D5
      - Four drains at 250 uA give about 10 kohm per integrating node, so the 5 ns
        echo keeps 7% of its integral by 9 ns.
@@ -107,8 +109,8 @@ show it stand unmet in the pending list.
        current noise by .noise with the nodes integrating and inject it across
        CORR_P and CORR_N, where it arises, with the input noise at RFIN. The
        circuit fix (more integration capacitance and current) is open.
-     - no_false_detect and detect at every corner and over mismatch, with the
-       noise estimate in the loop
+     - no_false_detect and detect at every corner, with the noise estimate in
+       the loop; their mismatch rows are unmet and pending (H1)
    * - R2
      - A reset switch closed through auto-zero shorts the nodes whose current the
        loop must null, so 2 mV of loop offset leaves 0.5 uA.
