@@ -53,10 +53,8 @@ while code < 4
   alterparam trim0 = $&bit0
   alterparam trim1 = $&bit1
   reset
-  ac lin 551 1.5g 7g
-  let gain = db(v(tank_p) - v(tank_n))
-  let g4 = -1000
-  meas ac g4 find gain at=4g
+  ac lin 1 4g 4g
+  let g4 = db(v(tank_p) - v(tank_n))
   echo trim code $&code: gain $&g4 dB at 4 GHz
   if g4 > $best_gain
     set best_gain = $&g4

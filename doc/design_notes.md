@@ -85,7 +85,9 @@ At ss_cold the comparator decides within 0.9 ns for a 2 mV overdrive only betwee
 
 A beta multiplier at about 2.75 uA per branch with a 22 um res_high_po resistor, a start-up circuit (weak high-Vt pull-up stack, lvt sense device and a kick device that pulls the PMOS mirror gates low) and a PD switch on every branch. One-unit mirrors (2/1) source IB_AMP (2.76 uA) and a four-unit mirror IB_CORR. A five-unit mirror (10/1 in 5 fingers, 13.8 uA) feeds the VB_LNA diode, an nfet 0.42/0.15 at 33 uA/um, which is the current density of the LNA's input devices. VCM is held by an always-on buffer (about 6.5 uA): an lvt pair (2/1) with a mirror load drives a PMOS source (10/1) against a 5 uA sink, Miller-compensated by 20 um of res_high_po and a 0.3 pF MIM, on 1 pF of MIM. It follows VREF, the mid-point of a 1.4 uA divider of 2 x 640 um res_high_po, filtered by a 10 x 10 um MIM. The buffer keeps the charge that the correlator dumps into VCM in each frame from building up over a frame train, which the first cut's resistive divider (2 x 150 kohm) allowed: it drifted by +12, +9 and +6.5 mV in successive frames.
 
-| figure (energy and bias_repeat benches, schematic, tt) | value |
+The table comes from the energy bench and from a bias repeatability bench that ran four frames from idle (echo, none, -20 dBm at 5 ns, none) and compared the bias outputs at each frame's start, both on the schematic at tt, before the drawn core and the common-mode loop's idle current (63.7 uA of idle current now, README results). No row read the repeatability bench, so it was removed with the bench repairs that came with the model, and these figures are not rerun.
+
+| figure (schematic, tt, before the drawn core) | value |
 |---|---|
 | idle current of the macro, EN_RX and EN_LNA low | 48 uA |
 | VCM, VB_LNA change between frame starts | 27.8 mV, 0.37 mV |
