@@ -1,5 +1,5 @@
 // Detection logic bench
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module logic_bench;
 

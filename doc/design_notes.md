@@ -188,21 +188,13 @@ Tried and not kept: the KLU solver took 22% off the frames counting deck at tt, 
 
 Where the time went before this design (the README's run, sums of run times): frames 61 of 111 CPU minutes, of which the counting decks are about two thirds; frames45 11, powerup 9, wake 10 over the two configurations, recovery 6. Four clean-clone runs of nearly the same benches took 108, 109, 117 and 111 CPU minutes, so the whole run stays over the 100-minute limit by 8 to 17%. What is left to cut is in the counting decks: the bench clock's edges (6% of their steps), the squarer noise through the early auto-zero, and the extraction's parallel fingers (15% when merged, but the merged netlist moved the figures).
 
-### Step cap of the receiver decks
+### Step cap of the noise-free decks
 
-When CLK moved by half a period (COMP taken at 15 ns, design review H4), the frames bench at tt gave a 7 ns echo step of 318 mV against 411 mV before and a noise estimate of 43 mV against 14 mV, although CLK drives nothing but the logic, and the noise-free deck holds no logic. The decks capped their steps at 1 ns, and steps that long in the quiet parts of a frame (auto-zero, hold, idle) leave an error on the high-impedance integrating nodes that depends on where the breakpoints fall. Scratch runs of copies of the frames decks at tt (extracted core, run with ngspice outside signoff, not committed) showed it:
+When CLK moved by half a period (COMP taken at 15 ns, design review H4), the frames bench at tt (`signoff sim signoff/moipul.toml frames --corner tt`, 1 ns step cap in every deck) gave the 7 ns echo at 0 degrees an integral of 21.5 mV in its noise-free deck, against 35.2 mV at 90 degrees and 39.0 mV in the counting deck. step_7ns_mv fell from 411 to 318 mV, and the noise estimate, which compares the two decks frame by frame, rose from 14 to 43 mV. CLK drives only the logic, which the noise-free deck does not hold. That deck has no noise grid, and its steps of up to 1 ns stepped over the 4 GHz tone in a way that depends on where the breakpoints fall. With a 100 ps cap the clean-clone run of commit e40efa6 gave 44.1 and 44.4 mV for the two 7 ns frames.
 
-| deck | step cap | CLK | threshold frame AMP_OUT | no-echo integral | 7 ns echo integral, 0 / 90 degrees | CPU |
-|---|---|---|---|---|---|---|
-| noise-free | 1 ns | rising at 0, 10 ns | 0.814 V | +3.0 mV | 38.9 / 38.4 mV | 82 s |
-| noise-free | 1 ns | rising at 5, 15 ns | 0.750 V | -9.2 mV | 21.5 / 35.2 mV | 138 s |
-| noise-free | 100 ps | rising at 5, 15 ns | 0.814 V | +3.1 mV | 39.8 / 40.2 mV | 117 s |
-| noise-free | 20 ps | rising at 5, 15 ns | 0.814 V | +3.1 mV | 39.7 / 39.9 mV | 140 s |
-| counting | 1 ns | rising at 5, 15 ns | 0.751 V | -9.9 mV | 39.0 / 33.9 mV | 189 s |
-| counting | 100 ps | rising at 5, 15 ns | 0.815 V | +5.6 mV | 40.7 / 37.7 mV | 163 s |
-| counting | 20 ps | rising at 5, 15 ns | 0.814 V | +5.6 mV | 39.9 / 38.3 mV | 237 s |
+The counting decks keep the 1 ns cap, because the noise grid holds their steps while RF is present. Their frames at tt moved by at most 12 mV at AMP_OUT between the two caps (the same seed, the `signoff sim` run above against the clean-clone run), while the 100 ps cap cost frames45's counting deck about 46 s a run. The power-up deck has no noise and crosses a microsecond before its frames. It keeps a 5 ns cap and gets a breakpoint grid of 97.3 ps steps over each frame's active part (-5 to 12 ns, a PWL source into 1 Mohm). At tt its frames came within 4 mV at AMP_OUT of a run with the 100 ps cap throughout, in 92 s of CPU against 185 s (62 s with the 5 ns cap and no grid), in `signoff sim` runs of the power-up bench.
 
-The 1 ns runs with the new clock ran while other simulations shared the machine, so their CPU times are high by up to a fifth. Every receiver deck now caps its steps at 100 ps, which gives the frames of a 20 ps cap within 10 mV at AMP_OUT at no more CPU time than the 1 ns cap. The power-up deck caps its steps at 5 ns to cross its first microsecond cheaply, and a breakpoint grid of 97.3 ps steps over each frame's active part (-5 to 12 ns, a PWL source into 1 Mohm) holds its frames. At tt its frames came within 4 mV at AMP_OUT of a run with the 100 ps cap throughout, in 92 s of CPU against 185 s (62 s with the 5 ns cap alone and no grid), in `signoff sim` runs of the power-up bench.
+Scratch copies of these decks run with ngspice outside signoff read the no-echo AMP_OUT 64 mV higher (0.814 against 0.750 V at tt), because they ran without signoff's ngspice start-up file (`set ngbehavior=hsa` among others). Their figures are not used here.
 
 The extracted core (377 devices and 1631 capacitors) costs about twice the CPU of the schematic core per step: the same quick deck took 25 s against 12 s, with the same number of steps. Merging parallel fingers in the extraction (Magic's ext2spice merge) saved 15% and moved the figures, so the sign-off keeps signoff's own extraction.
 
@@ -313,6 +305,11 @@ Attempts on the other missed budgets in this design:
 | correlator | at ss_cold a silent frame after an echo differed by 10 to 40 mV once the nodes stopped collapsing at each frame start | the idle presets, 0.42 um standard-threshold switches at mid-rail, hardly conduct at ss_cold | lvt NMOS halves, output preset 1 um |
 | benches | with the common-mode loop running in idle, the search deck's operating point failed on one mismatch sample | the reset, closed in that operating point, ties both nodes to VCM against the squarer's mismatch current | the search deck holds INT high, so the reset is open, as in the squarer noise analysis |
 | benches | every receiver bench stopped in a clean-clone run with "no such plot named noise2" | the search deck, changed to parse once, read its second noise analysis from the plot name it had in a run outside signoff; in signoff's run ngspice numbered that plot noise1 | the deck is parsed again, with the chosen code, before the second noise analysis |
+| benches | in a clone whose path had a capital letter the logic did not load, DET stayed low and the false-detection rows passed with zero counts | ngspice lowercases the co-simulation's path | the runner copies the compiled logic into the run folder and runs ngspice there, moipul_rx loads it by a relative name, and the runner refuses a log with "Unable to open input file" or "mismatched XSPICE/co-simulator" |
+| benches | a deck whose logic was missing sometimes hung with no CPU time | ngspice's co-simulation thread waits once Icarus has failed to load | the runner checks that the logic is built before it writes the deck; its test bounds that run with a time-out |
+| benches | after CLK moved by half a period the noise-free deck's 7 ns echo integral came out 40% low | 1 ns steps over the 4 GHz tone in a deck without a noise grid | a 100 ps cap in decks without noise, and a breakpoint grid over the power-up deck's frames |
+| benches | scratch runs of copied decks read the no-echo AMP_OUT 64 mV off the sign-off's | they ran without signoff's ngspice start-up file (`ngbehavior=hsa`) | scratch runs are not used for figures |
+| logic bench | the model missed the 3 ns echoes in the logic bench while the model bench matched the transistors | the bench's 1 ps time precision rounded its 2.5 ps carrier steps to 3 ps, so its echo ran at about 3.3 GHz, off the tank | 1 fs precision, as in the model |
 
 ## Crossed corners
 
