@@ -7,9 +7,9 @@
 # 5% derate, and the worst slack over both is the figure. The platform has
 # one set of extraction rules, so both corners read the same parasitics.
 
-# The SDC budgets COMP from the frames bench's printed COMP rise at every
-# corner: the slowest, about 10.0 ns after transmit, is 5.0 ns after the CLK
-# edge at 5 ns, and 1 ns of margin makes the 6.0 ns maximum input delay.
+# The SDC budgets COMP from the COMP rise that the receiver benches print at
+# every corner: the slowest, 10.7 ns after transmit, is 5.7 ns after the CLK
+# edge at 5 ns, and 1 ns of margin makes the 6.7 ns maximum input delay.
 
 set stages {synth floorplan place cts route finish}
 set result_folder results/sky130hd/moipul_logic/base
