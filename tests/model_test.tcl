@@ -6,32 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/model/records.tcl
 source $root/benches/model.tcl
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass: $name"
-    } else {
-        incr ::failed
-        puts "FAIL: $name"
-    }
-}
-
-# The script must fail with a message that matches the pattern.
-proc refuses {name pattern script} {
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr ::passed
-        puts "pass: $name"
-    } elseif {[info exists message]} {
-        incr ::failed
-        puts "FAIL: $name (said: $message)"
-    } else {
-        incr ::failed
-        puts "FAIL: $name"
-    }
-}
+source $root/tests/harness.tcl
 
 proc relative {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance*abs($expected)}]
@@ -241,5 +216,4 @@ unset -nocomplain ::env(SIGNOFF_HEADER)
 refuses "a run without a header fails" "*SIGNOFF_HEADER is not set" {main}
 array set ::env $saved
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -4,36 +4,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/benches/receiver.tcl
 
-set passed 0
-set failed 0
+source $root/tests/harness.tcl
 
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-        puts "pass: $name"
-    } else {
-        incr ::failed
-        puts "FAIL: $name"
-    }
-}
-
-# The script must fail with a message that matches the pattern.
-proc refuses {name pattern script} {
-    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
-        incr ::passed
-        puts "pass: $name"
-    } elseif {[info exists message]} {
-        incr ::failed
-        puts "FAIL: $name (said: $message)"
-    } else {
-        incr ::failed
-        puts "FAIL: $name"
-    }
-}
-
-proc near {a b tolerance} {
-    return [expr {abs($a - $b) <= $tolerance}]
-}
 
 # Build a frame line as the measuring script prints it
 proc frame_line {k det amp vth start mid hold late cm {rise -1}} {
@@ -367,5 +339,4 @@ set ::env(SIGNOFF_NETLIST) /nonexistent
 set ::env(SIGNOFF_DIR) /nonexistent
 refuses "an unknown bench fails" "*unknown bench nokit" {main nokit}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
