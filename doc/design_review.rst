@@ -60,8 +60,8 @@ show it stand unmet in the pending list.
      - fatal
      - Weak-inversion squarer at tens of microamps with high-resistance outputs;
        node time constant at least 20 ns and droop at most 15%.
-     - frames prints droop_3ns_pct. The 15% droop budget is not met: 57.2,
-       98.7, -44.1 and 37.1% at tt, ss_hot, ss_cold and ff_cold in the run named
+     - frames prints droop_3ns_pct. The 15% droop budget is not met: 57.3,
+       98.6, -44.4 and 37.1% at tt, ss_hot, ss_cold and ff_cold in the run named
        in the README (open, H2)
    * - D6
      - StrongARM kickback dips VTH and AMP_OUT unequally while the latch decides.
@@ -200,11 +200,12 @@ show it stand unmet in the pending list.
      - Noise only where it reaches the decision, on a grid of 9.73 ps steps while
        an echo is present, 38.92 ps while the LNA is on and 97.3 ps through the
        auto-zero, entered through behavioural pwl() sources that set no
-       breakpoints; decks without noise run at reltol 2e-4 with no grid, and a
-       mismatch sample's noise-free deck stops after the spread frames. The
-       power-up deck, which carries the logic and with it trtol 1, runs at the
-       default reltol, and signoff runs at most six simulations at once: 87.7
-       CPU minutes and 16.0 minutes on 8 cores in the run of commit baa3a61.
+       breakpoints; decks without noise run at reltol 2e-4 with a 100 ps step
+       cap, and a mismatch sample's noise-free deck stops after the spread
+       frames. The power-up deck, which carries the logic and with it trtol 1,
+       runs at the default reltol, and signoff runs at most six simulations at
+       once: 95.4 CPU minutes and 17.7 minutes on 8 cores in the run of commit
+       0c19047, with the model, the logic bench and the flow.
      - the user time of the whole run, recorded in the README
    * - G1
      - Squarer current cannot buy the step-to-noise ratio in moderate inversion,
@@ -310,7 +311,10 @@ show it stand unmet in the pending list.
      - The whole run took 88 to 98 CPU minutes before the model, the logic bench
        and the flow.
      - minor
-     - The new benches are short; the CPU time is recorded.
+     - The new benches are short (model 4.9, flow 2.1 CPU minutes), the trim
+       searches of wake and lna_stab run at 4 GHz alone, and the counting decks
+       keep a 1 ns step cap; 95.4 CPU minutes in the run of commit 0c19047,
+       102.0 in the run before it with a 100 ps cap in every deck.
      - the user time of the whole run, recorded in the README
    * - H11
      - A typical or fast part at 85 C detects 2 of 6 echoes or none, because the

@@ -41,6 +41,9 @@ def plot_map(rows, output):
     for axis in axes[:, 0]:
         axis.set_ylabel("level (dBm)")
     figure.colorbar(image, ax=axes, label="AMP_OUT - VTH (mV); x: no DET")
+    figure.suptitle("Detection map of the real-number model, not of the transistors\n"
+                    "noise-free decisions with the model bench's parameters at each corner (make model-map)",
+                    fontsize=9)
     figure.savefig(output, dpi=80)
 
 
@@ -59,6 +62,8 @@ def plot_yield(rows, output):
     right.set_xlabel("offset current (uA)")
     right.set_ylabel("comparator offset (mV)")
     right.legend()
+    figure.suptitle("Yield of 200 parts, real-number model (not transistors), drawn from the 8 mismatch "
+                    "samples at tt; make model-yield", fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

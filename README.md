@@ -1,6 +1,6 @@
 # Moipul
 
-Moipul is a duty-cycled IR-UWB radar receiver hard macro on SKY130 for a short-range presence sensor. It listens for the echo of a 4 GHz pulse with a 2 ns triangular envelope, sent at 1 MHz PRF, whose envelope starts 3 to 7 ns after transmit. A cascode LNA is switched on at its cascode gates 1 ns before the earliest echo while its bias stays on. A stacked Gilbert squarer multiplies the LNA output by itself and integrates the echo's energy on its own output nodes, a five-transistor amplifier turns the integral into one voltage, and a StrongARM comparator compares it with the threshold pin. Synchronous logic takes the decision after the strobe, pulses DET for the frame and stretches RX_DATA to 16 clock cycles.
+Moipul is a duty-cycled IR-UWB radar receiver hard macro on SKY130 for a short-range presence sensor. It listens for the echo of a 4 GHz pulse with a 2 ns triangular envelope, sent at 1 MHz PRF, whose envelope starts 3 to 7 ns after transmit. A cascode LNA is switched on at its cascode gates 1 ns before the earliest echo while its bias stays on. A stacked Gilbert squarer multiplies the LNA output by itself and integrates the echo's energy on its own output nodes, a five-transistor amplifier turns the integral into one voltage, and a StrongARM comparator compares it with the threshold pin. Synchronous logic takes the decision at the clock edge 6 ns after the strobe, pulses DET for the frame and stretches RX_DATA to 16 clock cycles.
 
 ```
            lumped          rx_core (LNA and correlator, drawn)
@@ -11,13 +11,117 @@ RFIN ─[L1]─ RF_G ─[Cblk]─ lna ─ TANK_P/N ─ correlator ─ CORR_P/N �
 bias_gen (PD) ─ VB_LNA, IB_CORR, IB_AMP, VCM ─> every analog block
 ```
 
-The LNA and the correlator form rx_core, which is drawn in Magic by `layout/rx_core.tcl` and signed off from its extraction. amp5t, strongarm and bias_gen stay schematics. The design notes (`doc/design_notes.md`) give the blocks, the budgets and every design attempt; the review table (`doc/design_review.rst`) lists each review finding with the run that covers it.
+The LNA and the correlator form rx_core, which is drawn in Magic by `layout/rx_core.tcl` and signed off from its extraction. amp5t, strongarm and bias_gen stay schematics. The logic is `rtl/moipul_logic.sv`, and a real-number SystemVerilog model of the whole receiver (`model/`) takes its parameters from block simulations at each corner. The datasheet (Moipul receiver datasheet, in `doc/`) is the user's guide to the macro. The design notes give the blocks, the budgets and every design attempt, and the review table lists each review finding with the run that covers it.
 
 ![rx_core layout](doc/rx_core_layout.png)
 
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| RFIN | in | RF input, 50 ohm, through the lumped gate inductor L1 |
+| PD | in | power-down, high turns every branch off |
+| EN_RX | in | correlator and amp5t on; the correlator auto-zeroes while EN_LNA, INT and STB are low |
+| EN_LNA | in | LNA cascode gates at VDD |
+| INT | in | integration window |
+| STB | in | comparator strobe; the comparator evaluates while it is high |
+| VTH | in | threshold, a per-part trim; 1.06 pF of MIM inside |
+| TRIM0, TRIM1 | in | tank trim code |
+| CLK | in | 100 MHz logic clock, rising 5 ns after transmit |
+| RST_N | in | logic reset, active low |
+| COMP | out | comparator decision (moipul_afe) |
+| DET | out | one-cycle detection pulse for the frame, 15 to 25 ns after transmit |
+| RX_DATA | out | decision stretched to 16 clock cycles |
+| VDD, VSS | supply | 1.71 to 1.89 V |
+
+The lumped inductors are L1 (8 nH) and the centre-tapped tank coil LCT (two 3.7 nH halves, k = 0.6), each with a Q of 10 at 4 GHz, outside the drawn core.
+
+## Frame timing
+
+Frames repeat every 50 ns in the benches and start 5 ns before transmit. Times are from transmit.
+
+| signal | high from | high until |
+|---|---|---|
+| EN_RX | -5 ns | 12 ns |
+| EN_LNA | 2 ns | 9.5 ns |
+| INT | 3 ns | 9 ns |
+| STB | 9 ns | 19 ns |
+| CLK | rising at 5, 15, 25, 35, 45 ns | |
+| COMP | 9.60 to 9.96 ns in the frames bench, 10.66 ns at the latest, for a detection | STB's fall |
+| DET | 15 ns | 25 ns |
+
+The logic registers COMP at the first rising CLK edge at which STB is high after being low, the edge at 15 ns, so COMP has about 5 ns to spare after the latch decides at the slowest corner.
+
+## Getting started
+
+You need the tools of this machine kind on PATH (ngspice, xschem, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with its flow scripts in `$FLOW_HOME`, Yosys, Tcl) with the SKY130 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. `signoff` judges every figure against the specification, and the last line of its run is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Build everything (schematic netlists, the logic, the drawn core) and run the receiver at the typical corner on one echo frame and one frame with no input:
+
+```
+make demo
+```
+
+On this 8-core machine it takes about 85 seconds and ends with these lines:
+
+```
+quick tt: trim_code=3, det_echo=1, det_false=0, correct_frames=2, comp_rise_ns=9.7444
+row function_typical, met on the schematic: 2 frames (at least 2) at tt
+Not a sign-off. Schematic of amp5t, strongarm, bias_gen; runs in build/signoff/moipul.sim.quick/spec
+```
+
+`det_echo=1` is the DET of the echo frame and `det_false=0` the silent frame's. The same demo ran in a clone whose path has capital letters, which the logic's co-simulation once could not load.
+
+Run the tests as CI does (the bench runner's, the logic runner's, the flow report's and the model bench's own tests, then `signoff run` on the drawn core and on the receiver, every row at every corner):
+
+```
+make test
+```
+
+While you design, run one bench at one corner, for example `signoff sim signoff/moipul.toml quick --corner tt`. Note that any corner of a bench with mismatch rows also runs its 8 samples there (`frames` at one corner is nine runs). These make targets run outside CI:
+
+| target | what it does |
+|---|---|
+| `make crossed` | the block benches at crossed corners |
+| `make plots` | the datasheet's plots, from plot decks at tt |
+| `make model-map` | the model's detection map against input level and echo delay at the four corners |
+| `make model-yield` | the model's yield over 200 parts drawn from the 8 mismatch samples' block runs |
+| `make layout-doc` | the layout picture |
+
+## Receiver benches
+
+Each receiver bench (quick, frames, frames45, recovery, powerup) first picks the tank trim code with an AC run and sizes the noise from `.noise`: the input noise at RFIN and the squarer's output current noise across the integrating nodes. For that operating point the search deck ties each current memory's hold node to VCM through 1 Gohm and holds INT high, so that the correlator's reset is open, and the runner refuses any deck whose operating point was not found. ngspice's devices are silent in a transient, so the counting deck adds that noise as seeded samples that behavioural sources interpolate, and every noise figure is an estimate. The frames bench also runs its frames once without noise or logic and prints the budget figures from that run. In a mismatch sample that run stops after the first frame with no input, because only the no-echo spread is read from it there. Each deck trims VTH in a first frame of its own, with no echo and no noise, to the no-echo AMP_OUT at the latch instant (9.9 ns after transmit, where the comparator latches) plus a 0.2 V margin, the same at every corner.
+
+| bench | frames after the threshold frame | prints |
+|---|---|---|
+| quick | -40 dBm echo at 5 ns, no input | DET counts, COMP rise |
+| frames | no input; echoes at 3, 5, 7 ns at 0 and 90 degrees; -20 dBm at 0 and 10 ns | DET counts, COMP rise, steps, droop, spread, hold change, noise at AMP_OUT, step-to-noise ratio |
+| frames45 | -45 dBm echoes at 3, 5, 7 ns, twice each | DET counts, COMP rise |
+| recovery | -20 dBm echo at 5 ns, -40 dBm echo at 5 ns, no input | DET counts, COMP rise |
+| powerup | from a supply ramp, PD released at 200 ns; echo, no input, echo from 1.205 us | DET counts, COMP rise, reference current |
+
+The counting deck reads DET from 15.5 to 24.5 ns after each transmit and COMP's rise after the strobe. `comp_rise_ns` is the latest COMP rise over the frames after the threshold frame, and the flow's constraints take COMP's arrival from it. Decks without noise cap their steps at 100 ps, counting decks at 1 ns, where the noise grid holds the steps while RF is present, and the power-up deck crosses its first microsecond in steps of up to 5 ns with a breakpoint grid over its frames (design notes, "Step cap of the noise-free decks").
+
+The runner copies the compiled logic into each run folder and runs ngspice there, and `spice/moipul_rx.spice` loads it by a relative name, because ngspice lowercases the co-simulation's path. A deck whose logic is not built is never written, and a log in which the co-simulation did not load ("Unable to open input file", "mismatched XSPICE/co-simulator") fails the bench.
+
+## Model, logic bench and flow
+
+`model/moipul_model.sv` is a real-number SystemVerilog model of the receiver with the ports and timing of moipul_rx, and it drives `rtl/moipul_logic.sv` itself. Its guide (`model/`) gives its equations and parameters. The model bench (`benches/model.tcl`) simulates the blocks at each corner through signoff's header and cell netlist, takes every parameter from those runs, runs the transistors and the model on the same frame (a -40 dBm echo at 5 ns, noise-free) and prints the model's error on the integrated correlator output at 9 ns.
+
+| bench | what it runs | prints |
+|---|---|---|
+| model | block runs at the corner, the transistor frame, the model in Icarus | corr_error_pct and every parameter |
+| logic_bench | the self-checking bench around the model (`tests/logic/`): trim, threshold and the receiver's frames, then the logic's edge cases on a second instance | failures |
+| logic_reset | reset from unknown registers with unknown inputs, in Icarus | unknown_outputs |
+| flow | the kit's stock OpenROAD flow on sky130hd (`flow/`), timed at the slow and fast corners with a 5% derate | setup_slack_ns, hold_slack_ns, violations |
+
+A strobe with no rising clock edge inside it is ignored: it gives no DET and leaves RX_DATA's stretch as it was. The logic bench checks this with the other edge cases (COMP high outside the window, back-to-back detections, reset in the middle of a stretch).
+
+The flow's SDC times CLK at 10 ns. STB's input delay follows its rise 4 ns after the CLK edge at 5 ns, and COMP's is the slowest COMP rise of the receiver benches, 5.7 ns after that edge, plus 1 ns of margin. The Liberty views are the kit's ss_100C_1v60 and ff_n40C_1v95, the nearest beyond the specification's corners, and both corners read one set of parasitics, because the platform has one.
+
 ## Results
 
-The figures below come from the clean-clone whole run of commit baa3a61 (the commits after it change documents only): `git clone . /tmp/clean && cd /tmp/clean && time HOME=$(mktemp -d) bash .ci/run`, which ran `signoff run` on both configurations. That clone had no `../shared` beside it, so signoff's lock check was not applicable there; `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The clean-clone run of commit ae1102b, whose design is the same, gave the same figures. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and the circuit fault was caught. Mismatch rows ran 8 fixed seeds at tt.
+The figures below come from the clean-clone whole run of commit 0c19047: a fresh clone of the repository, with an empty HOME, running `bash .ci/run`, which ran the runner and script tests and then `signoff run` on both configurations. The commits after it change documents and plots only. That clone had no `../shared` beside it, so signoff's lock check was not applicable there; `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and all three of its planted faults were caught. Mismatch rows ran 8 fixed seeds at tt.
 
 The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). The auto-zero rows run the correlator's schematic alone, with the drawn core's wiring as its wire-load estimates.
 
@@ -34,103 +138,73 @@ The receiver rows simulate the extracted rx_core with the schematic amp5t, stron
 | function_typical | at least 2 frames | 2 |  |  |  | receiver, extracted core |
 | energy | at most 230 pJ | 221.10 |  |  |  | receiver, extracted core |
 | bias_startup | at least 1 uA | 2.77 | 2.78 | 2.27 | 2.85 | receiver, extracted core |
+| model_agreement | at most 20% | 3.90 | 2.85 | 3.51 | 3.85 | model against the receiver, extracted core |
 | recovery_after_strong_echo | at least 2 frames | 2 | 2 | 2 | 2 | receiver, extracted core |
 | quiet_after_strong_echo | at most 0 frames | 0 | 0 | 0 | 0 | receiver, extracted core |
-| noecho_spread | at most 10 mV | 10.01 | 0.43 | 16.72 | 10.99 | receiver, extracted core |
+| noecho_spread | at most 10 mV | 9.65 | 0.46 | 16.36 | 11.04 | receiver, extracted core |
 | kickback_error | -5 to 5 mV | -0.40 | -3.90 | -1.96 | 3.20 | amp5t, strongarm, bias_gen |
 | auto_zero_step_up | -0.05 to 0.05 uA | 0.991 | 2.151 | 0.854 | 0.405 | correlator schematic |
 | auto_zero_step_down | -0.05 to 0.05 uA | -0.022 | -1.742 | -0.928 | -0.285 | correlator schematic |
 | detect_45dbm | at least 6 frames (stretch) | 6 | 4 | 6 | 6 | receiver, extracted core |
 | powerdown_current | at most 1 uA at 85 C (stretch) | 0.17 | 0.02 | 0.02 | 1.50 | receiver, extracted core |
 
+The detect row is met at ss_hot, but the noise-free deck there puts the 3 ns echoes 106 to 109 mV and the 5 ns echoes 18 to 21 mV under VTH at the latch instant. The comparator's decision weighs AMP_OUT before the hold edge, above the level that the trim reads, so the 6 of 6 at ss_hot rests on that (design review H5, open).
+
 | row, 8 samples at tt | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
 | detect_mismatch | 0 | 0 | 6 | 6 | 0 | 6 | 6 | 6 |
 | no_false_detect_mismatch | 0 | 0 | 3 | 3 | 0 | 3 | 2 | 0 |
-| noecho_spread_mismatch | 3.18 | 3.47 | 5.87 | 1.43 | 27.77 | 8.47 | 12.17 | 2.49 |
+| noecho_spread_mismatch (mV) | 3.21 | 4.21 | 5.90 | 1.32 | 27.57 | 9.09 | 12.04 | 2.51 |
 
-The frames bench prints its budget figures from the noise-free deck and the noise estimate from both decks (noise at AMP_OUT at the latch instant, an estimate from injected noise over nine frames).
+The comparator offset row gave a sigma of 4.81 mV over the 8 samples against 3 mV.
 
-| corner | integral, 5 ns echo (mV) | step, 3 / 5 / 7 ns echo (mV) | droop, 3 ns echo (%) | hold change (mV) | noise at AMP_OUT (mV) | step-to-noise |
-|---|---|---|---|---|---|---|
-| tt | 31.0 | 299.9 / 366.2 / 411.2 | 57.2 | 3.9 | 14.3 | 21.0 |
-| ss_hot | 10.7 | 75.2 / 163.1 / 263.0 | 98.7 | 1.2 | 8.5 | 8.8 |
-| ss_cold | 128.0 | 542.9 / 565.2 / 554.5 | -44.1 | 11.2 | 21.0 | 25.8 |
-| ff_cold | 75.3 | 497.1 / 555.3 / 523.6 | 37.1 | 4.4 | 28.7 | 17.3 |
+| logic row | limit | figure |
+|---|---|---|
+| logic_bench | at most 0 failures | 0 |
+| logic_reset | at most 0 unknown outputs | 0 |
+| flow_setup | at least 0 ns | 2.181 |
+| flow_hold | at least 0 ns | 0.226 |
+| flow_route | at most 0 violations | 0 |
 
-The comparator offset row gave a sigma of 4.81 mV over the 8 samples against 3 mV. Not built yet, and listed in `signoff/pending`: the model and model_agreement, the logic bench, the reset test and the logic's OpenROAD flow, and the planted faults that come with them. The two planted faults of this design (a decimal slip in the comparator's charge-return device, caught by kickback_error, and a decimal slip in the layout's tank load, caught by LVS) were both caught.
+The frames bench prints its budget figures from the noise-free deck and the noise estimate from both decks (noise at AMP_OUT at the latch instant, an estimate from injected noise over nine frames). The 80 mV floor of the weakest step is missed at ss_hot (75.1 mV for the 3 ns echo), and the droop budget of 15% is missed at every corner but ss_cold, where the integral keeps rising after the echo.
+
+| corner | integral, 5 ns echo (mV) | step, 3 / 5 / 7 ns echo (mV) | droop, 3 ns echo (%) | hold change (mV) | noise at AMP_OUT (mV) | step-to-noise | COMP rise (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 30.9 | 298.3 / 365.9 / 425.8 | 57.3 | 3.8 | 14.9 | 20.0 | 9.74 |
+| ss_hot | 10.8 | 75.1 / 162.9 / 262.7 | 98.6 | -1.2 | 8.2 | 9.1 | 9.95 |
+| ss_cold | 128.0 | 541.2 / 563.6 / 552.0 | -44.4 | 11.1 | 20.9 | 25.9 | 9.93 |
+| ff_cold | 75.0 | 497.4 / 554.8 / 588.3 | 37.1 | 3.8 | 10.3 | 48.1 | 9.60 |
+
+The latest COMP rise over all receiver benches was 10.66 ns after transmit (power-up bench at ss_cold), which the flow's SDC takes with 1 ns of margin. The four planted faults were caught: a decimal slip in the comparator's charge-return device (kickback_error), a decimal slip in bias_gen's LNA reference diode that moves the model's LNA gain (function_typical), a stretch counter one cycle short (logic_bench), and a decimal slip in the layout's tank load (LVS, drawn core).
+
+The model's records, run outside CI with the model bench's parameters, are in `doc/`: the detection map against input level and echo delay at each corner, and the yield of 200 parts drawn from the 8 mismatch samples' block runs (54 of 200 pass, every failure a missed echo). Both say what was run and what was left out.
 
 ### CPU time
 
-The whole run took 87.7 CPU minutes (the `user` time of `.ci/run`) and 16.0 minutes on this 8-core machine, with nothing else running, within the project's limit of 100 CPU minutes. Three other clean-clone runs of the same benches on the same day took 86.3 (commit aa44c79), 77.5 (commit 540ba84, which failed only because `signoff/pending` no longer listed detect_mismatch) and 93.7 CPU minutes (commit ae1102b), so the machine moves the total by about 10%. `make test` runs signoff with at most six simulations at once: on this machine eight at once slowed each run by about a quarter (the design notes, "Benches and CPU time"). The previous design's run, at eight at once, took 111 CPU minutes. The table gives the sum of the run times of each bench's runs, several sharing the cores at once.
+The whole run took 95.4 CPU minutes (the `user` time of `.ci/run`) and 17.7 minutes on this 8-core machine, with nothing else running, within the project's limit of 100 CPU minutes. The run of commit e40efa6 before it, with a 100 ps step cap in the counting decks too, took 102.0 CPU minutes, and earlier runs of nearly the same benches moved by about 10% from one run to the next, so the margin is small. `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit 0c19047, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
-| frames | 12 | 54.2 min |
-| frames45 | 4 | 6.7 min |
-| wake | 4 | 4.6 min |
-| powerup | 4 | 3.6 min |
-| recovery | 4 | 4.5 min |
-| pd_leak | 4 | 0.2 min |
-| corr_az | 4 | 2.7 min |
-| quick | 1 | 0.7 min |
-| kickback | 4 | 2.0 min |
-| lna_stab | 4 | 0.8 min |
-| energy | 1 | 0.5 min |
-| lna_ac | 4 | 0.5 min |
+| frames | 12 | 48.7 min |
+| frames45 | 4 | 10.0 min |
+| powerup | 4 | 6.2 min |
+| recovery | 4 | 5.7 min |
+| model | 4 | 4.9 min |
+| wake | 4 | 3.1 min |
+| corr_az | 4 | 3.0 min |
+| kickback | 4 | 2.2 min |
+| flow | 1 | 2.1 min |
+| quick | 1 | 0.9 min |
 | comparator_offset | 8 | 0.8 min |
-| wake, drawn core configuration | 4 | 3.8 min |
+| lna_stab | 4 | 0.8 min |
+| lna_ac | 4 | 0.6 min |
+| energy | 1 | 0.6 min |
+| pd_leak | 4 | 0.2 min |
+| logic_bench | 1 | 0.1 min |
+| logic_reset | 1 | under 0.1 min |
+| wake, drawn core configuration | 4 | 3.0 min |
 
-## Getting started
-
-You need the tools of this machine kind on PATH (ngspice, xschem, Icarus Verilog, Magic, netgen, KLayout, Tcl) with the SKY130 kit under `$PDK_ROOT`, and the project's sign-off command `signoff`. `signoff` judges every figure against the specification; the last line of its run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-
-Build everything (schematic netlists, the logic, the drawn core) and run the receiver at the typical corner on one echo frame and one frame with no input:
-
-```
-make demo
-```
-
-Run the tests as CI does (the bench runner's tests, then `signoff run` on the drawn core and on the receiver, every row at every corner):
-
-```
-make test
-```
-
-While you design, run one bench at one corner, for example `signoff sim signoff/moipul.toml frames --corner tt` (the tt corner of a bench with mismatch rows also runs its 8 samples). `make crossed` runs the block benches at crossed corners outside CI, and `make layout-doc` redraws the layout picture.
-
-## Receiver benches
-
-Each receiver bench (quick, frames, frames45, recovery, powerup) first picks the tank trim code with an AC run and sizes the noise from `.noise`: the input noise at RFIN and the squarer's output current noise across the integrating nodes. For that operating point the search deck ties each current memory's hold node to VCM through 1 Gohm and holds INT high, so that the correlator's reset is open, and the runner refuses any deck whose operating point was not found. ngspice's devices are silent in a transient, so the counting deck adds that noise as seeded samples that behavioural sources interpolate, and every noise figure is an estimate. The frames bench also runs its frames once without noise or logic and prints the budget figures from that run; in a mismatch sample that run stops after the first frame with no input, because only the no-echo spread is read from it there. Each deck trims VTH in a first frame of its own, with no echo and no noise, to the no-echo AMP_OUT at the latch instant (9.9 ns after transmit, where the comparator latches) plus a 0.2 V margin, the same at every corner.
-
-| bench | frames after the threshold frame | prints |
-|---|---|---|
-| quick | -40 dBm echo at 5 ns, no input | DET counts |
-| frames | no input; echoes at 3, 5, 7 ns at 0 and 90 degrees; -20 dBm at 0 and 10 ns | DET counts, steps, droop, spread, hold change, noise at AMP_OUT, step-to-noise ratio |
-| frames45 | -45 dBm echoes at 3, 5, 7 ns, twice each | DET counts |
-| recovery | -20 dBm echo at 5 ns, -40 dBm echo at 5 ns, no input | DET counts |
-| powerup | from a supply ramp, PD released at 200 ns; echo, no input, echo from 1.205 us | DET counts, reference current |
-
-## Ports
-
-| port | direction | function |
-|---|---|---|
-| RFIN | in | RF input, 50 ohm, through the lumped gate inductor L1 |
-| PD | in | power-down, high turns every branch off |
-| EN_RX | in | correlator and amp5t on; the correlator auto-zeroes while EN_LNA, INT and STB are low |
-| EN_LNA | in | LNA cascode gates at VDD |
-| INT | in | integration window |
-| STB | in | comparator strobe; the comparator evaluates while it is high |
-| VTH | in | threshold, a per-part trim; 1.06 pF of MIM inside |
-| TRIM0, TRIM1 | in | tank trim code |
-| CLK | in | 100 MHz logic clock |
-| RST_N | in | logic reset, active low |
-| COMP | out | comparator decision (moipul_afe) |
-| DET | out | one-cycle detection pulse for the frame |
-| RX_DATA | out | decision stretched to 16 clock cycles |
-| VDD, VSS | supply | 1.71 to 1.89 V |
-
-The lumped inductors are L1 (8 nH) and the centre-tapped tank coil LCT (two 3.7 nH halves, k = 0.6), each with a Q of 10 at 4 GHz, outside the drawn core.
+The planted faults rerun their rows: kickback_error at the four corners, function_typical and logic_bench once each, and LVS on the drawn core.
 
 ## Layout of the repository
 
@@ -140,7 +214,9 @@ The lumped inductors are L1 (8 nH) and the centre-tapped tank coil LCT (two 3.7 
 | spice/ | rx_core, moipul_afe, moipul_rx and the lumped inductors |
 | layout/ | the Magic Tcl script that draws rx_core, its guide, and the picture script |
 | rtl/ | moipul_logic.sv and its co-simulation wrapper |
-| benches/ | ngspice decks, the receiver bench runner and the crossed-corner configuration |
+| model/ | the real-number model, its frame testbench, parameter extraction, records and guide |
+| flow/ | the OpenROAD flow script, its configuration and SDC |
+| benches/ | ngspice decks, the receiver bench runner, the model and logic bench runners, and the crossed-corner configuration |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| tests/ | tests of the bench runner and the planted faults |
-| doc/ | design review table, design notes and the layout picture |
+| tests/ | tests of the runners and scripts, the logic's benches (`tests/logic/`), the model's typical parameters (`tests/cases/`) and the planted faults |
+| doc/ | datasheet, design review table, design notes, the model's records, plots and their decks |

@@ -95,7 +95,7 @@ Each frame is timed from the transmit instant. EN_RX rises 5 ns before transmit 
 | INT | 3 ns | 9 ns | integration window |
 | STB | 9 ns | 19 ns | comparator strobe |
 | CLK | 5, 15, 25, 35, 45 ns | 10, 20, 30, 40, 50 ns | free-running 100 MHz |
-| COMP | valid by 10 ns | 19 ns | the StrongARM decides 9.9 to 10.0 ns after transmit at the slow corners |
+| COMP | 9.60 to 9.96 ns | 19 ns | for a detection, in the frames bench; 10.66 ns at the latest over every receiver bench |
 | DET | 15 ns | 25 ns | high only for a frame with an echo |
 | RX_DATA | 15 ns | 175 ns | 16 cycles, for a frame with an echo |
 
@@ -130,7 +130,7 @@ With PD high every branch is off and the LNA's gate is pulled to VSS. After PD f
 
 ## Results
 
-Every figure below comes from one run: the clean-clone whole run of commit baa3a61, `bash .ci/run` in a fresh clone, which runs `signoff run` on `signoff/rx_core.toml` and `signoff/moipul.toml` at the four corners, with 8 fixed mismatch samples at tt. Each cell gives the worst figure of the run and the corner where it occurs, or says that the row is unmet. Three kinds of simulation are reported apart.
+Every figure in the schematic and extracted-core columns comes from one run: the clean-clone whole run of commit 0c19047, `bash .ci/run` in a fresh clone, which runs `signoff run` on `signoff/rx_core.toml` and `signoff/moipul.toml` at the four corners, with 8 fixed mismatch samples at tt. The model column comes from the model's records (detection map and yield, below), made with the model bench's parameters of the same design. Each cell gives the worst figure and the corner where it occurs, or says that the row is unmet. Three kinds of simulation are reported apart.
 
 | column | what is simulated |
 |---|---|
@@ -142,24 +142,32 @@ Every figure below comes from one run: the clean-clone whole run of commit baa3a
 
 | row | requirement | limit | schematic | extracted core | model |
 |---|---|---|---|---|---|
-| lna_wakeup | 4 GHz envelope within 1 dB of its settled value after EN_LNA rises | at most 1.0 ns | not run | 0.94 ns, ss_hot and ss_cold | not built yet |
-| detect | DET on six -40 dBm echo frames at 3, 5 and 7 ns | at least 6 frames | not run | 6 frames at every corner | not built yet |
-| detect_mismatch | as detect, 8 mismatch samples at tt | at least 6 frames | not run | **unmet**, 0 frames on samples 1, 2 and 5 | not built yet |
-| no_false_detect | no DET for -20 dBm at 0 or 10 ns, or for no input | at most 0 frames | not run | 0 frames at every corner | not built yet |
-| no_false_detect_mismatch | as no_false_detect, 8 mismatch samples at tt | at most 0 frames | not run | **unmet**, 3 frames on samples 3, 4 and 6 | not built yet |
-| reject_2g4 | gain at 4 GHz over gain at 2.4 GHz, best code | at least 10 dB | not run | 14.56 dB, ff_cold | not built yet |
-| reject_5g5 | gain at 4 GHz over gain at 5.5 GHz, best code | at least 6 dB | not run | 10.96 dB, ff_cold | not built yet |
-| s11 | input reflection at 4 GHz | at most -6 dB | not run | -12.87 dB, ss_cold | not built yet |
-| energy | analog energy per pulse at 1 MHz PRF, logic excluded, tt | at most 230 pJ | not run | 221.10 pJ, tt | not built yet |
-| ready | DET on both echo frames 1 us after PD falls | at least 2 frames | not run | **unmet**, 0 frames at ss_hot and ss_cold | not built yet |
-| function_typical | one echo frame gives DET and one silent frame none, tt | at least 2 frames | not run | 2 frames, tt | not built yet |
-| lna_stability | decay of the tank's ringing within 2 ns of a current kick | at least 20 dB | not run | 63.62 dB, ss_cold | not built yet |
-| bias_startup | reference current 1 us after PD falls, from a supply ramp | at least 1 uA | not run | 2.27 uA, ss_cold | not built yet |
-| model_agreement | model's integral at 9 ns against the transistors, 5 ns echo | at most 20% | does not apply | does not apply | not built yet |
-| detect_45dbm (stretch) | DET on six -45 dBm echo frames | at least 6 frames | not run | **unmet**, 4 frames, ss_hot | not built yet |
-| powerdown_current (stretch) | supply current with PD high, at 85 C | at most 1 uA | not run | **unmet**, 1.50 uA, ff_cold | not built yet |
+| lna_wakeup | 4 GHz envelope within 1 dB of its settled value after EN_LNA rises | at most 1.0 ns | not run | 0.94 ns, ss_hot and ss_cold | not modelled |
+| detect | DET on six -40 dBm echo frames at 3, 5 and 7 ns | at least 6 frames | not run | 6 frames at every corner (at ss_hot the 3 and 5 ns echoes sit under VTH at the latch instant, and the decision weighs AMP_OUT before the hold edge) | DET at every delay from 3 to 7 ns at tt, ss_cold and ff_cold; **unmet** at ss_hot, where the weakest level detected at every delay is -32.5 dBm |
+| detect_mismatch | as detect, 8 mismatch samples at tt | at least 6 frames | not run | **unmet**, 0 frames on samples 1, 2 and 5 | **unmet**, 146 of 200 drawn parts miss an echo |
+| no_false_detect | no DET for -20 dBm at 0 or 10 ns, or for no input | at most 0 frames | not run | 0 frames at every corner | no DET without input at any corner |
+| no_false_detect_mismatch | as no_false_detect, 8 mismatch samples at tt | at most 0 frames | not run | **unmet**, 3 frames on samples 3, 4 and 6 | none of 200 drawn parts; the model does not hold the StrongARM's failure at a low input level |
+| reject_2g4 | gain at 4 GHz over gain at 2.4 GHz, best code | at least 10 dB | not run | 14.56 dB, ff_cold | not modelled |
+| reject_5g5 | gain at 4 GHz over gain at 5.5 GHz, best code | at least 6 dB | not run | 10.96 dB, ff_cold | not modelled |
+| s11 | input reflection at 4 GHz | at most -6 dB | not run | -12.87 dB, ss_cold | not modelled |
+| energy | analog energy per pulse at 1 MHz PRF, logic excluded, tt | at most 230 pJ | not run | 221.10 pJ, tt | not modelled |
+| ready | DET on both echo frames 1 us after PD falls | at least 2 frames | not run | **unmet**, 0 frames at ss_hot and ss_cold | not modelled |
+| function_typical | one echo frame gives DET and one silent frame none, tt | at least 2 frames | not run | 2 frames, tt | not modelled |
+| lna_stability | decay of the tank's ringing within 2 ns of a current kick | at least 20 dB | not run | 63.62 dB, ss_cold | not modelled |
+| bias_startup | reference current 1 us after PD falls, from a supply ramp | at least 1 uA | not run | 2.27 uA, ss_cold | not modelled |
+| model_agreement | model's integral at 9 ns against the transistors, 5 ns echo | at most 20% | does not apply | 3.90%, tt (model against the extracted core) | the row compares the two |
+| detect_45dbm (stretch) | DET on six -45 dBm echo frames | at least 6 frames | not run | **unmet**, 4 frames, ss_hot | not modelled |
+| powerdown_current (stretch) | supply current with PD high, at 85 C | at most 1 uA | not run | **unmet**, 1.50 uA, ff_cold | not modelled |
 
-The logic's rows are not built yet: the self-checking bench around the model (logic_bench, which also checks the 16-cycle stretch), the reset test in Icarus (logic_reset), and the OpenROAD flow's setup slack, hold slack and routing violations (flow_setup, flow_hold, flow_route).
+The logic's rows come from the same run. They have no process corner: the flow times its own slow and fast corners.
+
+| row | requirement | limit | figure |
+|---|---|---|---|
+| logic_bench | failed checks of the self-checking bench around the model, the 16-cycle stretch included | at most 0 | 0 |
+| logic_reset | output bits unknown after reset, in Icarus | at most 0 | 0 |
+| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 2.181 ns |
+| flow_hold | worst hold slack, the same corners | at least 0 ns | 0.226 ns |
+| flow_route | detailed-routing violations | at most 0 | 0 |
 
 ### Further rows of the design
 
@@ -167,20 +175,28 @@ These project rows hold figures that the design's budgets need. A figure in the 
 
 | row | requirement | limit | schematic | extracted core | model |
 |---|---|---|---|---|---|
-| recovery_after_strong_echo | DET on a -20 dBm echo and on the -40 dBm echo in the next frame | at least 2 frames | not run | 2 frames at every corner | not built yet |
-| quiet_after_strong_echo | no DET in a silent frame after those two | at most 0 frames | not run | 0 frames at every corner | not built yet |
-| noecho_spread | spread of the no-echo AMP_OUT at the latch instant over a run's frames | at most 10 mV | not run | **unmet**, 16.72 mV, ss_cold | not built yet |
-| noecho_spread_mismatch | as noecho_spread, 8 mismatch samples at tt | at most 10 mV | not run | **unmet**, 27.77 mV on sample 5 | not built yet |
-| kickback_error | comparator trip point against the threshold, with amp5t and the 10 kohm VTH source | -5 to 5 mV | -3.90 mV, ss_hot | no drawn block | not built yet |
-| comparator_offset | sigma of the comparator's input offset, 8 samples at tt | at most 3 mV | **unmet**, 4.81 mV | no drawn block | not built yet |
-| auto_zero_step_up | correlator output current left after its offset cancellation, nodes started 0.2 V high | -0.05 to 0.05 uA | **unmet**, 2.151 uA, ss_hot | not run | not built yet |
-| auto_zero_step_down | as auto_zero_step_up, nodes started 0.2 V low | -0.05 to 0.05 uA | **unmet**, -1.742 uA, ss_hot | not run | not built yet |
+| recovery_after_strong_echo | DET on a -20 dBm echo and on the -40 dBm echo in the next frame | at least 2 frames | not run | 2 frames at every corner | not modelled |
+| quiet_after_strong_echo | no DET in a silent frame after those two | at most 0 frames | not run | 0 frames at every corner | not modelled |
+| noecho_spread | spread of the no-echo AMP_OUT at the latch instant over a run's frames | at most 10 mV | not run | **unmet**, 16.36 mV, ss_cold | not modelled |
+| noecho_spread_mismatch | as noecho_spread, 8 mismatch samples at tt | at most 10 mV | not run | **unmet**, 27.57 mV on sample 5 | not modelled |
+| kickback_error | comparator trip point against the threshold, with amp5t and the 10 kohm VTH source | -5 to 5 mV | -3.90 mV, ss_hot | no drawn block | not modelled |
+| comparator_offset | sigma of the comparator's input offset, 8 samples at tt | at most 3 mV | **unmet**, 4.81 mV | no drawn block | not modelled |
+| auto_zero_step_up | correlator output current left after its offset cancellation, nodes started 0.2 V high | -0.05 to 0.05 uA | **unmet**, 2.151 uA, ss_hot | not run | not modelled |
+| auto_zero_step_down | as auto_zero_step_up, nodes started 0.2 V low | -0.05 to 0.05 uA | **unmet**, -1.742 uA, ss_hot | not run | not modelled |
 
 The auto-zero rows simulate the correlator's schematic with the drawn core's wiring as its wire-load estimates.
 
 ### Detection map and yield
 
-The detection map (DET against input level and echo delay) and the yield over mismatch will come from the model's records. The model is not built yet.
+Both come from the model, with the parameters that the model bench takes from block runs at each corner, and not from the transistors. The records give the commands that made them, every cell and every failing part.
+
+![Detection map from the model](model_detection.png)
+
+The detection map gives AMP_OUT - VTH at the latch instant for -55 to -30 dBm and echo delays of 2 to 8 ns at each corner, each cell one noise-free decision (Detection map from the model, in `doc/`). At -40 dBm the model detects at every delay from 3 to 7 ns at tt, ss_cold and ff_cold. At ss_hot the weakest level detected at every delay is -32.5 dBm, which agrees with the transistors' noise-free deck there (the 3 and 5 ns echoes under VTH at the latch instant).
+
+![Yield from the model](model_yield.png)
+
+The yield record draws 200 parts from the spread that the 8 mismatch samples' block runs show at tt, with the decision noise estimate at each decision (Yield of drawn parts from the model, in `doc/`). 54 of the 200 parts pass, and every failing part misses an echo, because the correlator's mismatch moves the no-echo AMP_OUT towards amp5t's rails. One sample's block run failed and is left out of the spread.
 
 ## Plots
 

@@ -1,6 +1,6 @@
 # Moipul design notes
 
-These notes describe the receiver's second design: its blocks, the drawn core, where it stands against the revised budgets of the Moipul receiver architecture (its sections "Budgets", "Revision after the first cut" and "Revision after the drawn core"), every design attempt with the figure it gave, and the design failures met on the way with their cause and fix. Block tables come from the committed block benches run with `signoff sim` at the named corner, on the schematic unless they say otherwise; a figure from a scratch run says so. Figures of the locked rows come from the whole run named in the README.
+These notes describe the receiver's second design: its blocks, the drawn core, where it stands against the revised budgets of the Moipul receiver architecture (its sections "Budgets", "Revision after the first cut" and "Revision after the drawn core"), every design attempt with the figure it gave, and the design failures met on the way with their cause and fix. Block tables come from the committed block benches run with `signoff sim` at the named corner, on the schematic unless they say otherwise; a figure from a scratch run says so. Figures of the locked rows come from the whole run named in the README, the clean-clone run of commit 0c19047.
 
 ## Blocks
 
@@ -200,21 +200,23 @@ The extracted core (377 devices and 1631 capacitors) costs about twice the CPU o
 
 ## Budgets
 
-This design stands against the revised budgets of the receiver architecture as follows. Receiver figures come from the clean-clone run of commit baa3a61 named in the README (the run of ae1102b gave the same) (extracted core); block figures come from the block benches. Where the previous design's run (commit cd66196) differs, its figure is given for comparison.
+This design stands against the revised budgets of the receiver architecture as follows. Receiver figures come from the clean-clone run of commit 0c19047 named in the README (extracted core), block figures from the block benches. Where the earlier run of commit baa3a61 (the same circuits, CLK 5 ns earlier, 1 ns steps in every deck) differs, its figure is given for comparison.
 
 | budget | plan | this design | status |
 |---|---|---|---|
 | LNA gain at the best code, tt / floor | 22 dB / 19 dB, more as the step-to-noise ratio needs | 30.9 dB at tt on the extracted core | met |
 | LNA current | at most 9 mA | 5.5 mA at tt, 8.1 mA at ff_cold (both sides) | met |
-| step-to-noise ratio of the weakest echo | about 10 at every corner | 21.0 at tt, 8.8 at ss_hot, 25.8 at ss_cold, 17.3 at ff_cold (frames, extracted core; 17.6, 8.6, 12.6, 34.6 before) | missed at ss_hot |
+| step-to-noise ratio of the weakest echo | about 10 at every corner | 20.0 at tt, 9.1 at ss_hot, 25.9 at ss_cold, 48.1 at ff_cold (frames, extracted core; 21.0, 8.8, 25.8, 17.3 in the run of baa3a61) | missed at ss_hot |
+| comparator step of the weakest echo, floor | 80 mV | 298, 75.1, 541, 497 mV at tt, ss_hot, ss_cold, ff_cold (the 3 ns echo) | missed at ss_hot |
 | droop of the 3 ns echo | at most 15% | 57% at tt, 99% at ss_hot, -44% at ss_cold, 37% at ff_cold (frames, extracted core) | missed |
-| spread of the no-echo AMP_OUT | at most 10 mV | 10.0, 0.43, 16.7, 11.0 mV at tt, ss_hot, ss_cold, ff_cold, 1.4 to 27.8 mV over mismatch (extracted core; 3 to 56 and 17 to 125 mV before) | met at ss_hot and on 6 of 8 samples |
+| spread of the no-echo AMP_OUT | at most 10 mV | 9.7, 0.46, 16.4, 11.0 mV at tt, ss_hot, ss_cold, ff_cold, 1.3 to 27.6 mV over mismatch (extracted core; 10.0 mV at tt in the run of baa3a61) | met at tt, ss_hot and on 6 of 8 samples |
 | comparator offset sigma | at most 3 mV | 4.8 mV | missed |
 | systematic kickback error | at most 5 mV | -3.9 to +3.2 mV | met |
 | amp5t gain and bandwidth, floor | 18 dB, 1 GHz | 18.6 dB at ff_cold, 1.16 GHz at ss_hot | met |
 | squarer residual after auto-zero | at most 0.05 uA | common mode -1.74 to 2.15 uA (-0.02 uA met at tt, step down), differential -3.4 to 3.4 uA (corr_az, drawn wire loads) | missed |
 | idle current | at most 15 uA | 63.7 uA at tt, about 16 uA of it the common-mode loop, which now runs in idle | missed |
-| energy per pulse | at most 230 pJ | 221.1 pJ at tt (energy bench, extracted core; 187.9 pJ before) | met |
+| energy per pulse | at most 230 pJ | 221.1 pJ at tt (energy bench, extracted core) | met |
+| COMP valid before the CLK edge that takes it | 2 ns to spare at every corner | COMP rises 9.60 to 9.96 ns after transmit in the frames bench, 10.66 ns at the latest (power-up bench, ss_cold), against the edge at 15 ns | met |
 
 Attempts on the receiver's rows on the drawn core, in this design (frames at the four corners, extracted core):
 
@@ -341,7 +343,7 @@ These are the causes behind the pending rows, as far as the runs of this design 
 
 - Auto-zero. The common-mode loop now runs in idle and the nodes no longer collapse at the start of a frame, but three things still set the common mode during the auto-zero (the loop and the two memories), and the loop is still settling when the auto-zero ends (common-mode residual -2.05 to 2.39 uA). RESET still overlaps the end of the auto-zero, so each memory holds roughly its current at VCM; removing the overlap (attempts 2 to 4 of the auto-zero table) made the memories null each node at the voltage where the auto-zero left it, and the mismatch between the squarer halves, over the memory's transconductance, then left -57 to +465 mV of drift by 9 ns over the samples. Nulling the halves to a few mV needs several times the memory's transconductance, or a squarer with far less mismatch, with a common-mode loop and a VCM buffer that can carry it.
 - AMP_OUT's no-echo level over mismatch. The squarer halves' mismatch, which the memories do not null, and amp5t's gain move the no-echo AMP_OUT from 0.18 to 1.79 V over the 8 samples (0.75 V at tt). Near the top, at 1.28 to 1.79 V, the echoes' steps no longer reach VTH (detect_mismatch missed on samples 1, 2 and 5); near the bottom, at 0.18 to 0.25 V, the StrongARM's NMOS input pair cannot decide and every frame gives DET (samples 3 and 4).
-- Decision against the trimmed level. The hold edge at 9.4 ns moves AMP_OUT by about -110 mV at tt and -220 mV at ss_hot while the comparator's preamplifier runs (from 9.1 ns), before its latch (9.6 to 9.8 ns); the trim reads AMP_OUT at 9.9 ns. At ss_hot the power-up bench's silent frame gives DET 140 mV under VTH (ready), and on samples 6 and 7 silent and out-of-window frames give DET with AMP_OUT in range. The hold edge should carry no differential step, or come after the latch.
+- Decision against the trimmed level. The hold edge at 9.4 ns moves AMP_OUT by about -110 mV at tt and -220 mV at ss_hot while the comparator's preamplifier runs (from 9.1 ns), before its latch (9.6 to 9.8 ns); the trim reads AMP_OUT at 9.9 ns. At ss_hot the power-up bench's silent frame gives DET 140 mV under VTH (ready), and on samples 6 and 7 silent and out-of-window frames give DET with AMP_OUT in range. The hold edge should carry no differential step, or come after the latch. The same effect holds detect at ss_hot: in the run of commit 0c19047 the noise-free deck puts the 3 ns echoes 106 to 109 mV and the 5 ns echoes 18 to 21 mV under VTH at the latch instant, yet the counting deck gives COMP in all six echo frames, so the 6 of 6 at ss_hot rests on a level that the trim does not read (design review H5).
 - Squarer headroom. With doubled tails the NMOS cascode runs at 60 mV of drain-source voltage at ss_hot, behind a 0.11 V drop in the output switch, and the 3 ns echo's integral decays (droop 99% at ss_hot in this run). Wider output switches restored the headroom but added wiring and drift (attempt 6 of the receiver table).
 - ready at ss_cold. One microsecond after power-down is released CORR sits at 0.03 to 0.08 V through the frames at ss_cold although the correlator's ladders have settled; the cause is not found.
 - Comparator offset. Sigma 4.8 mV over 8 samples against 3 mV; every larger preamplifier tried cost amp5t bandwidth at ss_hot or kickback error.
