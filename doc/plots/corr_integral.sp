@@ -58,12 +58,13 @@ alterparam int_dc = 0
 reset
 
 * Without noise the transient has no breakpoints in the window, and at the
-* default reltol it steps over the 4 GHz tone.
+* default reltol or with 1 ns steps it steps over the 4 GHz tone, so the
+* deck runs as the frames bench's noise-free deck does.
 option reltol=2e-4
 save v(vdd) v(vth) v(xrx.xafe.amp_out) v(xrx.xafe.corr_p) v(xrx.xafe.corr_n) v(xrx.comp)
 let frames = 5
 let tstop = frames*50n
-tran 10p $&tstop 0 1n
+tran 10p $&tstop 0 100p
 let reached = time[length(time) - 1]
 if reached lt tstop - 1p
   echo "corr_integral: run incomplete"
