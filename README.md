@@ -121,7 +121,7 @@ The flow's SDC times CLK at 10 ns. STB's input delay follows its rise 4 ns after
 
 ## Results
 
-The figures below come from the clean-clone whole run of commit 0c19047: a fresh clone of the repository, with an empty HOME, running `bash .ci/run`, which ran the runner and script tests and then `signoff run` on both configurations. The commits after it change documents, plots and the Tcl tests, which now share one harness; those tests were rerun after that change, and all pass. That clone had no `../shared` beside it, so signoff's lock check was not applicable there; `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and all three of its planted faults were caught. Mismatch rows ran 8 fixed seeds at tt.
+The figures below come from the clean-clone whole run of commit 0c19047: a fresh clone of the repository, with an empty HOME, running `bash .ci/run`, which ran the runner and script tests and then `signoff run` on both configurations. The commits after it change documents, plots and the Tcl tests, which now share one harness. A clean-clone whole run of commit 3da9952, which holds all of them, gave the same figures in every row, with the same verdicts. That clone had no `../shared` beside it, so signoff's lock check was not applicable there; `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and all three of its planted faults were caught. Mismatch rows ran 8 fixed seeds at tt.
 
 The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). The auto-zero rows run the correlator's schematic alone, with the drawn core's wiring as its wire-load estimates.
 
@@ -181,7 +181,7 @@ The model's records, run outside CI with the model bench's parameters, are in `d
 
 ### CPU time
 
-The whole run took 95.4 CPU minutes (the `user` time of `.ci/run`) and 17.7 minutes on this 8-core machine, with nothing else running, within the project's limit of 100 CPU minutes. The run of commit e40efa6 before it, with a 100 ps step cap in the counting decks too, took 102.0 CPU minutes, and earlier runs of nearly the same benches moved by about 10% from one run to the next, so the margin is small. `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit 0c19047, several sharing the cores at once.
+The whole run took 95.4 CPU minutes (the `user` time of `.ci/run`) and 17.7 minutes on this 8-core machine, with nothing else running, within the project's limit of 100 CPU minutes. The run of commit 3da9952, with the same benches and nothing else running, took 117.6 CPU minutes and 22.3 minutes, over the limit: in its first half each frames run took up to twice as long as in the run of 0c19047, and the later runs as long, so the machine itself was slower then. The run of commit e40efa6, with a 100 ps step cap in the counting decks too, took 102.0 CPU minutes. The total moves by 10 to 25% from one run to the next on this machine, so the limit is met with no margin to spare. `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit 0c19047, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
