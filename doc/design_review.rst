@@ -314,7 +314,9 @@ show it stand unmet in the pending list.
      - The new benches are short (model 4.9, flow 2.1 CPU minutes), the trim
        searches of wake and lna_stab run at 4 GHz alone, and the counting decks
        keep a 1 ns step cap; 95.4 CPU minutes in the run of commit 0c19047,
-       102.0 in the run before it with a 100 ps cap in every deck.
+       102.0 in the run before it with a 100 ps cap in every deck, and 117.6
+       in a run of the same benches at commit 3da9952, on a slower machine
+       (over the limit; the margin is open).
      - the user time of the whole run, recorded in the README
    * - H11
      - A typical or fast part at 85 C detects 2 of 6 echoes or none, because the
