@@ -62,7 +62,7 @@ Build everything (schematic netlists, the logic, the drawn core) and run the rec
 make demo
 ```
 
-On this 8-core machine it takes about 85 seconds and ends with these lines:
+On this 8-core machine it takes about 85 seconds. At commit 71c04dd, in a clone whose path has capital letters, it ended with these lines:
 
 ```
 quick tt: trim_code=3, det_echo=1, det_false=0, correct_frames=2, comp_rise_ns=9.7444
@@ -70,7 +70,7 @@ row function_typical, met on the schematic: 2 frames (at least 2) at tt
 Not a sign-off. Schematic of amp5t, strongarm, bias_gen; runs in build/signoff/moipul.sim.quick/spec
 ```
 
-`det_echo=1` is the DET of the echo frame and `det_false=0` the silent frame's. The same demo ran in a clone whose path has capital letters, which the logic's co-simulation once could not load.
+`det_echo=1` is the DET of the echo frame and `det_false=0` the silent frame's. A path with capital letters is the case that the logic's co-simulation once could not load.
 
 Run the tests as CI does (the bench runner's, the logic runner's, the flow report's and the model bench's own tests, then `signoff run` on the drawn core and on the receiver, every row at every corner):
 
@@ -181,7 +181,7 @@ The model's records, run outside CI with the model bench's parameters, are in `d
 
 ### CPU time
 
-The whole run took 95.4 CPU minutes (the `user` time of `.ci/run`) and 17.7 minutes on this 8-core machine, with nothing else running, within the project's limit of 100 CPU minutes. The run of commit 3da9952, with the same benches and nothing else running, took 117.6 CPU minutes and 22.3 minutes, over the limit: in its first half each frames run took up to twice as long as in the run of 0c19047, and the later runs as long, so the machine itself was slower then. The run of commit e40efa6, with a 100 ps step cap in the counting decks too, took 102.0 CPU minutes. The total moves by 10 to 25% from one run to the next on this machine, so the limit was met in one of the two runs of these benches and missed in the other, and it has no margin. `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit 0c19047, several sharing the cores at once.
+The whole run took 95.4 CPU minutes (the `user` time of `.ci/run`) and 17.7 minutes on this 8-core machine, with nothing else running, within the project's limit of 100 CPU minutes. The run of commit 3da9952, with the same benches and nothing else running, took 117.6 CPU minutes and 22.3 minutes, over the limit: in its first half each frames run took up to twice as long as in the run of 0c19047, and the later runs as long, so the machine itself was slower then. The run of commit e40efa6, with a 100 ps step cap in the counting decks too, took 102.0 CPU minutes. The total moves by 10 to 25% from one run to the next on this machine, so the limit was met in one of the two runs of these benches and missed in the other, and it has no margin. `signoff/pending` lists it (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit 0c19047, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
