@@ -1,9 +1,11 @@
 * Frame drive for the receiver benches
 
-* Frames repeat every 50 ns and start 5 ns before transmit. Every control
-* input is a 100 ps edge through 1 kohm, and VTH comes through 10 kohm.
-* The DC values serve the AC and noise runs (ac_op=1: LNA and correlator on);
-* a transient starts from the time-zero values (ac_op=0).
+* Frames repeat every frame_period and start 5 ns before transmit. Every
+* control input is a 100 ps edge through 1 kohm, and VTH comes through
+* 10 kohm. The DC values serve the AC and noise runs (ac_op=1: LNA and
+* correlator on); a transient starts from the time-zero values (ac_op=0).
+* ngspice takes the last .param of a name without a warning, so a deck sets
+* another frame_period after this file; the decks that set none get 50 ns.
 .param frame_period=50n edge=100p int_dc=0 ac_op=0
 
 ven_rx en_rx_src VSS dc {ac_op*vdd} pulse(0 {vdd} {tx0-5n} {edge} {edge} {17n-edge} {frame_period})

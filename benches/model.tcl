@@ -373,11 +373,12 @@ proc frame_deck {root code holds} {
     set frames [list [list echo $::echo_delay 0]]
     set options [bench_options quick]
     set tx0 [dict get $options tx0]
+    set period [dict get $options frame_period]
     set quiet_file $::env(SIGNOFF_DIR)/noise_free.spice
-    write_file $quiet_file [noise_sources $frames $tx0 {rf 0 squarer 0 threshold 0} 1]
+    write_file $quiet_file [noise_sources $frames $tx0 $period {rf 0 squarer 0 threshold 0} 1]
     set parameters [format "trim0_code=%d trim1_code=%d" [expr {$code % 2}] [expr {$code / 2}]]
     set late [expr {$tx0 + $::late_ns*1e-9}]
-    set control [join [list ".control" "option reltol=$::quiet_reltol" [frame_setup $frames $tx0 0] \
+    set control [join [list ".control" "option reltol=$::quiet_reltol" [frame_setup $frames $tx0 $period 0] \
         "save [join [lmap node $holds {string cat v( $node )}] " "]" \
         [read_file $root/benches/frame_measure.control] \
         "* the memories' hold nodes through the window of the frame with no input" \

@@ -8,7 +8,8 @@
 # and the noise estimates and counts DET. Each deck trims the threshold in its
 # own first frame, which has no echo and no noise.
 
-# Frames after the threshold frame, each {kind delay_ns phase_deg}
+# Frames after the threshold frame, each {kind delay_ns phase_deg}. Frames
+# repeat every 50 ns unless bench_options gives the bench another period.
 set frame_lists {
     quick    {{echo 5 0} {none}}
     frames   {{none} {echo 3 0} {strong 0 0} {echo 5 0} {strong 10 0} {echo 7 0}
@@ -16,12 +17,15 @@ set frame_lists {
     frames45 {{weak 3 0} {weak 5 0} {weak 7 0} {weak 3 90} {weak 5 90} {weak 7 90}}
     recovery {{strong 5 0} {echo 5 0} {none}}
     powerup  {{echo 5 0} {none} {echo 5 90}}
+    spaced   {{echo 3 0} {none} {echo 7 0}}
 }
 
 # Source EMF of each kind, twice the matched amplitude (-40, -45 and -20 dBm)
 set emf_volts {echo 6.32e-3 weak 3.56e-3 strong 63.2e-3}
 
-set frame_period 50e-9
+# Frame periods: 50 ns packs the frames close; 1 us is the 1 MHz PRF
+set short_period 50e-9
+set prf_period 1e-6
 
 # Threshold margin over the no-echo AMP_OUT, one value for every corner
 set margin_volts 0.2
@@ -137,7 +141,7 @@ proc is_quiet {frame} {
 }
 
 # Behavioural source of the echo EMF for every frame
-proc echo_source {frames tx0} {
+proc echo_source {frames tx0 period} {
     set terms {}
     set k 0
     foreach frame $frames {
@@ -149,7 +153,7 @@ proc echo_source {frames tx0} {
         if {![dict exists $::emf_volts $kind]} {
             fail "unknown frame kind $kind"
         }
-        set start [expr {$tx0 + $k*$::frame_period + $delay*1e-9}]
+        set start [expr {$tx0 + $k*$period + $delay*1e-9}]
         lappend terms [format "echo_at(%.6g, %g, %.6g)" $start [dict get $::emf_volts $kind] \
             [expr {$phase*acos(-1)/180.0}]]
     }
@@ -287,9 +291,10 @@ proc pwl_source {name nodes points} {
 
 # Seeded noise sources on the frame grid. Frame 0 is the threshold frame and
 # carries none. Each sample sits in its source's window and the last point
-# of every frame is zero, so the sources are silent between frames. With all
-# densities zero the grid still sets the same breakpoints.
-proc noise_sources {frames tx0 densities seed} {
+# of every frame is zero. Between frames a source ramps from that zero to the
+# next frame's first sample, over about 35 ns at 50 ns spacing and 985 ns at
+# 1 us. With all densities zero the grid still sets the same breakpoints.
+proc noise_sources {frames tx0 period densities seed} {
     expr {srand($seed)}
     set rf {}
     set squarer {}
@@ -297,7 +302,7 @@ proc noise_sources {frames tx0 densities seed} {
     set all [linsert $frames 0 {none}]
     for {set k 0} {$k < [llength $all]} {incr k} {
         set frame [lindex $all $k]
-        set tx [expr {$tx0 + $k*$::frame_period}]
+        set tx [expr {$tx0 + $k*$period}]
         set on [expr {$k > 0}]
         set hold [expr {$on*$::hold_ktc_amps*[normal]}]
         set grid [frame_grid $tx $frame]
@@ -338,10 +343,10 @@ proc noise_sources {frames tx0 densities seed} {
 
 # Breakpoints every coarse step over each frame's active part, from EN_RX's
 # rise to its fall, for a deck whose step cap is too long for the frames
-proc step_grid {count tx0} {
+proc step_grid {count tx0 period} {
     set points {}
     for {set k 0} {$k < $count} {incr k} {
-        set tx [expr {$tx0 + $k*$::frame_period}]
+        set tx [expr {$tx0 + $k*$period}]
         for {set offset -5.0} {$offset <= 12.0} {set offset [expr {$offset + $::coarse_step*1e9}]} {
             lappend points [format "%.13g 0" [expr {$tx + [clear_of_edges $offset]*1e-9}]]
         }
@@ -355,7 +360,7 @@ proc step_grid {count tx0} {
 }
 
 # Control lines that describe the frames to the measuring script
-proc frame_setup {frames tx0 noisy} {
+proc frame_setup {frames tx0 period noisy} {
     set expected {0}
     foreach frame $frames {
         lappend expected [expects_det $frame]
@@ -363,6 +368,7 @@ proc frame_setup {frames tx0 noisy} {
     return [join [list \
         "set num_threads=1" \
         [format "let first_tx = %.6g" $tx0] \
+        [format "let frame_period = %.6g" $period] \
         "let frames = [llength $expected]" \
         "compose expects_det values [join $expected " "]" \
         "let counting = $noisy" \
@@ -630,6 +636,7 @@ proc deck_text {root name frames options parameters control logic noise_file {so
     set model [expr {$logic ? "moipul_rx" : "afe_only"}]
     set rx_line [logic_line $root $logic]
     set tx0 [dict get $options tx0]
+    set period [dict get $options frame_period]
     # A drawn rx_core comes extracted in the cell netlist; its schematic
     # level is included only when it does not.
     set core ".include $root/spice/rx_core.spice"
@@ -647,9 +654,10 @@ proc deck_text {root name frames options parameters control logic noise_file {so
         $solver \
         [format ".param tx0=%.6g margin=%g %s" $tx0 $::margin_volts $parameters] \
         ".include $root/benches/frame_drive.spice" \
+        [format ".param frame_period=%.6g" $period] \
         ".include $noise_file" \
         [dict get $options supply] \
-        [echo_source $frames $tx0] \
+        [echo_source $frames $tx0 $period] \
         "xrx RFIN PD EN_LNA EN_RX INT STB VTH TRIM0 TRIM1 CLK RST_N DET RX_DATA VDD VSS $model" \
         $control \
         ".end"]
@@ -693,10 +701,15 @@ proc print_frames {label frames records} {
 }
 
 proc bench_options {bench} {
-    set options [dict create tx0 5e-9 noisy 1 budget 0 uic 0 \
+    set options [dict create tx0 5e-9 frame_period $::short_period noisy 1 budget 0 uic 0 \
         supply "vsupply VDD VSS dc {vdd}\nvpd pd_src VSS dc 0"]
     if {$bench eq "frames"} {
         dict set options budget 1
+    }
+    if {$bench eq "spaced"} {
+        # Every enable is low for 983 ns of each period; the counting
+        # deck's 1 ns step cap applies there.
+        dict set options frame_period $::prf_period
     }
     if {$bench eq "powerup"} {
         # The threshold frame ends 1 us after PD is released at 200 ns.
@@ -721,6 +734,7 @@ proc main {bench} {
     set frames [dict get $::frame_lists $bench]
     set options [bench_options $bench]
     set tx0 [dict get $options tx0]
+    set period [dict get $options frame_period]
     set noisy [dict get $options noisy]
     set seed 1
     if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
@@ -728,9 +742,8 @@ proc main {bench} {
     }
     set count [expr {[llength $frames] + 1}]
     set measure [read_file $root/benches/frame_measure.control]
-    set setup [frame_setup $frames $tx0 0]
     set quiet_file $::env(SIGNOFF_DIR)/noise_free.spice
-    write_file $quiet_file [noise_sources $frames $tx0 {rf 0 squarer 0 threshold 0} $seed]
+    write_file $quiet_file [noise_sources $frames $tx0 $period {rf 0 squarer 0 threshold 0} $seed]
 
     # search deck: trim code and noise densities
     set search [read_file $root/benches/search.control]
@@ -757,7 +770,7 @@ proc main {bench} {
     }
     if {$budget} {
         run_deck budget [deck_text $root $bench $budget_frames $options $parameters \
-            ".control\noption reltol=$::quiet_reltol\n[frame_setup $budget_frames $tx0 0]\n$measure\n.endc" 0 $quiet_file $::transient_solver]
+            ".control\noption reltol=$::quiet_reltol\n[frame_setup $budget_frames $tx0 $period 0]\n$measure\n.endc" 0 $quiet_file $::transient_solver]
     }
 
     # counting deck with the logic
@@ -769,13 +782,13 @@ proc main {bench} {
             [dict get $densities squarer] A/rtHz across CORR, [dict get $densities threshold] V/rtHz at VTH"
     }
     set noise_file $::env(SIGNOFF_DIR)/noise.spice
-    write_file $noise_file [noise_sources $frames $tx0 $densities $seed]
+    write_file $noise_file [noise_sources $frames $tx0 $period $densities $seed]
     # The logic's XSPICE devices hold trtol at 1 in this deck, which follows
     # the tone as closely as reltol 2e-4 does without them: the power-up
     # deck's 5 ns integral moved by 0.9% and took a third less time.
-    set control ".control\n[frame_setup $frames $tx0 1]\n"
+    set control ".control\n[frame_setup $frames $tx0 $period 1]\n"
     if {[dict get $options uic]} {
-        set control "[step_grid $count $tx0]\n$control"
+        set control "[step_grid $count $tx0 $period]\n$control"
         append control "let use_ic = 1\n"
     }
     if {$bench eq "powerup"} {

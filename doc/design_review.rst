@@ -322,14 +322,15 @@ show it stand unmet in the pending list.
      - A typical or fast part at 85 C detects 2 of 6 echoes or none, because the
        integrating nodes leak.
      - fatal
-     - Open: the next design step, with detection rows at 85 C.
-     - none yet
+     - Open: the PMOS stack runs in triode at the hot part's higher IB_CORR;
+       six sizings left the nodes' time constant at 1.5 to 3.6 ns at ff, 85 C.
+     - detect_hot_typical, detect_hot_fast and detect_spaced (pending)
    * - H12
      - The comparator's preamplifier carries state from one frame to the next, so
        the 50 ns benches are optimistic against the 1 us frame spacing.
      - serious
      - Open: the next design step resets the preamplifier between decisions.
-     - none yet
+     - detect_spaced, at 1 us spacing at ss_hot (pending)
    * - J1
      - A correction injected into the output nodes keeps flowing after the hold.
      - fatal

@@ -66,7 +66,7 @@ check "a strong echo at 10 ns expects none" {[expects_det {strong 10 0}] == 0}
 check "a strong echo at 5 ns expects DET" {[expects_det {strong 5 0}] == 1}
 check "no input expects none" {[expects_det {none}] == 0}
 refuses "an unknown kind fails" "*unknown frame kind loud" {expects_det {loud 5 0}}
-set source [echo_source {{none} {echo 3 90}} 5e-9]
+set source [echo_source {{none} {echo 3 90}} 5e-9 [dict get [bench_options quick] frame_period]]
 check "the echo starts 3 ns after its frame's transmit" {[string match "*echo_at(1.08e-07, 0.00632, 1.5708)*" $source]}
 check "a frame with no input adds no term" {[llength [regexp -all -inline {echo_at} $source]] == 1}
 
@@ -107,7 +107,7 @@ check "a late strong echo extends the grid" {[lindex $late end 0] > 12.1e-9 && [
 check "a silent frame has no fine step" {[lsearch -index 1 -real [frame_grid 0 {none}] $fine_step] < 0}
 
 puts "tests: breakpoint grid"
-set grid_text [step_grid 2 5e-9]
+set grid_text [step_grid 2 5e-9 $short_period]
 set grid_times {}
 foreach line [split $grid_text "\n"] {
     if {[regexp {^\+ (\S+) 0$} $line -> time]} {
@@ -132,9 +132,9 @@ check "the grid source carries no signal" {[string match "*rgrid grid VSS 1meg" 
 puts "tests: noise sources"
 set frames {{echo 5 0} {none}}
 set densities {rf 1e-9 squarer 3e-12 threshold 14e-9}
-set first [noise_sources $frames 5e-9 $densities 7]
-check "the same seed gives the same noise" {$first eq [noise_sources $frames 5e-9 $densities 7]}
-check "another seed gives other noise" {$first ne [noise_sources $frames 5e-9 $densities 8]}
+set first [noise_sources $frames 5e-9 $short_period $densities 7]
+check "the same seed gives the same noise" {$first eq [noise_sources $frames 5e-9 $short_period $densities 7]}
+check "another seed gives other noise" {$first ne [noise_sources $frames 5e-9 $short_period $densities 8]}
 # squarer samples of the frames after the threshold frame, from the PWL text
 proc source_values {text name} {
     set start [string first "$name " $text]
@@ -146,7 +146,7 @@ proc source_values {text name} {
     }
     return $values
 }
-set silent [noise_sources $frames 5e-9 {rf 0 squarer 0 threshold 0} 7]
+set silent [noise_sources $frames 5e-9 $short_period {rf 0 squarer 0 threshold 0} 7]
 check "zero densities give silent sources with no breakpoints" {
     [string first "pwl(" $silent] < 0
     && [string first "vrf_noise rf_echo rf_ac dc 0" $silent] >= 0
@@ -154,7 +154,7 @@ check "zero densities give silent sources with no breakpoints" {
     && [string first "isquarer_noise xrx.xafe.corr_p xrx.xafe.corr_n dc 0" $silent] >= 0
 }
 check "one live source keeps its grid beside silent ones" {
-    [string first "brf_noise rf_echo rf_ac v = pwl(time," [noise_sources $frames 5e-9 {rf 1e-9 squarer 0 threshold 0} 7]] >= 0
+    [string first "brf_noise rf_echo rf_ac v = pwl(time," [noise_sources $frames 5e-9 $short_period {rf 1e-9 squarer 0 threshold 0} 7]] >= 0
 }
 set samples [source_values $first bsquarer_noise]
 set threshold_frame [lmap point $samples {expr {[lindex $point 0] < 45e-9 ? [lindex $point 1] : [list]}}]
@@ -327,6 +327,157 @@ file delete [file join $work/Capital_Run $logic_image]
 set ngspice_command {timeout 20 ngspice -b}
 refuses "the same run without the logic fails" "*the logic did not load*" {run_deck probe $probe}
 set ngspice_command {ngspice -b}
+file delete -force $work
+
+puts "tests: frame period"
+set spaced_frames [dict get $frame_lists spaced]
+set spaced_options [bench_options spaced]
+set spaced_tx0 [dict get $spaced_options tx0]
+set spaced_period [dict get $spaced_options frame_period]
+check "the spaced bench runs a 3 ns echo, no input, then a 7 ns echo" {
+    $spaced_frames eq {{echo 3 0} {none} {echo 7 0}}
+}
+check "the spaced bench expects DET on both echoes alone" {
+    [lmap frame $spaced_frames {expects_det $frame}] eq {1 0 1}
+}
+check "the spaced bench's frames are 1 us apart" {$spaced_period == 1e-6}
+set short_benches {quick frames frames45 recovery powerup}
+check "the other benches keep 50 ns" {
+    [lsearch -exact [lmap bench $short_benches {expr {[dict get [bench_options $bench] frame_period] == 50e-9}}] 0] < 0
+}
+check "every bench but spaced is a 50 ns bench" {
+    [lsort [dict keys $frame_lists]] eq [lsort [concat $short_benches spaced]]
+}
+
+# Start of each echo term, in seconds
+proc echo_starts {source} {
+    return [lmap {whole start} [regexp -all -inline {echo_at\(([^,]+),} $source] {set start}]
+}
+# An echo that starts the given delay after the transmit of frame k
+proc echo_lies_at {source tx0 period k delay} {
+    set expected [expr {$tx0 + $k*$period + $delay}]
+    foreach start [echo_starts $source] {
+        if {[near $start $expected 1e-15]} {
+            return 1
+        }
+    }
+    return 0
+}
+set source [echo_source $spaced_frames $spaced_tx0 $spaced_period]
+check "the spaced source has two echoes" {[llength [echo_starts $source]] == 2}
+check "the 3 ns echo lies 3 ns after the first frame's transmit" {
+    [echo_lies_at $source $spaced_tx0 1e-6 1 3e-9]
+}
+check "the 7 ns echo lies 7 ns after the third frame's transmit" {
+    [echo_lies_at $source $spaced_tx0 1e-6 3 7e-9]
+}
+check "the 7 ns echo starts at 3.012 us" {[string match "*echo_at(3.012e-06, 0.00632, 0)*" $source]}
+# the same check must reject a source built wrongly
+check "a 50 ns period misses the 7 ns echo" {
+    ![echo_lies_at [echo_source $spaced_frames $spaced_tx0 50e-9] $spaced_tx0 1e-6 3 7e-9]
+}
+check "swapped echoes miss the 7 ns echo" {
+    ![echo_lies_at [echo_source {{echo 7 0} {none} {echo 3 0}} $spaced_tx0 1e-6] $spaced_tx0 1e-6 3 7e-9]
+}
+
+set setup [frame_setup $spaced_frames $spaced_tx0 $spaced_period 1]
+check "the spaced setup hands the period to the measuring script" {
+    [string first "let frame_period = 1e-06\n" $setup] >= 0
+    && [string first "let frames = 4\n" $setup] >= 0
+    && [string first "compose expects_det values 0 1 0 1\n" $setup] >= 0
+}
+check "a 50 ns setup hands over 50 ns" {
+    [string first "let frame_period = 5e-08\n" [frame_setup [dict get $frame_lists frames] 5e-9 $short_period 1]] >= 0
+}
+
+# tstop and each frame's transmit, evaluated by ngspice from the measuring
+# script's own lines
+set measure_text [read_file $root/benches/frame_measure.control]
+check "the measuring script fixes no period" {[string first "50e-9" $measure_text] < 0}
+set tstop_line [regexp -inline -line {^let tstop = .*$} $measure_text]
+set tx_line [regexp -inline -line {^\s*let tx = .*$} $measure_text]
+check "the measuring script sets tstop and each transmit" {[llength $tstop_line] == 1 && [llength $tx_line] == 1}
+set work [file join [pwd] build test_receiver]
+file mkdir $work
+proc measured_times {work setup frame} {
+    set deck "* Frame time probe\nv1 a 0 1\nr1 a 0 1\n.control\n$setup\nop\n[lindex $::tstop_line 0]\nlet k = $frame\n"
+    append deck "[string trim [lindex $::tx_line 0]]\necho \"times \$&tstop \$&tx\"\n.endc\n.end\n"
+    write_file $work/times.sp $deck
+    set log [exec ngspice -b $work/times.sp 2>@1]
+    if {![regexp -line {^times (\S+) (\S+)$} $log -> tstop tx]} {
+        fail "the time probe printed no times"
+    }
+    return [list $tstop $tx]
+}
+lassign [measured_times $work $setup 3] tstop tx
+check "the spaced run stops after four 1 us frames" {[near $tstop 4e-6 1e-15]}
+check "the third frame after the threshold one transmits at 3.005 us" {[near $tx 3.005e-6 1e-15]}
+lassign [measured_times $work [frame_setup [dict get $frame_lists frames] 5e-9 $short_period 1] 3] tstop tx
+check "the frames run stops after ten 50 ns frames" {[near $tstop 500e-9 1e-15]}
+check "its third frame after the threshold one transmits at 155 ns" {[near $tx 155e-9 1e-15]}
+
+set spaced_noise [noise_sources $spaced_frames $spaced_tx0 $spaced_period {rf 1e-9 squarer 3e-12 threshold 14e-9} 7]
+set samples [source_values $spaced_noise bsquarer_noise]
+set outside {}
+set per_frame {0 0 0 0}
+foreach point $samples {
+    set time [lindex $point 0]
+    set k [expr {int(round(($time - $spaced_tx0)/1e-6))}]
+    set offset [expr {$time - $spaced_tx0 - $k*1e-6}]
+    if {$k < 0 || $k > 3 || $offset < -5.1e-9 || $offset > 12.3e-9} {
+        lappend outside $time
+    } else {
+        lset per_frame $k [expr {[lindex $per_frame $k] + 1}]
+    }
+}
+check "the spaced noise grid lies in the frames, 1 us apart" {[llength $outside] == 0}
+check "every spaced frame has its grid" {[tcl::mathfunc::min {*}$per_frame] > 100}
+set live [lmap point $samples {expr {[lindex $point 0] > 2.9e-6 && [lindex $point 1] != 0 ? 1 : [list]}}]
+check "the last spaced frame carries noise" {[llength [concat {*}$live]] > 0}
+set grid_text [step_grid 4 $spaced_tx0 $spaced_period]
+set grid_times [lmap {whole time} [regexp -all -inline -line {^\+ (\S+) 0$} $grid_text] {set time}]
+check "the step grid starts each frame 1 us after the last" {
+    [llength $grid_times] == 700 && [near [lindex $grid_times 175] 1e-6 2e-12] && [near [lindex $grid_times 525] 3e-6 2e-12]
+}
+
+set ::env(SIGNOFF_DIR) $work
+set ::env(SIGNOFF_HEADER) $work/header.spice
+set ::env(SIGNOFF_NETLIST) $work/cells.spice
+write_file $work/cells.spice ".subckt lna A B\n.ends lna\n"
+proc period_line {deck} {
+    set drive [string first "benches/frame_drive.spice\n" $deck]
+    set line [regexp -inline -line {^\.param frame_period=.*$} $deck]
+    if {[llength $line] != 1 || [string first [lindex $line 0] $deck] < $drive} {
+        return {}
+    }
+    return [lindex $line 0]
+}
+set deck [deck_text $root spaced $spaced_frames $spaced_options "trim0_code=0" "" 0 $work/noise.spice]
+check "the spaced deck sets 1 us after the frame drive" {[period_line $deck] eq ".param frame_period=1e-06"}
+check "the spaced deck carries the 1 us echoes" {[string first [echo_source $spaced_frames $spaced_tx0 1e-6] $deck] >= 0}
+set deck [deck_text $root frames [dict get $frame_lists frames] [bench_options frames] "trim0_code=0" "" 0 $work/noise.spice]
+check "the frames deck sets 50 ns after the frame drive" {[period_line $deck] eq ".param frame_period=5e-08"}
+
+# The last .param of a name wins in ngspice, silently; the frame drive's
+# 50 ns holds only where a deck sets no period after it.
+proc enable_rise {work period_line} {
+    set deck "* Frame drive probe\n.param vdd=1.8 tx0=5n margin=0.2 trim0_code=0 trim1_code=0\n"
+    append deck ".include $::root/benches/frame_drive.spice\n$period_line\n.include $::root/benches/no_noise.spice\n"
+    append deck "becho rf_emf rf_echo v = 0\nrrfin RFIN VSS 50\nramp xrx.xafe.amp_out VSS 1k\n"
+    append deck "rcorr_p xrx.xafe.corr_p VSS 1k\nrcorr_n xrx.xafe.corr_n VSS 1k\n"
+    append deck ".control\nset num_threads=1\ntran 1n 1.1u\nlet second = -1\nmeas tran second when v(en_rx)=0.9 rise=2\n"
+    append deck "echo \"rise \$&second\"\n.endc\n.end\n"
+    write_file $work/drive.sp $deck
+    set log [exec ngspice -b $work/drive.sp 2>@1]
+    if {![regexp -line {^rise (\S+)$} $log -> second]} {
+        fail "the drive probe printed no rise"
+    }
+    return $second
+}
+check "the frame drive repeats every 50 ns by itself" {[near [enable_rise $work ""] 50e-9 0.1e-9]}
+check "a deck's later frame_period moves the second frame to 1 us" {
+    [near [enable_rise $work ".param frame_period=1e-06"] 1e-6 0.1e-9]
+}
 file delete -force $work
 
 puts "tests: runner"

@@ -268,6 +268,7 @@ Attempts on the other missed budgets in this design:
 | correlator | first auto-zero started from 1.39 V | undefined node state at the operating point | idle preset of CORR and the memory gates to VCM |
 | correlator | node time constant 4 to 8 ns | PMOS cascode in triode behind a 0.18 V switch drop | wider PMOS switch, lvt 0.5 um cascode |
 | correlator | AMP_OUT fell about 100 mV while the comparator decided, in echo and no-echo frames alike, so the threshold read at 9.1 ns sat about 130 mV above the no-echo level at the decision and the 7 ns echo was missed at tt | the hold edge came from minimum-size gates, so the PMOS steering pair turned off about 0.4 ns after the NMOS pair, the PMOS half charged both nodes and the CORR common mode rose 0.22 V; amp5t's output follows its input common mode | hold gates widened (NAND 3/0.15 and 2/0.15, inverter 2/4); the common-mode step fell to about 50 mV and the AMP_OUT shift to about 27 mV (scratch runs of the quick deck at tt, not committed) |
+| correlator | echoes missed on typical and fast parts at 85 C, and the 3 ns echo at ss_hot at 1 us frame spacing | IB_CORR rises 27% from tt to ff at 85 C; the PMOS cascode and quad go into triode, and the nodes' time constant falls to 0.65 to 1.9 ns | open: six attempts in section "Integrating nodes on hot parts"; the rows stand in the pending list |
 | correlator | regular pfet at L = 0.5 has a threshold near 1.0 V | model | L = 0.15, or lvt where a longer channel is needed |
 | amp5t | tail crushed, AMP_OUT at 0.48 to 0.7 V | standard-Vt pair and load at VCM = 0.9 V | lvt pair and load; pfet_01v8_lvt has no model at L = 0.3, so L = 0.35 |
 | amp5t | 16.4 dB at ff_cold | short-channel output resistance | L = 0.16 and a 40 times tail |
@@ -337,6 +338,32 @@ Waveforms of corr_az (correlator schematic) and of the frames bench's noise-free
 
 The same sample showed VCM drooping by 0.19 V at the start of the frame, where attempt 3's 6 um reset was still closed from idle while the squarer and the larger memories woke: bias_gen's VCM buffer cannot absorb that current.
 
+## Integrating nodes on hot parts
+
+A typical or fast part at 85 C loses the echo's integral before the decision. The rows detect_hot_typical, detect_hot_fast and detect_spaced show it in the sign-off, and `signoff/pending` holds their figures. The runs below measured the leak directly. A 1 fC differential current pulse (10 uA for 0.1 ns) goes into CORR_P and CORR_N 5 ns after the second frame's transmit, with INT high and no input, and the same run without it is subtracted. The time constant comes from what is left of the difference 0.2 and 3.9 ns after the pulse. These were scratch runs of the receiver without its logic, on the frame drive of the receiver benches, with signoff's corner headers and ngspice start-up setting (`ngbehavior=hsa`); the decks are not committed.
+
+| receiver (time constant in ns) | tt | ss_hot | tt, 1.71 V, 85 C | ff, 1.89 V, 85 C, passives low | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| extracted core, as committed | 3.78 | 1.87 | 1.27 | 0.65 | | |
+| correlator schematic, as committed | 16.7 | 3.17 | 1.80 | 1.19 | 28.7 | 34.9 |
+
+The correlator schematic alone, with an ideal 10 uA on IB_CORR and VCM through 1 kohm, gave 8.8 ns at both hot typical and slow conditions and 10.6 ns at ff, 85 C. The difference is bias_gen's IB_CORR, which rises with temperature: 10.8 uA at tt, 11.7 uA at tt, 1.71 V, 85 C and 13.7 uA at ff, 1.89 V, 85 C. The squarer's tails follow it, and at ff, 85 C the PMOS half then carries 72 uA a side against 52 uA at tt. In that run the PMOS cascode kept 0.115 V of drain-source voltage and the PMOS quad 0.097 V, both in triode, while the PMOS tail kept 0.43 V that it does not need. The common mode also sat 84 mV above VCM. The same kick in that run moved the current of each PMOS steering switch about six times as much as the NMOS one's, so the leak is the PMOS stack.
+
+Attempts on the correlator schematic in the same receiver runs (time constant in ns):
+
+| attempt | change | tt | ss_hot | tt, 1.71 V, 85 C | ff, 1.89 V, 85 C | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|---|
+| 1 | lvt output switches, PMOS 24/0.35 and NMOS 8/0.15 | 27.5 | 7.08 | 3.15 | 1.79 | 34.7 | 25.8 |
+| 2 | 1, and VCP tapped about 100 mV below VBP2 (40 um of ladder below it), so that the PMOS quad gets more drain-source voltage | 19.4 | 9.23 | 3.68 | 2.19 | 33.6 | 19.6 |
+| 3 | 2, and the common-mode loop's fixed share 0.8 um in place of 1.6 um, which brings the common mode within 34 mV of VCM | 21.9 | 10.6 | 4.73 | 2.74 | 41.3 | 14.9 |
+| 4 | 3, and PMOS cascodes 60/0.5 | 19.2 | 11.4 | 5.94 | 3.61 | 41.9 | 14.9 |
+| 5 | 3, and the PMOS ladder diode 1/0.15 at the pair's current density | 16.9 | 7.73 | 3.73 | 2.19 | 35.7 | 14.5 |
+| 6 | the bias of 2 with no output switches and no hold steering, the cascodes' drains on CORR | 7.72 | 2.75 | 3.19 | 1.47 | 10.6 | 6.60 |
+
+None reaches the 20 ns of the architecture at 85 C, so none was drawn. Attempt 4 moved the cascode's source down with its gate, so the quad gained what the cascode lost. Attempt 6 shows that the NMOS output switch, which sits in saturation, works as a second cascode. Removing it costs more output resistance than the headroom gains. The first cut had already tried steering at the cascode gates. Switching those gates took charge from the 10 uA reference (the failures table), and the ladder that sets VCP now has hundreds of kohm behind it.
+
+The mend needs two changes together. The squarer's current must not rise with temperature, or the stack must keep its margins at the current of the hot fast part. The PMOS gate biases must follow the pair's gate-source voltage, so that the tail's spare voltage at ff, 85 C goes to the quad and the cascode. With that headroom the hold can steer at the cascode gates, from a cascode bias of low impedance, and the output switches can go.
+
 ## Open problems
 
 These are the causes behind the pending rows, as far as the runs of this design show them.
@@ -344,7 +371,7 @@ These are the causes behind the pending rows, as far as the runs of this design 
 - Auto-zero. The common-mode loop now runs in idle and the nodes no longer collapse at the start of a frame, but three things still set the common mode during the auto-zero (the loop and the two memories), and the loop is still settling when the auto-zero ends (common-mode residual -2.05 to 2.39 uA). RESET still overlaps the end of the auto-zero, so each memory holds roughly its current at VCM; removing the overlap (attempts 2 to 4 of the auto-zero table) made the memories null each node at the voltage where the auto-zero left it, and the mismatch between the squarer halves, over the memory's transconductance, then left -57 to +465 mV of drift by 9 ns over the samples. Nulling the halves to a few mV needs several times the memory's transconductance, or a squarer with far less mismatch, with a common-mode loop and a VCM buffer that can carry it.
 - AMP_OUT's no-echo level over mismatch. The squarer halves' mismatch, which the memories do not null, and amp5t's gain move the no-echo AMP_OUT from 0.18 to 1.79 V over the 8 samples (0.75 V at tt). Near the top, at 1.28 to 1.79 V, the echoes' steps no longer reach VTH (detect_mismatch missed on samples 1, 2 and 5); near the bottom, at 0.18 to 0.25 V, the StrongARM's NMOS input pair cannot decide and every frame gives DET (samples 3 and 4).
 - Decision against the trimmed level. The hold edge at 9.4 ns moves AMP_OUT by about -110 mV at tt and -220 mV at ss_hot while the comparator's preamplifier runs (from 9.1 ns), before its latch (9.6 to 9.8 ns); the trim reads AMP_OUT at 9.9 ns. At ss_hot the power-up bench's silent frame gives DET 140 mV under VTH (ready), and on samples 6 and 7 silent and out-of-window frames give DET with AMP_OUT in range. The hold edge should carry no differential step, or come after the latch. The same effect holds detect at ss_hot: in the run of commit 0c19047 the noise-free deck puts the 3 ns echoes 106 to 109 mV and the 5 ns echoes 18 to 21 mV under VTH at the latch instant, yet the counting deck gives COMP in all six echo frames, so the 6 of 6 at ss_hot rests on a level that the trim does not read (design review H5).
-- Squarer headroom. With doubled tails the NMOS cascode runs at 60 mV of drain-source voltage at ss_hot, behind a 0.11 V drop in the output switch, and the 3 ns echo's integral decays (droop 99% at ss_hot in this run). Wider output switches restored the headroom but added wiring and drift (attempt 6 of the receiver table).
+- Squarer headroom. With doubled tails the NMOS cascode runs at 60 mV of drain-source voltage at ss_hot, behind a 0.11 V drop in the output switch, and the 3 ns echo's integral decays (droop 99% at ss_hot). Wider output switches restored the headroom but added wiring and drift (attempt 6 of the receiver table). On hot typical and fast parts the PMOS stack runs in triode at the higher IB_CORR, and the integral leaks away within the window (section "Integrating nodes on hot parts").
 - ready at ss_cold. One microsecond after power-down is released CORR sits at 0.03 to 0.08 V through the frames at ss_cold although the correlator's ladders have settled; the cause is not found.
 - Comparator offset. Sigma 4.8 mV over 8 samples against 3 mV; every larger preamplifier tried cost amp5t bandwidth at ss_hot or kickback error.
 - Idle current. 63.7 uA at tt against the 15 uA of the architecture's energy table: IB_CORR takes 10.8 uA, the VB_LNA reference 13.8 uA, the VCM buffer 6.5 uA and the common-mode loop, which now runs in idle, about 16 uA. The energy per pulse, 221.1 pJ, stays under its limit.
