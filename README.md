@@ -38,7 +38,7 @@ The lumped inductors are L1 (8 nH) and the centre-tapped tank coil LCT (two 3.7 
 
 ## Frame timing
 
-Frames repeat every 50 ns in the benches and start 5 ns before transmit. Times are from transmit.
+Frames repeat every 50 ns in the benches, and every 1 us (the 1 MHz PRF) in the spaced bench, and start 5 ns before transmit. Times are from transmit.
 
 | signal | high from | high until |
 |---|---|---|
@@ -90,7 +90,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## Receiver benches
 
-Each receiver bench (quick, frames, frames45, recovery, powerup) first picks the tank trim code with an AC run and sizes the noise from `.noise`: the input noise at RFIN and the squarer's output current noise across the integrating nodes. For that operating point the search deck ties each current memory's hold node to VCM through 1 Gohm and holds INT high, so that the correlator's reset is open, and the runner refuses any deck whose operating point was not found. ngspice's devices are silent in a transient, so the counting deck adds that noise as seeded samples that behavioural sources interpolate, and every noise figure is an estimate. The frames bench also runs its frames once without noise or logic and prints the budget figures from that run. In a mismatch sample that run stops after the first frame with no input, because only the no-echo spread is read from it there. Each deck trims VTH in a first frame of its own, with no echo and no noise, to the no-echo AMP_OUT at the latch instant (9.9 ns after transmit, where the comparator latches) plus a 0.2 V margin, the same at every corner.
+Each receiver bench (quick, frames, frames45, recovery, powerup, spaced) first picks the tank trim code with an AC run and sizes the noise from `.noise`: the input noise at RFIN and the squarer's output current noise across the integrating nodes. For that operating point the search deck ties each current memory's hold node to VCM through 1 Gohm and holds INT high, so that the correlator's reset is open, and the runner refuses any deck whose operating point was not found. ngspice's devices are silent in a transient, so the counting deck adds that noise as seeded samples that behavioural sources interpolate, and every noise figure is an estimate. The frames bench also runs its frames once without noise or logic and prints the budget figures from that run. In a mismatch sample that run stops after the first frame with no input, because only the no-echo spread is read from it there. Each deck trims VTH in a first frame of its own, with no echo and no noise, to the no-echo AMP_OUT at the latch instant (9.9 ns after transmit, where the comparator latches) plus a 0.2 V margin, the same at every corner.
 
 | bench | frames after the threshold frame | prints |
 |---|---|---|
@@ -99,6 +99,7 @@ Each receiver bench (quick, frames, frames45, recovery, powerup) first picks the
 | frames45 | -45 dBm echoes at 3, 5, 7 ns, twice each | DET counts, COMP rise |
 | recovery | -20 dBm echo at 5 ns, -40 dBm echo at 5 ns, no input | DET counts, COMP rise |
 | powerup | from a supply ramp, PD released at 200 ns; echo, no input, echo from 1.205 us | DET counts, COMP rise, reference current |
+| spaced | frames 1 us apart: -40 dBm echo at 3 ns, no input, -40 dBm echo at 7 ns | DET counts, COMP rise |
 
 The counting deck reads DET from 15.5 to 24.5 ns after each transmit and COMP's rise after the strobe. `comp_rise_ns` is the latest COMP rise over the frames after the threshold frame, and the flow's constraints take COMP's arrival from it. Decks without noise cap their steps at 100 ps, counting decks at 1 ns, where the noise grid holds the steps while RF is present, and the power-up deck crosses its first microsecond in steps of up to 5 ns with a breakpoint grid over its frames (design notes, "Step cap of the noise-free decks").
 
@@ -121,7 +122,7 @@ The flow's SDC times CLK at 10 ns. STB's input delay follows its rise 4 ns after
 
 ## Results
 
-The figures below come from the clean-clone whole run of commit 0c19047: a fresh clone of the repository, with an empty HOME, running `bash .ci/run`, which ran the runner and script tests and then `signoff run` on both configurations. The commits after it change documents, plots and the Tcl tests, which now share one harness. A clean-clone whole run of commit 3da9952, which holds all of them, gave the same figures in every row, with the same verdicts. That clone had no `../shared` beside it, so signoff's lock check was not applicable there; `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and all three of its planted faults were caught. Mismatch rows ran 8 fixed seeds at tt.
+The figures below come from the clean-clone whole run of commit f1edf80: a fresh clone of the repository, with an empty HOME, running `bash .ci/run`, which ran the runner and script tests and then `signoff run` on both configurations. It gave the same figure as the earlier runs of commits 0c19047 and 3da9952 in every row that those runs had. That clone had no `../shared` beside it, so signoff's lock check was not applicable there. `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and all three of its planted faults were caught. Mismatch rows ran 8 fixed seeds at tt.
 
 The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). The auto-zero rows run the correlator's schematic alone, with the drawn core's wiring as its wire-load estimates.
 
@@ -147,6 +148,18 @@ The receiver rows simulate the extracted rx_core with the schematic amp5t, stron
 | auto_zero_step_down | -0.05 to 0.05 uA | -0.022 | -1.742 | -0.928 | -0.285 | correlator schematic |
 | detect_45dbm | at least 6 frames (stretch) | 6 | 4 | 6 | 6 | receiver, extracted core |
 | powerdown_current | at most 1 uA at 85 C (stretch) | 0.17 | 0.02 | 0.02 | 1.50 | receiver, extracted core |
+
+Detection fails on hot typical and fast parts and at the real frame spacing. These project rows hold the frames bench at conditions that no locked corner has, and the spaced bench at ss_hot:
+
+| row | limit | condition | figure | simulated with |
+|---|---|---|---|---|
+| detect_hot_typical | at least 6 frames | tt, 1.71 V, 85 C | 2 (the two 7 ns echoes) | receiver, extracted core |
+| no_false_detect_hot_typical | at most 0 frames | tt, 1.71 V, 85 C | 0 | receiver, extracted core |
+| detect_hot_fast | at least 6 frames | ff, 1.89 V, 85 C, passives low | 0 | receiver, extracted core |
+| no_false_detect_hot_fast | at most 0 frames | ff, 1.89 V, 85 C, passives low | 0 | receiver, extracted core |
+| detect_spaced | at least 3 correct frames | ss_hot, frames 1 us apart | 2 (the 3 ns echo missed, AMP_OUT 118 mV under VTH) | receiver, extracted core |
+
+At tt, 1.71 V and 85 C the noise-free deck gives the 3 / 5 / 7 ns echoes steps of 34.5 / 68.2 / 149.6 mV at AMP_OUT and the 3 ns echo a droop of 109%. At ff, 1.89 V and 85 C the steps are 7.9 / 9.8 / 45.7 mV, and every echo frame leaves AMP_OUT 152 to 189 mV under VTH. The integrating nodes leak on hot parts (design notes, "Integrating nodes on hot parts").
 
 The detect row is met at ss_hot, but the noise-free deck there puts the 3 ns echoes 106 to 109 mV and the 5 ns echoes 18 to 21 mV under VTH at the latch instant. The comparator's decision weighs AMP_OUT before the hold edge, above the level that the trim reads, so the 6 of 6 at ss_hot rests on that (design review H5, open).
 
@@ -181,28 +194,27 @@ The model's records, run outside CI with the model bench's parameters, are in `d
 
 ### CPU time
 
-The whole run took 95.4 CPU minutes (the `user` time of `.ci/run`) and 17.7 minutes on this 8-core machine, with nothing else running, within the project's limit of 100 CPU minutes. The run of commit 3da9952, with the same benches and nothing else running, took 117.6 CPU minutes and 22.3 minutes, over the limit: in its first half each frames run took up to twice as long as in the run of 0c19047, and the later runs as long, so the machine itself was slower then. The run of commit e40efa6, with a 100 ps step cap in the counting decks too, took 102.0 CPU minutes. The total moves by 10 to 25% from one run to the next on this machine, so the limit was met in one of the two runs of these benches and missed in the other, and it has no margin. `signoff/pending` lists it (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit 0c19047, several sharing the cores at once.
+The whole run of commit f1edf80 took 148.1 CPU minutes (the `user` time of `.ci/run`) and 31.0 minutes on this 8-core machine, with nothing else running, over the project's limit of 100 CPU minutes. The same benches without the hot and spaced runs took 95.4 CPU minutes in the run of commit 0c19047 and 117.6 in the run of commit 3da9952. In this run every bench took longer than in the run of 0c19047, the unchanged ones included (wake 5.1 against 3.1 minutes, corr_az 4.1 against 3.0), so the machine was slower again. The two hot frames runs and the spaced run added about 17 of the minutes. `signoff/pending` lists the limit (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit f1edf80, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
-| frames | 12 | 48.7 min |
-| frames45 | 4 | 10.0 min |
-| powerup | 4 | 6.2 min |
-| recovery | 4 | 5.7 min |
-| model | 4 | 4.9 min |
-| wake | 4 | 3.1 min |
-| corr_az | 4 | 3.0 min |
-| kickback | 4 | 2.2 min |
-| flow | 1 | 2.1 min |
-| quick | 1 | 0.9 min |
-| comparator_offset | 8 | 0.8 min |
-| lna_stab | 4 | 0.8 min |
-| lna_ac | 4 | 0.6 min |
-| energy | 1 | 0.6 min |
-| pd_leak | 4 | 0.2 min |
-| logic_bench | 1 | 0.1 min |
-| logic_reset | 1 | under 0.1 min |
-| wake, drawn core configuration | 4 | 3.0 min |
+| frames | 14 | 88.5 min |
+| frames45 | 4 | 11.8 min |
+| recovery | 4 | 8.3 min |
+| powerup | 4 | 7.6 min |
+| model | 4 | 5.3 min |
+| wake | 4 | 5.1 min |
+| spaced | 1 | 4.9 min |
+| corr_az | 4 | 4.1 min |
+| kickback | 4 | 3.5 min |
+| flow | 1 | 2.9 min |
+| quick | 1 | 1.2 min |
+| lna_stab | 4 | 1.1 min |
+| comparator_offset | 8 | 1.1 min |
+| lna_ac | 4 | 0.9 min |
+| energy | 1 | 0.8 min |
+| pd_leak | 4 | 0.3 min |
+| logic_bench, logic_reset | 2 | 0.1 min |
 
 The planted faults rerun their rows: kickback_error at the four corners, function_typical and logic_bench once each, and LVS on the drawn core.
 

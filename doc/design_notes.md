@@ -1,6 +1,6 @@
 # Moipul design notes
 
-These notes describe the receiver's second design: its blocks, the drawn core, where it stands against the revised budgets of the Moipul receiver architecture (its sections "Budgets", "Revision after the first cut" and "Revision after the drawn core"), every design attempt with the figure it gave, and the design failures met on the way with their cause and fix. Block tables come from the committed block benches run with `signoff sim` at the named corner, on the schematic unless they say otherwise; a figure from a scratch run says so. Figures of the locked rows come from the whole run named in the README, the clean-clone run of commit 0c19047.
+These notes describe the receiver's second design: its blocks, the drawn core, where it stands against the revised budgets of the Moipul receiver architecture (its sections "Budgets", "Revision after the first cut" and "Revision after the drawn core"), every design attempt with the figure it gave, and the design failures met on the way with their cause and fix. Block tables come from the committed block benches run with `signoff sim` at the named corner, on the schematic unless they say otherwise; a figure from a scratch run says so. Figures of the locked rows come from the clean-clone run of commit 0c19047, whose figures the run of commit f1edf80 named in the README repeats in every row.
 
 ## Blocks
 
@@ -200,7 +200,7 @@ The extracted core (377 devices and 1631 capacitors) costs about twice the CPU o
 
 ## Budgets
 
-This design stands against the revised budgets of the receiver architecture as follows. Receiver figures come from the clean-clone run of commit 0c19047 named in the README (extracted core), block figures from the block benches. Where the earlier run of commit baa3a61 (the same circuits, CLK 5 ns earlier, 1 ns steps in every deck) differs, its figure is given for comparison.
+This design stands against the revised budgets of the receiver architecture as follows. Receiver figures come from the clean-clone run of commit 0c19047 (extracted core), which the run of commit f1edf80 named in the README repeats, block figures from the block benches. Where the earlier run of commit baa3a61 (the same circuits, CLK 5 ns earlier, 1 ns steps in every deck) differs, its figure is given for comparison.
 
 | budget | plan | this design | status |
 |---|---|---|---|
@@ -375,4 +375,5 @@ These are the causes behind the pending rows, as far as the runs of this design 
 - ready at ss_cold. One microsecond after power-down is released CORR sits at 0.03 to 0.08 V through the frames at ss_cold although the correlator's ladders have settled; the cause is not found.
 - Comparator offset. Sigma 4.8 mV over 8 samples against 3 mV; every larger preamplifier tried cost amp5t bandwidth at ss_hot or kickback error.
 - Idle current. 63.7 uA at tt against the 15 uA of the architecture's energy table: IB_CORR takes 10.8 uA, the VB_LNA reference 13.8 uA, the VCM buffer 6.5 uA and the common-mode loop, which now runs in idle, about 16 uA. The energy per pulse, 221.1 pJ, stays under its limit.
+- Noise between frames. Each seeded noise source ramps from the zero at the end of a frame to the next frame's first sample across the idle gap, over about 35 ns at 50 ns spacing and 985 ns at 1 us, so some noise current reaches CORR while the idle switches hold it. A zero point just before each frame removes the ramp. In a scratch run of the spaced bench's counting deck at ss_hot, that zero point moved AMP_OUT at the latch instant by at most 12 mV and changed no DET. It is not made here, because it also changes the noise estimates of the 50 ns decks.
 - Stretch rows. detect_45dbm is met at tt, ss_cold and ff_cold and gives 4 of 6 at ss_hot; powerdown_current is 1.50 uA at ff_cold and 85 C against 1 uA.
