@@ -323,7 +323,8 @@ show it stand unmet in the pending list.
        integrating nodes leak.
      - fatal
      - Open: the PMOS stack runs in triode at the hot part's higher IB_CORR;
-       six sizings left the nodes' time constant at 1.5 to 3.6 ns at ff, 85 C.
+       eight attempts reached 20 ns only with 25% less IB_CORR, which upset
+       the common-mode loop or the decision.
      - detect_hot_typical, detect_hot_fast and detect_spaced (pending)
    * - H12
      - The comparator's preamplifier carries state from one frame to the next, so

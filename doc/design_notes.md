@@ -268,7 +268,7 @@ Attempts on the other missed budgets in this design:
 | correlator | first auto-zero started from 1.39 V | undefined node state at the operating point | idle preset of CORR and the memory gates to VCM |
 | correlator | node time constant 4 to 8 ns | PMOS cascode in triode behind a 0.18 V switch drop | wider PMOS switch, lvt 0.5 um cascode |
 | correlator | AMP_OUT fell about 100 mV while the comparator decided, in echo and no-echo frames alike, so the threshold read at 9.1 ns sat about 130 mV above the no-echo level at the decision and the 7 ns echo was missed at tt | the hold edge came from minimum-size gates, so the PMOS steering pair turned off about 0.4 ns after the NMOS pair, the PMOS half charged both nodes and the CORR common mode rose 0.22 V; amp5t's output follows its input common mode | hold gates widened (NAND 3/0.15 and 2/0.15, inverter 2/4); the common-mode step fell to about 50 mV and the AMP_OUT shift to about 27 mV (scratch runs of the quick deck at tt, not committed) |
-| correlator | echoes missed on typical and fast parts at 85 C, and the 3 ns echo at ss_hot at 1 us frame spacing | IB_CORR rises 27% from tt to ff at 85 C; the PMOS cascode and quad go into triode, and the nodes' time constant falls to 0.65 to 1.9 ns | open: six attempts in section "Integrating nodes on hot parts"; the rows stand in the pending list |
+| correlator | echoes missed on typical and fast parts at 85 C, and the 3 ns echo at ss_hot at 1 us frame spacing | IB_CORR rises 27% from tt to ff at 85 C; the PMOS cascode and quad go into triode, and the nodes' time constant falls to 0.65 to 1.9 ns | open: eight attempts in section "Integrating nodes on hot parts"; the rows stand in the pending list |
 | correlator | regular pfet at L = 0.5 has a threshold near 1.0 V | model | L = 0.15, or lvt where a longer channel is needed |
 | amp5t | tail crushed, AMP_OUT at 0.48 to 0.7 V | standard-Vt pair and load at VCM = 0.9 V | lvt pair and load; pfet_01v8_lvt has no model at L = 0.3, so L = 0.35 |
 | amp5t | 16.4 dB at ff_cold | short-channel output resistance | L = 0.16 and a 40 times tail |
@@ -360,9 +360,18 @@ Attempts on the correlator schematic in the same receiver runs (time constant in
 | 5 | 3, and the PMOS ladder diode 1/0.15 at the pair's current density | 16.9 | 7.73 | 3.73 | 2.19 | 35.7 | 14.5 |
 | 6 | the bias of 2 with no output switches and no hold steering, the cascodes' drains on CORR | 7.72 | 2.75 | 3.19 | 1.47 | 10.6 | 6.60 |
 
-None reaches the 20 ns of the architecture at 85 C, so none was drawn. Attempt 4 moved the cascode's source down with its gate, so the quad gained what the cascode lost. Attempt 6 shows that the NMOS output switch, which sits in saturation, works as a second cascode. Removing it costs more output resistance than the headroom gains. The first cut had already tried steering at the cascode gates. Switching those gates took charge from the 10 uA reference (the failures table), and the ladder that sets VCP now has hundreds of kohm behind it.
+The same kick on the correlator schematic alone, with an ideal current on IB_CORR, shows how steeply the leak follows that current. At tt, 1.71 V, 85 C the design as committed gave 8.8 ns at 10 uA, 2.5 ns at 11.7 uA and 0.94 ns at 13.7 uA. Attempt 3 gave 16.7, 5.5 and 1.8 ns. Two more attempts therefore cut IB_CORR from four to three units of bias_gen's mirror, about 25% less current at every corner. They ran in the same scratch receiver runs and then in `signoff sim` on the extracted core, which attempt 8 redrew for its switches (DRC and LVS clean, wake-up 0.93 to 0.94 ns).
 
-The mend needs two changes together. The squarer's current must not rise with temperature, or the stack must keep its margins at the current of the hot fast part. The PMOS gate biases must follow the pair's gate-source voltage, so that the tail's spare voltage at ff, 85 C goes to the quad and the cascode. With that headroom the hold can steer at the cascode gates, from a cascode bias of low impedance, and the output switches can go.
+| attempt | change | time constant, tt / ss_hot / tt hot / ff hot / ss_cold / ff_cold (ns) | receiver runs |
+|---|---|---|---|
+| 7 | IB_CORR three units, correlator as committed | 32.5 / 5.0 / 5.9 / 10.9 / 17.1 / growing | quick at tt 2 of 2. frames at tt, 1.71 V, 85 C: 6 of 6 and no false frame, steps 143 / 182 / 206 mV, droop 59%, but no-echo spread 16.7 mV and four echoes 15 to 55 mV under VTH at the latch instant. spaced at ss_hot 1 of 3 correct frames: the common mode ran to 1.08 V against VCM 0.855 V, and neither echo gave DET |
+| 8 | IB_CORR three units and attempt 1's switches | 35.6 / 19.6 / 16.6 / 21.9 / growing / 28.8 | quick at tt 1 of 2: the frame with no input gave DET with AMP_OUT 189 mV under VTH. spaced at ss_hot 2 of 3 correct frames: both echoes gave DET, and so did the frame with no input |
+
+"Growing" means the difference rose slowly over the 3.7 ns instead of decaying. Attempt 8 is the first that comes near the 20 ns at every hot condition. But the 24/0.35 switches have seven times the old switches' gate area, and so their channel charge, and their hold edge moved AMP_OUT so far that the comparator, which weighs AMP_OUT from the strobe before the hold edge (design review H5), gave DET in frames with no input. Attempt 7 shows the other side: with less squarer current the common-mode loop loses its balance at ss_hot.
+
+None of the eight attempts mends the rows without breaking a row that is met now, so none was kept. Attempt 4 moved the cascode's source down with its gate, so the quad gained what the cascode lost. Attempt 6 shows that the NMOS output switch, which sits in saturation, works as a second cascode. Removing it costs more output resistance than the headroom gains. The first cut had already tried steering at the cascode gates. Switching those gates took charge from the 10 uA reference (the failures table), and the ladder that sets VCP now has hundreds of kohm behind it.
+
+The mend needs these changes together. The squarer's current must not rise with temperature, or the stack must keep its margins at the current of the hot fast part (attempts 7 and 8), with the common-mode loop re-centred for it. The PMOS gate biases must follow the pair's gate-source voltage, so that the tail's spare voltage at ff, 85 C goes to the quad and the cascode. With that headroom the hold can steer at the cascode gates, from a cascode bias of low impedance, and the output switches can go. The decision must also follow the held level, so that the hold edge cannot tip it.
 
 ## Open problems
 
