@@ -122,7 +122,7 @@ The flow's SDC times CLK at 10 ns. STB's input delay follows its rise 4 ns after
 
 ## Results
 
-The figures below come from the clean-clone whole run of commit f1edf80: a fresh clone of the repository, with an empty HOME, running `bash .ci/run`, which ran the runner and script tests and then `signoff run` on both configurations. It gave the same figure as the earlier runs of commits 0c19047 and 3da9952 in every row that those runs had. That clone had no `../shared` beside it, so signoff's lock check was not applicable there. `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and all three of its planted faults were caught. Mismatch rows ran 8 fixed seeds at tt.
+The figures below come from the clean-clone whole run of commit f1edf80: a fresh clone of the repository, with an empty HOME, running `bash .ci/run`, which ran the runner and script tests and then `signoff run` on both configurations. It gave the same figure as the earlier runs of commits 0c19047 and 3da9952 in every row that those runs had. The commits after it change documents and the reasons in `signoff/pending`, and a clean-clone whole run of commit 9433962, which holds them, gave the same figure in every row, with the same verdicts. That clone had no `../shared` beside it, so signoff's lock check was not applicable there. `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and all three of its planted faults were caught. Mismatch rows ran 8 fixed seeds at tt.
 
 The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). The auto-zero rows run the correlator's schematic alone, with the drawn core's wiring as its wire-load estimates.
 
@@ -194,7 +194,7 @@ The model's records, run outside CI with the model bench's parameters, are in `d
 
 ### CPU time
 
-The whole run of commit f1edf80 took 148.1 CPU minutes (the `user` time of `.ci/run`) and 31.0 minutes on this 8-core machine, with nothing else running, over the project's limit of 100 CPU minutes. The same benches without the hot and spaced runs took 95.4 CPU minutes in the run of commit 0c19047 and 117.6 in the run of commit 3da9952. In this run every bench took longer than in the run of 0c19047, the unchanged ones included (wake 5.1 against 3.1 minutes, corr_az 4.1 against 3.0), so the machine was slower again. The two hot frames runs and the spaced run added about 17 of the minutes. `signoff/pending` lists the limit (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit f1edf80, several sharing the cores at once.
+The whole run of commit f1edf80 took 148.1 CPU minutes (the `user` time of `.ci/run`) and 31.0 minutes on this 8-core machine, with nothing else running, over the project's limit of 100 CPU minutes. The run of commit 9433962, with the same benches, took 138.4 CPU minutes and 29.3 minutes. The same benches without the hot and spaced runs took 95.4 CPU minutes in the run of commit 0c19047 and 117.6 in the run of commit 3da9952. In this run every bench took longer than in the run of 0c19047, the unchanged ones included (wake 5.1 against 3.1 minutes, corr_az 4.1 against 3.0), so the machine was slower again. The two hot frames runs and the spaced run added about 17 of the minutes. `signoff/pending` lists the limit (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit f1edf80, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
