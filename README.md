@@ -159,7 +159,7 @@ Detection fails on hot typical and fast parts and at the real frame spacing. The
 | no_false_detect_hot_fast | at most 0 frames | ff, 1.89 V, 85 C, passives low | 0 | receiver, extracted core |
 | detect_spaced | at least 3 correct frames | ss_hot, frames 1 us apart | 2 (the 3 ns echo missed, AMP_OUT 118 mV under VTH) | receiver, extracted core |
 
-At tt, 1.71 V and 85 C the noise-free deck gives the 3 / 5 / 7 ns echoes steps of 34.5 / 68.2 / 149.6 mV at AMP_OUT and the 3 ns echo a droop of 109%. At ff, 1.89 V and 85 C the steps are 7.9 / 9.8 / 45.7 mV, and every echo frame leaves AMP_OUT 152 to 189 mV under VTH. The integrating nodes leak on hot parts (design notes, "Integrating nodes on hot parts").
+At tt, 1.71 V and 85 C the noise-free deck gives the 3 / 5 / 7 ns echoes steps of 34.5 / 68.2 / 149.6 mV at AMP_OUT and the 3 ns echo a droop of 109%. At ff, 1.89 V and 85 C the steps are 7.9 / 9.8 / 45.7 mV, and every echo frame leaves AMP_OUT 152 to 188 mV under VTH. The integrating nodes leak on hot parts (design notes, "Integrating nodes on hot parts").
 
 The detect row is met at ss_hot, but the noise-free deck there puts the 3 ns echoes 106 to 109 mV and the 5 ns echoes 18 to 21 mV under VTH at the latch instant. The comparator's decision weighs AMP_OUT before the hold edge, above the level that the trim reads, so the 6 of 6 at ss_hot rests on that (design review H5, open).
 
@@ -194,7 +194,7 @@ The model's records, run outside CI with the model bench's parameters, are in `d
 
 ### CPU time
 
-The whole run of commit f1edf80 took 148.1 CPU minutes (the `user` time of `.ci/run`) and 31.0 minutes on this 8-core machine, with nothing else running, over the project's limit of 100 CPU minutes. The run of commit 9433962, with the same benches, took 138.4 CPU minutes and 29.3 minutes. The same benches without the hot and spaced runs took 95.4 CPU minutes in the run of commit 0c19047 and 117.6 in the run of commit 3da9952. In this run every bench took longer than in the run of 0c19047, the unchanged ones included (wake 5.1 against 3.1 minutes, corr_az 4.1 against 3.0), so the machine was slower again. The two hot frames runs and the spaced run added about 17 of the minutes. `signoff/pending` lists the limit (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit f1edf80, several sharing the cores at once.
+The whole run of commit f1edf80 took 148.1 CPU minutes (the `user` time of `.ci/run`) and 31.0 minutes on this 8-core machine, with nothing else running, over the project's limit of 100 CPU minutes. The run of commit 9433962, with the same benches, took 138.4 CPU minutes and 29.3 minutes. The same benches without the hot and spaced runs took 95.4 CPU minutes in the run of commit 0c19047 and 117.6 in the run of commit 3da9952. In the run of f1edf80 every bench took longer than in the run of 0c19047, the unchanged ones included (wake 5.1 against 3.1 minutes, corr_az 4.1 against 3.0), so the machine was slower again. The two hot frames runs and the spaced run added about 17 of the minutes. `signoff/pending` lists the limit (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit f1edf80, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
@@ -215,6 +215,7 @@ The whole run of commit f1edf80 took 148.1 CPU minutes (the `user` time of `.ci/
 | energy | 1 | 0.8 min |
 | pd_leak | 4 | 0.3 min |
 | logic_bench, logic_reset | 2 | 0.1 min |
+| wake, drawn core configuration | 4 | 4.4 min |
 
 The planted faults rerun their rows: kickback_error at the four corners, function_typical and logic_bench once each, and LVS on the drawn core.
 

@@ -347,7 +347,7 @@ A typical or fast part at 85 C loses the echo's integral before the decision. Th
 | extracted core, as committed | 3.78 | 1.87 | 1.27 | 0.65 | | |
 | correlator schematic, as committed | 16.7 | 3.17 | 1.80 | 1.19 | 28.7 | 34.9 |
 
-The correlator schematic alone, with an ideal 10 uA on IB_CORR and VCM through 1 kohm, gave 8.8 ns at both hot typical and slow conditions and 10.6 ns at ff, 85 C. The difference is bias_gen's IB_CORR, which rises with temperature: 10.8 uA at tt, 11.7 uA at tt, 1.71 V, 85 C and 13.7 uA at ff, 1.89 V, 85 C. The squarer's tails follow it, and at ff, 85 C the PMOS half then carries 72 uA a side against 52 uA at tt. In that run the PMOS cascode kept 0.115 V of drain-source voltage and the PMOS quad 0.097 V, both in triode, while the PMOS tail kept 0.43 V that it does not need. The common mode also sat 84 mV above VCM. The same kick in that run moved the current of each PMOS steering switch about six times as much as the NMOS one's, so the leak is the PMOS stack.
+The correlator schematic alone, with an ideal 10 uA on IB_CORR and VCM through 1 kohm, gave 8.8 ns at both hot typical and slow conditions and 10.6 ns at ff, 85 C. The difference is bias_gen's IB_CORR, which rises with temperature: 10.8 uA at tt, 11.7 uA at tt, 1.71 V, 85 C and 13.7 uA at ff, 1.89 V, 85 C. The squarer's tails follow it, and at ff, 85 C the PMOS half then carries 72 uA a side against 52 uA at tt. In the receiver run at ff, 85 C with the correlator schematic, the PMOS cascode kept 0.115 V of drain-source voltage and the PMOS quad 0.097 V, both in triode, while the PMOS tail kept 0.43 V that it does not need. The common mode also sat 84 mV above VCM. The kick in that receiver run moved the current of each PMOS steering switch about six times as much as the NMOS one's, so the leak is the PMOS stack.
 
 Attempts on the correlator schematic in the same receiver runs (time constant in ns):
 
