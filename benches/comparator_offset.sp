@@ -43,7 +43,7 @@ set half_v = "$&supply/2"
 destroy all
 alterparam strobe=1
 
-* bisection of VTH around AMP_OUT, COMP read 2.5 ns after the strobe
+* bisection of VTH around AMP_OUT, COMP read 4 ns after the strobe
 set low = "-0.05"
 set high = "0.05"
 repeat 14
@@ -51,10 +51,10 @@ repeat 14
   set try = "$&mid"
   alterparam vth = $try
   reset
-  tran 5p 5n
+  tran 5p 6.5n
   let decision = -1
-  meas tran decision find v(comp) at=4.5n
-  let finished = time[length(time) - 1] ge 4.99n
+  meas tran decision find v(comp) at=6n
+  let finished = time[length(time) - 1] ge 6.49n
   if finished = 0
     echo run at vth $try stopped early
     set fail = 1
@@ -83,10 +83,10 @@ foreach side 1 -1
   set try = "$&over"
   alterparam vth = $try
   reset
-  tran 5p 5n
+  tran 5p 7n
   let half = $half_v
   let late = -1
-  meas tran late find v(comp) at=4.9n
+  meas tran late find v(comp) at=6.9n
   if $side gt 0
     let t_strobe = 0
     let t_comp = 0

@@ -31,10 +31,10 @@ rpd pd_src PD 1k
 * Threshold trim: an ideal bench track-and-hold follows AMP_OUT until the
 * latch instant of the first frame, which has no echo and no noise, and VTH
 * is that level plus the margin from then on, through 10 kohm. The StrongARM
-* latches 0.5 to 0.8 ns after STB, after the correlator's hold edge has
-* moved AMP_OUT, so the trim reads AMP_OUT there, as a trim by the
+* latches 1.2 to 2.4 ns after STB, after AMP_OUT has settled from the
+* correlator's hold edge, so the trim reads AMP_OUT there, as a trim by the
 * comparator itself would.
-.param latch_at={tx0+9.9n}
+.param latch_at={tx0+11n}
 btrack VSS vth_hold i = 1e-2*(v(xrx.xafe.amp_out) - v(vth_hold))*(1 - u(time - latch_at))
 chold vth_hold VSS 1p
 bvth vth_src VSS v = v(vth_hold) + margin + v(vth_noise)

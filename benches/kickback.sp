@@ -76,7 +76,8 @@ echo static level $static V
 destroy all
 
 * bisection of VTH around the static level
-* COMP is read 0.9 ns after the strobe starts to rise.
+* COMP is read 3.4 ns after the strobe starts to rise, past the latch at
+* every corner.
 set low = "-0.1"
 set high = "0.1"
 alterparam strobe=1
@@ -85,12 +86,12 @@ repeat 14
   set try = "$&mid"
   alterparam vth = $try
   reset
-  tran 5p 16n
+  tran 5p 18.5n
   let decision = -1
-  meas tran decision find v(comp) at=14.9n
+  meas tran decision find v(comp) at=17.4n
   let supply = 0
-  meas tran supply find v(vdd) at=14.9n
-  let finished = time[length(time) - 1] ge 15.99n
+  meas tran supply find v(vdd) at=17.4n
+  let finished = time[length(time) - 1] ge 18.49n
   if finished = 0
     echo run at vth $try stopped early
     set fail = 1

@@ -25,7 +25,7 @@ set load_ohms 2e3
 
 # Reading of the hold step, after the hold edge of the frame with no input,
 # at the latch instant where the frame records read AMP_OUT
-set late_ns 9.9
+set late_ns 11.0
 
 # Reading of the memories' hold nodes, once they hold, in the same frame
 set hold_read_ns 6.0
@@ -309,14 +309,14 @@ set high = "0.05"
 repeat 12
   let middle = ($low + $high)/2 + $level_v
   alter vvth dc = $&middle
-  tran 5p 2.5n
+  tran 5p 4.5n
   let reached = time[length(time) - 1]
-  if reached lt 2.5n - 1e-12
+  if reached lt 4.5n - 1e-12
     echo "comparator: run at vth $&middle incomplete"
     quit 1
   end
   let decision = -1
-  meas tran decision find v(comp) at=2.4n
+  meas tran decision find v(comp) at=4.4n
   if decision lt -0.5
     echo "comparator: no decision at vth $&middle"
     quit 1
@@ -340,7 +340,7 @@ echo "result offset $&offset"
 
 let over = $level_v + trip - 0.002
 alter vvth dc = $&over
-tran 5p 2.5n
+tran 5p 4.5n
 let t_strobe = -1
 let t_comp = -1
 meas tran t_strobe when v(stb)=$half_v rise=1

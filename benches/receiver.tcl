@@ -18,6 +18,7 @@ set frame_lists {
     recovery {{strong 5 0} {echo 5 0} {none}}
     powerup  {{echo 5 0} {none} {echo 5 90}}
     spaced   {{echo 3 0} {none} {echo 7 0}}
+    overload {{strong 5 0} {none} {strong 0 0} {strong 10 0} {none}}
 }
 
 # Source EMF of each kind, twice the matched amplitude (-40, -45 and -20 dBm)

@@ -71,9 +71,9 @@ module moipul_model_tb;
       begin
         #(tx + 3.0 - $realtime) start_value = dut.corr_diff;
         #6.0 hold_value = dut.corr_diff;
-        #0.9 amp_value = dut.amp_out;
+        #2.0 amp_value = dut.amp_out;
         vth_value = vth;
-        #5.6;
+        #4.5;
         while ($realtime < tx + 24.5) begin
           #0.1 if (det) det_seen = 1'b1;
         end

@@ -341,7 +341,17 @@ check "the spaced bench expects DET on both echoes alone" {
     [lmap frame $spaced_frames {expects_det $frame}] eq {1 0 1}
 }
 check "the spaced bench's frames are 1 us apart" {$spaced_period == 1e-6}
-set short_benches {quick frames frames45 recovery powerup}
+set overload_frames [dict get $frame_lists overload]
+check "the overload bench runs a -20 dBm echo, no input, then -20 dBm at 0 and 10 ns and no input" {
+    $overload_frames eq {{strong 5 0} {none} {strong 0 0} {strong 10 0} {none}}
+}
+check "the overload bench expects DET on the in-window echo alone" {
+    [lmap frame $overload_frames {expects_det $frame}] eq {1 0 0 0 0}
+}
+check "the overload bench's frame with no input follows the -20 dBm echo" {
+    [lindex $overload_frames 1] eq {none}
+}
+set short_benches {quick frames frames45 recovery powerup overload}
 check "the other benches keep 50 ns" {
     [lsearch -exact [lmap bench $short_benches {expr {[dict get [bench_options $bench] frame_period] == 50e-9}}] 0] < 0
 }

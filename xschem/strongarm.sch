@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {StrongARM comparator with preamplifier} -1800 -860 0 0 0.5 0.5 {}
-T {The latch clock lags the preamplifier enable by about 0.3 ns, so AMP_OUT recovers from the preamplifier turn-on charge before the decision.} -1800 -820 0 0 0.25 0.25 {}
-T {MK1 and MK2 return the charge that the preamplifier pair draws at turn-on. Their width was tuned with the kickback bench at all four corners.} -1800 -795 0 0 0.25 0.25 {}
+T {The long-channel strobe input starts the preamplifier 0.9 to 1.8 ns after STB, once AMP_OUT has settled from the correlator's hold edge, and the latch clock lags the preamplifier enable by another 0.3 to 0.6 ns, so AMP_OUT recovers from the preamplifier turn-on charge before the decision.} -1800 -820 0 0 0.25 0.25 {}
+T {MK1 and MK2 return the charge that the preamplifier pair draws at turn-on. Their width was tuned with the kickback bench at all four corners. MR1 and MR2 hold both preamplifier outputs at VDD while the preamplifier is off, so that no decision leaves a state for the next one.} -1800 -795 0 0 0.25 0.25 {}
 N -1680 -200 -1680 -170 {lab=VSS}
 N -1680 -400 -1680 -430 {lab=VDD}
 N -1440 -200 -1440 -170 {lab=VSS}
@@ -109,16 +109,20 @@ N 2010 -370 2010 -230 {lab=COMP}
 N 20 -170 20 -30 {lab=CASCODE_A}
 N 580 -170 580 -30 {lab=CASCODE_T}
 N 2270 -370 2270 -230 {lab=COMP_B}
-C {sky130_fd_pr/nfet_01v8.sym} -1700 -200 0 0 {name=MS1N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N -130 -400 -130 -430 {lab=VDD}
+N -130 -370 10 -370 {lab=PRE_A}
+N 730 -400 730 -430 {lab=VDD}
+N 730 -370 580 -370 {lab=PRE_T}
+C {sky130_fd_pr/nfet_01v8.sym} -1700 -200 0 0 {name=MS1N W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {strobe input, light load on the 1 k source} -1770 -158 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1700 -400 0 0 {name=MS1P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {slow fall, starts the preamp after the hold} -1770 -158 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1700 -400 0 0 {name=MS1P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {strobe input, light load on the 1 k source} -1770 -358 0 0 0.2 0.2 {}
+T {strobe input, quick reset} -1770 -358 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1460 -200 0 0 {name=MS2N W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -417,3 +421,17 @@ C {lab_pin.sym} 1580 50 0 1 {name=l93 lab=SIDE_T}
 C {lab_pin.sym} 20 -170 0 1 {name=l94 lab=CASCODE_A}
 C {lab_pin.sym} 580 -170 0 1 {name=l95 lab=CASCODE_T}
 C {lab_pin.sym} 2270 -230 0 1 {name=l96 lab=COMP_B}
+C {sky130_fd_pr/pfet_01v8.sym} -150 -400 0 0 {name=MR1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {clears the preamp between strobes} -420 -358 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 750 -400 0 1 {name=MR2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {clears the preamp between strobes} 790 -358 0 0 0.2 0.2 {}
+C {lab_pin.sym} -170 -400 0 0 {name=l90 lab=PRE_ON}
+C {lab_pin.sym} -130 -430 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} 770 -400 0 1 {name=l92 lab=PRE_ON}
+C {lab_pin.sym} 730 -430 0 0 {name=l93 lab=VDD}

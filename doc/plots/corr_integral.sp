@@ -86,7 +86,7 @@ while k lt frames
   meas tran start find corr_diff at=$&at
   let at = tx + 9n
   meas tran hold find corr_diff at=$&at
-  let at = tx + 9.9n
+  let at = tx + 11n
   meas tran margin_at_latch find over_vth at=$&at
   if (start lt -999) or (hold lt -999) or (margin_at_latch lt -999)
     echo "corr_integral: frame $&k not measured"
@@ -94,7 +94,7 @@ while k lt frames
   end
   let integral_mv = 1e3*(hold - start)
   let over_mv = 1e3*margin_at_latch
-  echo "frame $&k: integral $&integral_mv mV, AMP_OUT - VTH $&over_mv mV at 9.9 ns"
+  echo "frame $&k: integral $&integral_mv mV, AMP_OUT - VTH $&over_mv mV at 11 ns"
   if k eq 1
     echo "integral_3ns_mv = $&integral_mv"
     echo "over_vth_3ns_mv = $&over_mv"

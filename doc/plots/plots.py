@@ -232,7 +232,7 @@ def plot_wake(build, tree, path):
 FRAME_PERIOD_NS = 50.0
 FIRST_TRANSMIT_NS = 5.0
 FRAMES = ((1, "echo at 3 ns"), (2, "echo at 5 ns"), (3, "echo at 7 ns"), (4, "no echo"))
-LATCH_NS = 9.9
+LATCH_NS = 11.0
 
 
 def frame_slice(table, frame, columns, start_ns=-1.0, stop_ns=14.0):
@@ -266,7 +266,7 @@ def plot_corr(build, tree, path):
                            label=f"AMP_OUT, {label}")
     vth = frame_slice(table, 4, ["v(vth)"])
     decision_axes.plot(vth["since_ns"], vth["v(vth)"], color="C3", linestyle="--",
-                       label=f"VTH, no-echo level + 0.2 V ({figures['vth_v']:.3f} V at 9.9 ns)")
+                       label=f"VTH, no-echo level + 0.2 V ({figures['vth_v']:.3f} V at 11 ns)")
     for axes in (integral_axes, decision_axes):
         axes.axvspan(3.0, 9.0, color="C2", alpha=0.08)
         axes.axvline(LATCH_NS, color="0.4", linestyle=":", linewidth=1)
@@ -277,7 +277,7 @@ def plot_corr(build, tree, path):
     integral_axes.set_ylabel("CORR_P - CORR_N (mV)")
     integral_axes.legend(fontsize=7, loc="upper left")
     decision_axes.set_ylabel("volts")
-    decision_axes.set_xlabel("time from transmit (ns); shaded: INT high; dotted: latch instant, 9.9 ns")
+    decision_axes.set_xlabel("time from transmit (ns); shaded: INT high; dotted: latch instant, 11 ns")
     decision_axes.legend(fontsize=7, loc="upper left", ncol=2)
     finish(figure, bench, tree, path)
 

@@ -14,7 +14,7 @@ module logic_bench;
   localparam real FRAME_NS = 50.0;
   localparam real PERIOD_NS = 10.0;
   localparam real THRESHOLD_MARGIN = 0.2;
-  localparam real LATCH_NS = 9.9;
+  localparam real LATCH_NS = 11.0;
   localparam real VTH_START = 1.8;
 
   // Frame kinds
