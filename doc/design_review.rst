@@ -179,8 +179,8 @@ show it stand unmet in the pending list.
      - The integral moved 8 to 10 mV from 9.0 to 9.3 ns, so the decision was not
        taken on the level the trim read.
      - serious
-     - The latch instant is the comparator's own, 9.9 ns, after the hold edge;
-       the trim reads AMP_OUT there. The hold gate is driven hard enough to fall
+     - The latch instant is the comparator's own, after the hold edge; the trim
+       reads AMP_OUT at 11.0 ns. The hold gate is driven hard enough to fall
        before EN_LNA does, so the squarer no longer integrates the LNA's turn-off.
        AMP_OUT minus VTH at the latch instant is printed for every frame.
      - frames prints hold_change_mv and, for every frame, AMP_OUT minus VTH at the
@@ -277,8 +277,12 @@ show it stand unmet in the pending list.
      - The comparator's preamplifier runs across the hold edge, so the decision
        weighs a level that the trim does not read.
      - serious
-     - Open: the next design step.
-     - ready at ss_hot and no_false_detect_mismatch, unmet and pending
+     - A long-channel strobe input starts the preamplifier after the hold edge
+       has settled, and the latch 1.2 to 2.4 ns after STB. Once decisions
+       followed the held level, detect at ss_hot fell from 6 to 2 of 6, since
+       its echoes' steps sit under the margin there.
+     - ready at ss_hot (met); the overload bench's rows at tt, -20 C, 1.89 V
+       and at ss_hot; detect at ss_hot (pending)
    * - H6
      - ngspice lowercases the co-simulation's path, so in a folder whose path has
        a capital letter the logic did not load, DET stayed low, and the
@@ -330,8 +334,8 @@ show it stand unmet in the pending list.
      - The comparator's preamplifier carries state from one frame to the next, so
        the 50 ns benches are optimistic against the 1 us frame spacing.
      - serious
-     - Open: the next design step resets the preamplifier between decisions.
-     - detect_spaced, at 1 us spacing at ss_hot (pending)
+     - MR1 and MR2 hold the preamplifier's outputs at VDD between strobes.
+     - ready at ss_hot; detect_spaced, at 1 us spacing at ss_hot (pending)
    * - J1
      - A correction injected into the output nodes keeps flowing after the hold.
      - fatal

@@ -47,10 +47,10 @@ Frames repeat every 50 ns in the benches, and every 1 us (the 1 MHz PRF) in the 
 | INT | 3 ns | 9 ns |
 | STB | 9 ns | 19 ns |
 | CLK | rising at 5, 15, 25, 35, 45 ns | |
-| COMP | 9.60 to 9.96 ns in the frames bench, 10.66 ns at the latest, for a detection | STB's fall |
+| COMP | 10.56 to 11.81 ns in the frames bench, 11.89 ns at the latest, for a detection | STB's fall |
 | DET | 15 ns | 25 ns |
 
-The logic registers COMP at the first rising CLK edge at which STB is high after being low, the edge at 15 ns, so COMP has about 5 ns to spare after the latch decides at the slowest corner.
+The logic registers COMP at the first rising CLK edge at which STB is high after being low, the edge at 15 ns, so COMP has about 3 ns to spare after the latch decides at the slowest corner.
 
 ## Getting started
 
@@ -90,7 +90,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## Receiver benches
 
-Each receiver bench (quick, frames, frames45, recovery, powerup, spaced) first picks the tank trim code with an AC run and sizes the noise from `.noise`: the input noise at RFIN and the squarer's output current noise across the integrating nodes. For that operating point the search deck ties each current memory's hold node to VCM through 1 Gohm and holds INT high, so that the correlator's reset is open, and the runner refuses any deck whose operating point was not found. ngspice's devices are silent in a transient, so the counting deck adds that noise as seeded samples that behavioural sources interpolate, and every noise figure is an estimate. The frames bench also runs its frames once without noise or logic and prints the budget figures from that run. In a mismatch sample that run stops after the first frame with no input, because only the no-echo spread is read from it there. Each deck trims VTH in a first frame of its own, with no echo and no noise, to the no-echo AMP_OUT at the latch instant (9.9 ns after transmit, where the comparator latches) plus a 0.2 V margin, the same at every corner.
+Each receiver bench (quick, frames, frames45, recovery, powerup, spaced, overload) first picks the tank trim code with an AC run and sizes the noise from `.noise`: the input noise at RFIN and the squarer's output current noise across the integrating nodes. For that operating point the search deck ties each current memory's hold node to VCM through 1 Gohm and holds INT high, so that the correlator's reset is open, and the runner refuses any deck whose operating point was not found. ngspice's devices are silent in a transient, so the counting deck adds that noise as seeded samples that behavioural sources interpolate, and every noise figure is an estimate. The frames bench also runs its frames once without noise or logic and prints the budget figures from that run. In a mismatch sample that run stops after the first frame with no input, because only the no-echo spread is read from it there. Each deck trims VTH in a first frame of its own, with no echo and no noise, to the no-echo AMP_OUT at the latch instant (11.0 ns after transmit, within about 0.8 ns of the comparator's latch at every corner) plus a 0.2 V margin, the same at every corner.
 
 | bench | frames after the threshold frame | prints |
 |---|---|---|
@@ -100,6 +100,7 @@ Each receiver bench (quick, frames, frames45, recovery, powerup, spaced) first p
 | recovery | -20 dBm echo at 5 ns, -40 dBm echo at 5 ns, no input | DET counts, COMP rise |
 | powerup | from a supply ramp, PD released at 200 ns; echo, no input, echo from 1.205 us | DET counts, COMP rise, reference current |
 | spaced | frames 1 us apart: -40 dBm echo at 3 ns, no input, -40 dBm echo at 7 ns | DET counts, COMP rise |
+| overload | -20 dBm echo at 5 ns, no input, -20 dBm at 0 ns, -20 dBm at 10 ns, no input | DET counts, COMP rise |
 
 The counting deck reads DET from 15.5 to 24.5 ns after each transmit and COMP's rise after the strobe. `comp_rise_ns` is the latest COMP rise over the frames after the threshold frame, and the flow's constraints take COMP's arrival from it. Decks without noise cap their steps at 100 ps, counting decks at 1 ns, where the noise grid holds the steps while RF is present, and the power-up deck crosses its first microsecond in steps of up to 5 ns with a breakpoint grid over its frames (design notes, "Step cap of the noise-free decks").
 
@@ -122,7 +123,9 @@ The flow's SDC times CLK at 10 ns. STB's input delay follows its rise 4 ns after
 
 ## Results
 
-The figures below come from the clean-clone whole run of commit f1edf80: a fresh clone of the repository, with an empty HOME, running `bash .ci/run`, which ran the runner and script tests and then `signoff run` on both configurations. It gave the same figure as the earlier runs of commits 0c19047 and 3da9952 in every row that those runs had. The commits after it change documents and the reasons in `signoff/pending`, and a clean-clone whole run of commit 9433962, which holds them, gave the same figure in every row, with the same verdicts. That clone had no `../shared` beside it, so signoff's lock check was not applicable there. `signoff lock` from the project passed, and the locked files equal their copies in `signoff/`. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver ended SIGNOFF OPEN: every failed row stands in `signoff/pending` with its reason, and all three of its planted faults were caught. Mismatch rows ran 8 fixed seeds at tt.
+The figures below come from the clean-clone whole run of commit 8579516: a fresh clone of the repository, with an empty HOME, running `bash .ci/run`, which ran the runner and script tests and then `signoff run` on both configurations. That clone had no `../shared` beside it, so signoff's lock check was not applicable there. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver's verdict was SIGNOFF FAIL, only because recovery_after_strong_echo, which this design misses at ss_hot, was not yet in `signoff/pending`; the list now holds it, with every other failed row. All three of the receiver's planted faults were caught. Mismatch rows ran 8 fixed seeds at tt.
+
+In this design the comparator decides on the held level that the threshold trim reads (design notes, "StrongARM comparator"). The comparator before it latched while AMP_OUT still fell from the correlator's hold edge, so its decisions weighed AMP_OUT before the hold edge had pulled it down, by 110 to 175 mV, to the level that the trim reads. The detections at ss_hot, on mismatch samples 3, 6 and 7 and at -45 dBm at tt that the earlier runs counted rested on that, and so did the false DET in the power-up bench's frame with no input at ss_hot. Their rows now show what the held level gives.
 
 The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). The auto-zero rows run the correlator's schematic alone, with the drawn core's wiring as its wire-load estimates.
 
@@ -133,89 +136,92 @@ The receiver rows simulate the extracted rx_core with the schematic amp5t, stron
 | reject_2g4 | at least 10 dB | 15.60 | 16.17 | 16.01 | 14.56 | extracted core, LNA bench |
 | reject_5g5 | at least 6 dB | 12.62 | 13.68 | 13.66 | 10.96 | extracted core, LNA bench |
 | lna_stability | at least 20 dB | 66.55 | 64.05 | 63.62 | 70.23 | extracted core, LNA bench |
-| detect | at least 6 frames | 6 | 6 | 6 | 6 | receiver, extracted core |
+| detect | at least 6 frames | 6 | **2** | 6 | 6 | receiver, extracted core |
 | no_false_detect | at most 0 frames | 0 | 0 | 0 | 0 | receiver, extracted core |
-| ready | at least 2 frames | 2 | 0 | 0 | 2 | receiver, extracted core |
+| ready | at least 2 frames | 2 | 2 | **0** | 2 | receiver, extracted core |
 | function_typical | at least 2 frames | 2 |  |  |  | receiver, extracted core |
-| energy | at most 230 pJ | 221.10 |  |  |  | receiver, extracted core |
+| energy | at most 230 pJ | 220.98 |  |  |  | receiver, extracted core |
 | bias_startup | at least 1 uA | 2.77 | 2.78 | 2.27 | 2.85 | receiver, extracted core |
-| model_agreement | at most 20% | 3.90 | 2.85 | 3.51 | 3.85 | model against the receiver, extracted core |
-| recovery_after_strong_echo | at least 2 frames | 2 | 2 | 2 | 2 | receiver, extracted core |
+| model_agreement | at most 20% | 3.95 | 2.76 | 3.33 | 3.93 | model against the receiver, extracted core |
+| recovery_after_strong_echo | at least 2 frames | 2 | **1** | 2 | 2 | receiver, extracted core |
 | quiet_after_strong_echo | at most 0 frames | 0 | 0 | 0 | 0 | receiver, extracted core |
-| noecho_spread | at most 10 mV | 9.65 | 0.46 | 16.36 | 11.04 | receiver, extracted core |
-| kickback_error | -5 to 5 mV | -0.40 | -3.90 | -1.96 | 3.20 | amp5t, strongarm, bias_gen |
-| auto_zero_step_up | -0.05 to 0.05 uA | 0.991 | 2.151 | 0.854 | 0.405 | correlator schematic |
-| auto_zero_step_down | -0.05 to 0.05 uA | -0.022 | -1.742 | -0.928 | -0.285 | correlator schematic |
-| detect_45dbm | at least 6 frames (stretch) | 6 | 4 | 6 | 6 | receiver, extracted core |
+| noecho_spread | at most 10 mV | **11.32** | 5.77 | 9.56 | **10.70** | receiver, extracted core |
+| kickback_error | -5 to 5 mV | 0.80 | -1.14 | 1.32 | 3.63 | amp5t, strongarm, bias_gen |
+| auto_zero_step_up | -0.05 to 0.05 uA | **0.991** | **2.151** | **0.854** | **0.405** | correlator schematic |
+| auto_zero_step_down | -0.05 to 0.05 uA | -0.022 | **-1.742** | **-0.928** | **-0.285** | correlator schematic |
+| detect_45dbm | at least 6 frames (stretch) | 0 | 0 | 6 | 6 | receiver, extracted core |
 | powerdown_current | at most 1 uA at 85 C (stretch) | 0.17 | 0.02 | 0.02 | 1.50 | receiver, extracted core |
 
-Detection fails on hot typical and fast parts and at the real frame spacing. These project rows hold the frames bench at conditions that no locked corner has, and the spaced bench at ss_hot:
+Bold figures miss their limit. At ss_hot the 3 ns echoes leave AMP_OUT 100 and 108 mV and the 5 ns echoes 20 and 35 mV under VTH, and in the recovery bench the -40 dBm echo after a -20 dBm one is 8.7 mV under. At -45 dBm every echo at tt stands 67 to 97 mV under VTH. Section "Detection at ss_hot" of the design notes records five attempts.
+
+The project rows below hold the frames bench at conditions that no locked corner has, the spaced bench at ss_hot, and the overload bench (no input, then -20 dBm at 0 ns, right after a -20 dBm echo) at tt, -20 C, 1.89 V and at ss_hot:
 
 | row | limit | condition | figure | simulated with |
 |---|---|---|---|---|
-| detect_hot_typical | at least 6 frames | tt, 1.71 V, 85 C | 2 (the two 7 ns echoes) | receiver, extracted core |
+| detect_hot_typical | at least 6 frames | tt, 1.71 V, 85 C | **0** | receiver, extracted core |
 | no_false_detect_hot_typical | at most 0 frames | tt, 1.71 V, 85 C | 0 | receiver, extracted core |
-| detect_hot_fast | at least 6 frames | ff, 1.89 V, 85 C, passives low | 0 | receiver, extracted core |
+| detect_hot_fast | at least 6 frames | ff, 1.89 V, 85 C, passives low | **0** | receiver, extracted core |
 | no_false_detect_hot_fast | at most 0 frames | ff, 1.89 V, 85 C, passives low | 0 | receiver, extracted core |
-| detect_spaced | at least 3 correct frames | ss_hot, frames 1 us apart | 2 (the 3 ns echo missed, AMP_OUT 118 mV under VTH) | receiver, extracted core |
+| detect_spaced | at least 3 correct frames | ss_hot, frames 1 us apart | **2** (the 3 ns echo 133 mV under VTH) | receiver, extracted core |
+| no_false_detect_overload_cold | at most 0 frames | tt, -20 C, 1.89 V | 0 | receiver, extracted core |
+| no_false_detect_overload | at most 0 frames | ss_hot | 0 | receiver, extracted core |
 
-At tt, 1.71 V and 85 C the noise-free deck gives the 3 / 5 / 7 ns echoes steps of 34.5 / 68.2 / 149.6 mV at AMP_OUT and the 3 ns echo a droop of 109%. At ff, 1.89 V and 85 C the steps are 7.9 / 9.8 / 45.7 mV, and every echo frame leaves AMP_OUT 152 to 188 mV under VTH. The integrating nodes leak on hot parts (design notes, "Integrating nodes on hot parts").
-
-The detect row is met at ss_hot, but the noise-free deck there puts the 3 ns echoes 106 to 109 mV and the 5 ns echoes 18 to 21 mV under VTH at the latch instant. The comparator's decision weighs AMP_OUT before the hold edge, above the level that the trim reads, so the 6 of 6 at ss_hot rests on that (design review H5, open).
+On hot typical parts the 7 ns echoes stand 66 and 78 mV under VTH and the others 137 to 167 mV, and on hot fast parts every echo stands 158 to 194 mV under. The integrating nodes leak on hot parts (design notes, "Integrating nodes on hot parts").
 
 | row, 8 samples at tt | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| detect_mismatch | 0 | 0 | 6 | 6 | 0 | 6 | 6 | 6 |
-| no_false_detect_mismatch | 0 | 0 | 3 | 3 | 0 | 3 | 2 | 0 |
-| noecho_spread_mismatch (mV) | 3.21 | 4.21 | 5.90 | 1.32 | 27.57 | 9.09 | 12.04 | 2.51 |
+| detect_mismatch | 0 | 0 | 0 | 6 | 0 | 0 | 0 | 4 |
+| no_false_detect_mismatch | 0 | 0 | 0 | 3 | 0 | 0 | 0 | 0 |
+| noecho_spread_mismatch (mV) | 7.72 | 26.08 | 6.00 | 0.94 | 9.08 | 3.18 | 23.91 | 2.01 |
 
-The comparator offset row gave a sigma of 4.81 mV over the 8 samples against 3 mV.
+The comparator's new devices change the draws of the mismatch samples, so sample numbers do not name the same parts as in earlier runs. The no-echo AMP_OUT sits at 1.37 to 1.79 V on samples 1, 2 and 5 and at 0.14 to 0.28 V on samples 3, 4, 6 and 7. The comparator offset row gave a sigma of 5.03 mV over the 8 samples against 3 mV.
 
 | logic row | limit | figure |
 |---|---|---|
 | logic_bench | at most 0 failures | 0 |
 | logic_reset | at most 0 unknown outputs | 0 |
-| flow_setup | at least 0 ns | 2.181 |
-| flow_hold | at least 0 ns | 0.226 |
+| flow_setup | at least 0 ns | 0.883 |
+| flow_hold | at least 0 ns | 0.216 |
 | flow_route | at most 0 violations | 0 |
 
-The frames bench prints its budget figures from the noise-free deck and the noise estimate from both decks (noise at AMP_OUT at the latch instant, an estimate from injected noise over nine frames). The 80 mV floor of the weakest step is missed at ss_hot (75.1 mV for the 3 ns echo), and the droop budget of 15% is missed at every corner but ss_cold, where the integral keeps rising after the echo.
+The frames bench prints its budget figures from the noise-free deck and the noise estimate from both decks (noise at AMP_OUT at the latch instant, an estimate from injected noise over nine frames). The 80 mV floor of the weakest step is missed at ss_hot (85.5 mV for the 3 ns echo, against the 0.2 V margin), and the droop budget of 15% is missed at every corner but ss_cold, where the integral keeps rising after the echo.
 
 | corner | integral, 5 ns echo (mV) | step, 3 / 5 / 7 ns echo (mV) | droop, 3 ns echo (%) | hold change (mV) | noise at AMP_OUT (mV) | step-to-noise | COMP rise (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 30.9 | 298.3 / 365.9 / 425.8 | 57.3 | 3.8 | 14.9 | 20.0 | 9.74 |
-| ss_hot | 10.8 | 75.1 / 162.9 / 262.7 | 98.6 | -1.2 | 8.2 | 9.1 | 9.95 |
-| ss_cold | 128.0 | 541.2 / 563.6 / 552.0 | -44.4 | 11.1 | 20.9 | 25.9 | 9.93 |
-| ff_cold | 75.0 | 497.4 / 554.8 / 588.3 | 37.1 | 3.8 | 10.3 | 48.1 | 9.60 |
+| tt | 30.9 | 296.6 / 358.9 / 413.2 | 57.2 | 3.0 | 15.5 | 19.1 | 11.08 |
+| ss_hot | 10.8 | 85.5 / 171.0 / 261.5 | 98.5 | -1.3 | 10.1 | 8.5 | 11.81 |
+| ss_cold | 128.0 | 523.8 / 545.2 / 537.0 | -44.1 | 11.0 | 20.8 | 25.2 | 11.43 |
+| ff_cold | 75.0 | 493.7 / 554.3 / 585.3 | 37.1 | 3.1 | 14.6 | 33.8 | 10.56 |
 
-The latest COMP rise over all receiver benches was 10.66 ns after transmit (power-up bench at ss_cold), which the flow's SDC takes with 1 ns of margin. The four planted faults were caught: a decimal slip in the comparator's charge-return device (kickback_error), a decimal slip in bias_gen's LNA reference diode that moves the model's LNA gain (function_typical), a stretch counter one cycle short (logic_bench), and a decimal slip in the layout's tank load (LVS, drawn core).
+The latest COMP rise over all receiver benches was 11.89 ns after transmit (power-up bench at ss_cold), which the flow's SDC takes with 1 ns of margin. The four planted faults were caught: a decimal slip in the comparator's charge-return device (kickback_error), a decimal slip in bias_gen's LNA reference diode that moves the model's LNA gain (function_typical), a stretch counter one cycle short (logic_bench), and a decimal slip in the layout's tank load (LVS, drawn core).
 
-The model's records, run outside CI with the model bench's parameters, are in `doc/`: the detection map against input level and echo delay at each corner, and the yield of 200 parts drawn from the 8 mismatch samples' block runs (54 of 200 pass, every failure a missed echo). Both say what was run and what was left out.
+The model's records, run outside CI with the model bench's parameters, are in `doc/`: the detection map against input level and echo delay at each corner, and the yield of 200 parts drawn from the 8 mismatch samples' block runs. Both were made with the comparator before this design, whose decision time was 0.63 ns at tt, and were not rerun. Both say what was run and what was left out.
 
 ### CPU time
 
-The whole run of commit f1edf80 took 148.1 CPU minutes (the `user` time of `.ci/run`) and 31.0 minutes on this 8-core machine, with nothing else running, over the project's limit of 100 CPU minutes. The run of commit 9433962, with the same benches, took 138.4 CPU minutes and 29.3 minutes. The same benches without the hot and spaced runs took 95.4 CPU minutes in the run of commit 0c19047 and 117.6 in the run of commit 3da9952. In the run of f1edf80 every bench took longer than in the run of 0c19047, the unchanged ones included (wake 5.1 against 3.1 minutes, corr_az 4.1 against 3.0), so the machine was slower again. The two hot frames runs and the spaced run added about 17 of the minutes. `signoff/pending` lists the limit (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit f1edf80, several sharing the cores at once.
+The whole run of commit 8579516 took 163.2 CPU minutes (the `user` time of `.ci/run`) and 37.1 minutes on this 8-core machine, over the project's limit of 100 CPU minutes. For part of it, scratch simulations ran beside it, so its figures are high. The run of commit f1edf80 took 148.1 CPU minutes and 31.0 minutes with nothing else running, and the same benches without the hot and spaced runs took 95.4 CPU minutes in the run of commit 0c19047. `signoff/pending` lists the limit (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit 8579516, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
-| frames | 14 | 88.5 min |
-| frames45 | 4 | 11.8 min |
-| recovery | 4 | 8.3 min |
-| powerup | 4 | 7.6 min |
-| model | 4 | 5.3 min |
-| wake | 4 | 5.1 min |
-| spaced | 1 | 4.9 min |
-| corr_az | 4 | 4.1 min |
-| kickback | 4 | 3.5 min |
-| flow | 1 | 2.9 min |
-| quick | 1 | 1.2 min |
-| lna_stab | 4 | 1.1 min |
-| comparator_offset | 8 | 1.1 min |
-| lna_ac | 4 | 0.9 min |
-| energy | 1 | 0.8 min |
-| pd_leak | 4 | 0.3 min |
+| frames | 14 | 97.9 min |
+| frames45 | 4 | 20.8 min |
+| powerup | 4 | 13.7 min |
+| recovery | 4 | 10.6 min |
+| overload | 2 | 7.6 min |
+| model | 4 | 7.2 min |
+| wake | 4 | 5.9 min |
+| spaced | 1 | 5.2 min |
+| corr_az | 4 | 4.0 min |
+| kickback | 4 | 3.8 min |
+| flow | 1 | 3.4 min |
+| quick | 1 | 2.2 min |
+| lna_stab | 4 | 1.7 min |
+| comparator_offset | 8 | 1.5 min |
+| energy | 1 | 0.9 min |
+| lna_ac | 4 | 0.8 min |
+| pd_leak | 4 | 0.4 min |
 | logic_bench, logic_reset | 2 | 0.1 min |
-| wake, drawn core configuration | 4 | 4.4 min |
+| wake, drawn core configuration | 4 | 6.2 min |
 
 The planted faults rerun their rows: kickback_error at the four corners, function_typical and logic_bench once each, and LVS on the drawn core.
 

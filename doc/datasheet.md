@@ -22,7 +22,7 @@ bias_gen (PD) ─ VB_LNA, IB_CORR, IB_AMP, VCM ─> every analog block
 | LNA | Single-ended to differential cascode amplifier into the centre-tapped tank. The 2-bit trim switches MIM capacitors across the tank. EN_LNA switches only the cascode gates, through two inverters. |
 | correlator | Stacked current-reuse Gilbert squarer, AC-coupled from the tank. Before INT rises it cancels its own output current with no input, it integrates while INT is high, and after INT falls its current is steered away so that the integral holds through the decision. Between frames its output nodes are held at VCM. |
 | amp5t | Differential pair with a mirror load. EN_RX switches its tail. |
-| strongarm | Clocked preamplifier and StrongARM latch. COMP is high when AMP_OUT is above VTH at the latch instant, and low while STB is low. |
+| strongarm | Clocked preamplifier and StrongARM latch. The preamplifier starts 0.9 to 1.9 ns after STB rises, once AMP_OUT has settled from the correlator's hold edge, and the latch decides 1.2 to 2.4 ns after STB. The preamplifier's outputs are reset while STB is low. COMP is high when AMP_OUT is above VTH at the latch instant, and low while STB is low. |
 | bias_gen | Beta multiplier with start-up and power-down. It feeds every block's reference currents and the common-mode voltage VCM. |
 | logic | Takes COMP at the first rising CLK edge at which STB is high, pulses DET and stretches RX_DATA. |
 
@@ -95,7 +95,7 @@ Each frame is timed from the transmit instant. EN_RX rises 5 ns before transmit 
 | INT | 3 ns | 9 ns | integration window |
 | STB | 9 ns | 19 ns | comparator strobe |
 | CLK | 5, 15, 25, 35, 45 ns | 10, 20, 30, 40, 50 ns | free-running 100 MHz |
-| COMP | 9.60 to 9.96 ns | 19 ns | for a detection, in the frames bench; 10.66 ns at the latest over every receiver bench |
+| COMP | 10.56 to 11.81 ns | 19 ns | for a detection, in the frames bench; 11.89 ns at the latest over every receiver bench |
 | DET | 15 ns | 25 ns | high only for a frame with an echo |
 | RX_DATA | 15 ns | 175 ns | 16 cycles, for a frame with an echo |
 
@@ -112,7 +112,7 @@ DET       ________________________________________/‾‾‾‾‾‾‾‾‾�
 RX_DATA   ________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 ```
 
-The logic registers COMP at the first rising CLK edge at which STB is high after being low, which is the edge at 15 ns. COMP must therefore be valid 6 ns after the strobe. Neither STB nor COMP passes a synchroniser, so both must be stable at that edge. With this timing STB rises 6 ns before it and COMP settles about 5 ns before it.
+The logic registers COMP at the first rising CLK edge at which STB is high after being low, which is the edge at 15 ns. COMP must therefore be valid 6 ns after the strobe. Neither STB nor COMP passes a synchroniser, so both must be stable at that edge. With this timing STB rises 6 ns before it and COMP settles about 3 ns before it.
 
 ## Trimming
 
@@ -120,7 +120,7 @@ Two trims are set for each part and operating point: the tank code and the thres
 
 **Tank code.** Use the code with the highest gain at 4 GHz. The benches find it with an AC run of the four codes, from the matched input to the differential tank voltage. The plot "LNA gain" shows the four codes at tt and the code chosen there.
 
-**Threshold.** Set VTH to the no-echo AMP_OUT at the comparator's latch instant plus a margin of 0.2 V. The margin is the same at every corner. Read AMP_OUT in a frame with no echo, with VTH's decoupling settled, 9.9 ns after transmit, where the comparator latches. The benches read AMP_OUT there with a track-and-hold in the first frame of each run. The plot "Correlator integral" shows the resulting VTH at tt.
+**Threshold.** Set VTH to the no-echo AMP_OUT at the comparator's latch instant plus a margin of 0.2 V. The margin is the same at every corner. Read AMP_OUT in a frame with no echo, with VTH's decoupling settled, 11.0 ns after transmit, after AMP_OUT has settled from the correlator's hold edge and within about 0.8 ns of the comparator's latch at every corner. The benches read AMP_OUT there with a track-and-hold in the first frame of each run. The plot "Correlator integral" shows the resulting VTH at tt.
 
 AMP_OUT and the tank are not pins. On a part you find the threshold through COMP, as the VTH at which COMP changes in frames with no echo, and the tank code as the code that gives the largest AMP_OUT step for a 4 GHz pulse. Note that a threshold found through COMP includes the comparator's own offset, which the benches' trim leaves out. These on-part searches have not been simulated.
 
@@ -130,7 +130,7 @@ With PD high every branch is off and the LNA's gate is pulled to VSS. After PD f
 
 ## Results
 
-Every figure in the schematic and extracted-core columns comes from one run: the clean-clone whole run of commit 0c19047, `bash .ci/run` in a fresh clone, which runs `signoff run` on `signoff/rx_core.toml` and `signoff/moipul.toml` at the four corners, with 8 fixed mismatch samples at tt. The model column comes from the model's records (detection map and yield, below), made with the model bench's parameters of the same design. Each cell gives the worst figure and the corner where it occurs, or says that the row is unmet. Three kinds of simulation are reported apart.
+Every figure in the schematic and extracted-core columns comes from one run: the clean-clone whole run of commit 8579516, `bash .ci/run` in a fresh clone, which runs `signoff run` on `signoff/rx_core.toml` and `signoff/moipul.toml` at the four corners, with 8 fixed mismatch samples at tt. The model column comes from the model's records (detection map and yield, below), made with the model bench's parameters of the design before, whose comparator decided 0.63 ns after STB at tt; they were not rerun. Each cell gives the worst figure and the corner where it occurs, or says that the row is unmet. Three kinds of simulation are reported apart.
 
 | column | what is simulated |
 |---|---|
@@ -143,20 +143,20 @@ Every figure in the schematic and extracted-core columns comes from one run: the
 | row | requirement | limit | schematic | extracted core | model |
 |---|---|---|---|---|---|
 | lna_wakeup | 4 GHz envelope within 1 dB of its settled value after EN_LNA rises | at most 1.0 ns | not run | 0.94 ns, ss_hot and ss_cold | not modelled |
-| detect | DET on six -40 dBm echo frames at 3, 5 and 7 ns | at least 6 frames | not run | 6 frames at every corner (at ss_hot the 3 and 5 ns echoes sit under VTH at the latch instant, and the decision weighs AMP_OUT before the hold edge) | DET at every delay from 3 to 7 ns at tt, ss_cold and ff_cold; **unmet** at ss_hot, where the weakest level detected at every delay is -32.5 dBm |
-| detect_mismatch | as detect, 8 mismatch samples at tt | at least 6 frames | not run | **unmet**, 0 frames on samples 1, 2 and 5 | **unmet**, 146 of 200 drawn parts miss an echo |
+| detect | DET on six -40 dBm echo frames at 3, 5 and 7 ns | at least 6 frames | not run | **unmet**, 2 frames at ss_hot (the 3 and 5 ns echoes under VTH); 6 frames at tt, ss_cold and ff_cold | DET at every delay from 3 to 7 ns at tt, ss_cold and ff_cold; **unmet** at ss_hot, where the weakest level detected at every delay is -32.5 dBm |
+| detect_mismatch | as detect, 8 mismatch samples at tt | at least 6 frames | not run | **unmet**, 0 frames on six samples, 4 on sample 8 | **unmet**, 146 of 200 drawn parts miss an echo |
 | no_false_detect | no DET for -20 dBm at 0 or 10 ns, or for no input | at most 0 frames | not run | 0 frames at every corner | no DET without input at any corner |
-| no_false_detect_mismatch | as no_false_detect, 8 mismatch samples at tt | at most 0 frames | not run | **unmet**, 3 frames on samples 3, 4 and 6 | none of 200 drawn parts; the model does not hold the StrongARM's failure at a low input level |
+| no_false_detect_mismatch | as no_false_detect, 8 mismatch samples at tt | at most 0 frames | not run | **unmet**, 3 frames on sample 4 | none of 200 drawn parts; the model does not hold the StrongARM's failure at a low input level |
 | reject_2g4 | gain at 4 GHz over gain at 2.4 GHz, best code | at least 10 dB | not run | 14.56 dB, ff_cold | not modelled |
 | reject_5g5 | gain at 4 GHz over gain at 5.5 GHz, best code | at least 6 dB | not run | 10.96 dB, ff_cold | not modelled |
 | s11 | input reflection at 4 GHz | at most -6 dB | not run | -12.87 dB, ss_cold | not modelled |
-| energy | analog energy per pulse at 1 MHz PRF, logic excluded, tt | at most 230 pJ | not run | 221.10 pJ, tt | not modelled |
-| ready | DET on both echo frames 1 us after PD falls | at least 2 frames | not run | **unmet**, 0 frames at ss_hot and ss_cold | not modelled |
+| energy | analog energy per pulse at 1 MHz PRF, logic excluded, tt | at most 230 pJ | not run | 220.98 pJ, tt | not modelled |
+| ready | DET on both echo frames 1 us after PD falls | at least 2 frames | not run | **unmet**, 0 frames at ss_cold | not modelled |
 | function_typical | one echo frame gives DET and one silent frame none, tt | at least 2 frames | not run | 2 frames, tt | not modelled |
 | lna_stability | decay of the tank's ringing within 2 ns of a current kick | at least 20 dB | not run | 63.62 dB, ss_cold | not modelled |
 | bias_startup | reference current 1 us after PD falls, from a supply ramp | at least 1 uA | not run | 2.27 uA, ss_cold | not modelled |
-| model_agreement | model's integral at 9 ns against the transistors, 5 ns echo | at most 20% | does not apply | 3.90%, tt (model against the extracted core) | the row compares the two |
-| detect_45dbm (stretch) | DET on six -45 dBm echo frames | at least 6 frames | not run | **unmet**, 4 frames, ss_hot | not modelled |
+| model_agreement | model's integral at 9 ns against the transistors, 5 ns echo | at most 20% | does not apply | 3.95%, tt (model against the extracted core) | the row compares the two |
+| detect_45dbm (stretch) | DET on six -45 dBm echo frames | at least 6 frames | not run | **unmet**, 0 frames, tt and ss_hot | not modelled |
 | powerdown_current (stretch) | supply current with PD high, at 85 C | at most 1 uA | not run | **unmet**, 1.50 uA, ff_cold | not modelled |
 
 The logic's rows come from the same run. They have no process corner: the flow times its own slow and fast corners.
@@ -165,8 +165,8 @@ The logic's rows come from the same run. They have no process corner: the flow t
 |---|---|---|---|
 | logic_bench | failed checks of the self-checking bench around the model, the 16-cycle stretch included | at most 0 | 0 |
 | logic_reset | output bits unknown after reset, in Icarus | at most 0 | 0 |
-| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 2.181 ns |
-| flow_hold | worst hold slack, the same corners | at least 0 ns | 0.226 ns |
+| flow_setup | worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.883 ns |
+| flow_hold | worst hold slack, the same corners | at least 0 ns | 0.216 ns |
 | flow_route | detailed-routing violations | at most 0 | 0 |
 
 ### Further rows of the design
@@ -175,12 +175,14 @@ These project rows hold figures that the design's budgets need. A figure in the 
 
 | row | requirement | limit | schematic | extracted core | model |
 |---|---|---|---|---|---|
-| recovery_after_strong_echo | DET on a -20 dBm echo and on the -40 dBm echo in the next frame | at least 2 frames | not run | 2 frames at every corner | not modelled |
+| recovery_after_strong_echo | DET on a -20 dBm echo and on the -40 dBm echo in the next frame | at least 2 frames | not run | **unmet**, 1 frame at ss_hot | not modelled |
 | quiet_after_strong_echo | no DET in a silent frame after those two | at most 0 frames | not run | 0 frames at every corner | not modelled |
-| noecho_spread | spread of the no-echo AMP_OUT at the latch instant over a run's frames | at most 10 mV | not run | **unmet**, 16.36 mV, ss_cold | not modelled |
-| noecho_spread_mismatch | as noecho_spread, 8 mismatch samples at tt | at most 10 mV | not run | **unmet**, 27.57 mV on sample 5 | not modelled |
-| kickback_error | comparator trip point against the threshold, with amp5t and the 10 kohm VTH source | -5 to 5 mV | -3.90 mV, ss_hot | no drawn block | not modelled |
-| comparator_offset | sigma of the comparator's input offset, 8 samples at tt | at most 3 mV | **unmet**, 4.81 mV | no drawn block | not modelled |
+| no_false_detect_overload_cold | no DET in a silent frame right after a -20 dBm echo, nor for -20 dBm at 0 or 10 ns after it, tt at -20 C and 1.89 V | at most 0 frames | not run | 0 frames | not modelled |
+| no_false_detect_overload | as no_false_detect_overload_cold, at ss_hot | at most 0 frames | not run | 0 frames | not modelled |
+| noecho_spread | spread of the no-echo AMP_OUT at the latch instant over a run's frames | at most 10 mV | not run | **unmet**, 11.32 mV, tt | not modelled |
+| noecho_spread_mismatch | as noecho_spread, 8 mismatch samples at tt | at most 10 mV | not run | **unmet**, 26.08 mV on sample 2 | not modelled |
+| kickback_error | comparator trip point against the threshold, with amp5t and the 10 kohm VTH source | -5 to 5 mV | 3.63 mV, ff_cold | no drawn block | not modelled |
+| comparator_offset | sigma of the comparator's input offset, 8 samples at tt | at most 3 mV | **unmet**, 5.03 mV | no drawn block | not modelled |
 | auto_zero_step_up | correlator output current left after its offset cancellation, nodes started 0.2 V high | -0.05 to 0.05 uA | **unmet**, 2.151 uA, ss_hot | not run | not modelled |
 | auto_zero_step_down | as auto_zero_step_up, nodes started 0.2 V low | -0.05 to 0.05 uA | **unmet**, -1.742 uA, ss_hot | not run | not modelled |
 

@@ -71,15 +71,18 @@ An NMOS lvt pair (6/0.16) with a PMOS lvt mirror load (8/0.35) and a tail of 160
 
 ### StrongARM comparator
 
-A clocked preamplifier (pair 4/0.3, cascodes with their gates at VDD, lvt diode loads, 55 uA only while STB is high) drives a StrongARM latch whose clock lags the preamplifier's enable by about 0.3 ns. Two capacitor-connected nfets (1.15/0.3) on AMP_OUT and VTH return the charge that the preamplifier pair draws when it turns on, which holds the systematic kickback error within 5 mV. COMP is an inverter output and is low while STB is low. VTH carries 1.06 pF of MIM to VSS.
+A clocked preamplifier (pair 4/0.3, cascodes with their gates at VDD, lvt diode loads, 55 uA only while it is on) drives a StrongARM latch. The strobe input is a long-channel inverter (nfet 0.42/4), whose slow fall starts the preamplifier 0.9 to 1.9 ns after STB, after the correlator's hold edge (LINK falls 0.4 to 0.55 ns after STB) and after AMP_OUT has settled from it. Three more inverters make the latch clock lag the preamplifier's enable by 0.3 to 0.6 ns. Two pfets (1/0.15) hold PRE_A and PRE_T at VDD while the preamplifier is off, so every decision starts from the same state. Two capacitor-connected nfets (1.15/0.3) on AMP_OUT and VTH return the charge that the preamplifier pair draws when it turns on, which holds the systematic kickback error within 5 mV. COMP is an inverter output and is low while STB is low. VTH carries 1.06 pF of MIM to VSS.
 
-| figure (kickback and comparator_offset benches, schematic) | tt | ss_hot | ss_cold | ff_cold |
+| figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| kickback error | -0.40 mV | -3.90 mV | -1.96 mV | +3.20 mV |
-| decision time after STB, 2 mV overdrive | 0.62 ns | 0.80 ns | 0.78 ns | 0.50 ns |
-| input offset over 8 samples at tt | sigma 4.81 mV (3.92, -2.62, -2.02, -3.33, 2.69, -3.92, 6.86, -7.72 mV) | | | |
+| preamplifier enable after STB (scratch runs, see below) | 1.29 ns | 1.86 ns | 1.46 ns | 0.90 ns |
+| latch clock after STB (scratch runs) | 1.72 ns | 2.43 ns | 2.01 ns | 1.22 ns |
+| decision time after STB, 5 mV overdrive (kickback bench) | 1.87 ns | 2.64 ns | 2.23 ns | 1.35 ns |
+| kickback error (kickback bench) | +0.80 mV | -1.14 mV | +1.32 mV | +3.63 mV |
 
-At ss_cold the comparator decides within 0.9 ns for a 2 mV overdrive only between about 0.80 and 0.92 V of input (0.85 ns at 0.8 V, 1.05 ns at 1.0 V). Echo frames drive it with hundreds of mV, which it resolves well within the 0.9 ns.
+The timing rows come from scratch runs of the comparator with amp5t and bias_gen, STB through 1 kohm with a 100 ps edge, on signoff's corner headers; the decks are not committed. The kickback figures come from `signoff sim` runs of the kickback bench at each corner on this design. In the receiver the strobe reaches the comparator with a slower edge, and the latch instants there are about 0.2 ns later (COMP rises at 11.05 ns after transmit at tt and 11.8 ns at ss_hot). The input offset over 8 samples at tt is in the README's results.
+
+The comparator's input range has a low end. In attempt 4 of section "Detection at ss_hot" the spaced bench put AMP_OUT at 0.53 to 0.59 V with VTH at 0.73 V, and the comparator gave DET in every frame. The no-echo AMP_OUT of the sign-off corners lies between 0.70 and 0.88 V, and the low mismatch samples (0.18 to 0.25 V) lie under that end.
 
 ### bias_gen
 
@@ -148,7 +151,7 @@ With the tank swing of this design the schematic core gave, in a frames run on t
 | ss_cold | 54.5 mV | 385 mV | 7.1 | 6, 2 |
 | ff_cold | 31.5 mV | 662 mV | 21.0 | 6, 2 |
 
-The latch instant is 9.9 ns after transmit. The StrongARM latches 0.5 to 0.8 ns after STB rises at 9.0 ns (9.62 ns at tt, 9.78 ns at ss_hot on the extracted core), after the hold edge has moved AMP_OUT by about -110 mV at tt and -220 mV at ss_hot; from there AMP_OUT stays within about 10 mV until the strobe ends. The bench's threshold trim reads AMP_OUT at 9.9 ns, as a trim by the comparator itself would, and the budget figures (echo_over_vth, quiet_under_vth, the spread and the steps) are read there too. With the first cut's 9.1 ns the trim read AMP_OUT before the hold edge: on the extracted core a silent frame after a strong echo gave DET with AMP_OUT 107 mV under VTH at 9.1 ns, because AMP_OUT crossed VTH before the latch (recovery at tt).
+The latch instant is taken as 11.0 ns after transmit. The correlator's hold edge (LINK falls 0.4 to 0.55 ns after STB on the extracted core) moves AMP_OUT by about -110 mV at ff_cold and -155 to -175 mV at the other corners, and AMP_OUT is back within about 5 mV of its held level 0.6 to 1.1 ns later (scratch copies of the quick and overload decks at each corner, with ngbehavior=hsa, not committed). The comparator's preamplifier starts after that and its latch 1.2 to 2.4 ns after STB, so the decision reads the held level, and the bench's threshold trim reads AMP_OUT at 11.0 ns, within about 0.8 ns of every corner's latch, as a trim by the comparator itself would. The budget figures (echo_over_vth, quiet_under_vth, the spread and the steps) are read there too. With the first cut's 9.1 ns the trim read AMP_OUT before the hold edge: on the extracted core a silent frame after a strong echo gave DET with AMP_OUT 107 mV under VTH at 9.1 ns, because AMP_OUT crossed VTH before the latch (recovery at tt). The comparator that followed latched 0.5 to 0.8 ns after STB, while AMP_OUT still fell from the hold edge, and its preamplifier kept the previous decision's imbalance; the failures table has what that cost.
 
 The margin was then set from the allocation: 3 sigma of the comparator offset (3 x 4.8 mV), the spread (10 mV), the kickback error (5 mV) and 3.7 sigma of about 45 mV of noise make about 195 mV, so the margin is 0.2 V for every corner. With it the schematic core gave 6 of 6 echoes and no false frame at tt (frames at tt on the schematic, the benches as committed in 360b17d).
 
@@ -250,7 +253,7 @@ Attempts on the other missed budgets in this design:
   Attempts 2 to 5 were taken back or built on. What they showed is in the section "Auto-zero: what this design's attempts showed".
 - Auto-zero residual, previous design. Thirteen sizings of the memory on the correlator schematic (memory pair 4/0.15 to 16/0.5, hold MIM 2 to 5 um, lvt and wider switches, memory tails 7.5/0.5 and 10/0.5) left the differential residual at 0.29 to 3.0 uA against 0.05 uA at tt: a node that starts low recovers only at the memory's standing current, about 6 uA, and a larger tail runs past what the common-mode loop can supply. With the drawn core's wire loads and VCM through 1 kohm the differential residual is 0.02 to 0.32 uA and the common-mode residual 0.9 to 6.6 uA.
 - Spread. Attempt 1: VCM buffer (28 mV between frames with this LNA). Attempt 2: the memories' hold nodes on short spines away from the switching nets (7 to 9 fF of coupling to each of ZERO and IDLE removed). Attempt 3: CORR_N balanced to CORR_P (C16); 3 to 56 mV, because the auto-zero ended while each node was still rising from its memory's diode level. Attempt 4: the common-mode loop in idle (the auto-zero attempts above); 4.1 to 11.1 mV except 44.7 mV at ss_cold, where the idle switches no longer cleared what an echo left on the nodes. Attempt 5: lvt idle presets; 0.43 to 16.7 mV over the corners and 1.4 to 27.8 mV over the samples.
-- ready at ss_cold (powerup, extracted core). Attempt 1, the first drawn core: 0 of 2 at every corner. Attempt 2, this design's squarer, common-mode loop and hold gate: 2 of 2 at tt, ss_hot and ff_cold, 0 at ss_cold, with CORR near 0.05 V through the first frames. Attempt 3: the VBP filter MIM from 30 to 10 um (VBP settles in 0.15 us); ss_cold stayed at 0 and ss_hot fell to 1 of 2, so it was taken back. Attempt 4, the common-mode loop in idle and lvt idle presets (kept for the spread): ss_cold stays at 0 with CORR at 0.03 to 0.08 V, and ss_hot falls to 0 because the silent frame gives DET 140 mV under VTH (section "Open problems").
+- ready at ss_cold (powerup, extracted core). Attempt 1, the first drawn core: 0 of 2 at every corner. Attempt 2, this design's squarer, common-mode loop and hold gate: 2 of 2 at tt, ss_hot and ff_cold, 0 at ss_cold, with CORR near 0.05 V through the first frames. Attempt 3: the VBP filter MIM from 30 to 10 um (VBP settles in 0.15 us); ss_cold stayed at 0 and ss_hot fell to 1 of 2, so it was taken back. Attempt 4, the common-mode loop in idle and lvt idle presets (kept for the spread): ss_cold stays at 0 with CORR at 0.03 to 0.08 V, and ss_hot falls to 0 because the silent frame gives DET 140 mV under VTH (section "Open problems"). With the comparator that decides on the held level (section "Detection at ss_hot", attempt 2) ss_hot gives 2 of 2 again, and ss_cold stays at 0.
 
 ## Design failures
 
@@ -291,6 +294,7 @@ Attempts on the other missed budgets in this design:
 | bias_gen | VCM drifted by +12, +9 and +6.5 mV in successive frames | the resistive divider could not return the charge that the correlator dumps into VCM | always-on buffer on a filtered divider; 2.9 mV between frames with the first-cut LNA, 28 mV with this LNA (open) |
 | amp5t | IB_AMP stepped by 7.5 mV between frame starts | the tail switch on the source side pulled charge from the reference | switch on the drain side, matching switch in the reference |
 | strongarm | the offset bench read 3.7 mV of false offset | an ideal source on AMP_OUT against VTH's 10 kohm and 1 pF | equal source impedances on both inputs |
+| strongarm | a frame with no input after a -20 dBm echo gave DET with AMP_OUT 131 to 195 mV under VTH (tt at -20 C and 1.89 V, ss_hot) | the preamplifier ran from STB and the latch decided 0.5 to 0.8 ns after it, while AMP_OUT still fell from the correlator's hold edge, and the preamplifier's outputs kept the previous decision's imbalance | a long-channel strobe input starts the preamplifier after the hold edge (latch 1.2 to 2.4 ns after STB), MR1 and MR2 reset its outputs, the trim reads AMP_OUT at 11 ns; detect at ss_hot then falls to 2 of 6 (section "Detection at ss_hot") |
 | layout | LVS saw wrong widths and lengths | Tcl integer division in the size table (18/4) | floating-point division |
 | layout | two nets shorted through one metal4 spine | a free spine landed in another net's slot | free spines step over the slots |
 | layout | tank wiring 210 fF and wake-up 3.5 to 5 ns | every shared net on a spine at the far right | the tank and the LNA share one channel with their MIMs above them |
@@ -367,11 +371,25 @@ The same kick on the correlator schematic alone, with an ideal current on IB_COR
 | 7 | IB_CORR three units, correlator as committed | 32.5 / 5.0 / 5.9 / 10.9 / 17.1 / growing | quick at tt 2 of 2. frames at tt, 1.71 V, 85 C: 6 of 6 and no false frame, steps 143 / 182 / 206 mV, droop 59%, but no-echo spread 16.7 mV and four echoes 15 to 55 mV under VTH at the latch instant. spaced at ss_hot 1 of 3 correct frames: the common mode ran to 1.08 V against VCM 0.855 V, and neither echo gave DET |
 | 8 | IB_CORR three units and attempt 1's switches | 35.6 / 19.6 / 16.6 / 21.9 / growing / 28.8 | quick at tt 1 of 2: the frame with no input gave DET with AMP_OUT 189 mV under VTH. spaced at ss_hot 2 of 3 correct frames: both echoes gave DET, and so did the frame with no input |
 
-"Growing" means the difference rose slowly over the 3.7 ns instead of decaying. Attempt 8 is the first that comes near the 20 ns at every hot condition. But the 24/0.35 switches have seven times the old switches' gate area, and so their channel charge, and their hold edge moved AMP_OUT so far that the comparator, which weighs AMP_OUT from the strobe before the hold edge (design review H5), gave DET in frames with no input. Attempt 7 shows the other side: with less squarer current the common-mode loop loses its balance at ss_hot.
+"Growing" means the difference rose slowly over the 3.7 ns instead of decaying. Attempt 8 is the first that comes near the 20 ns at every hot condition. But the 24/0.35 switches have seven times the old switches' gate area, and so their channel charge, and their hold edge moved AMP_OUT so far that the comparator of that design, which weighed AMP_OUT before the hold edge had settled (design review H5), gave DET in frames with no input. Attempts 3 and 4 of section "Detection at ss_hot" rerun these changes with the comparator that decides on the held level. Attempt 7 shows the other side: with less squarer current the common-mode loop loses its balance at ss_hot.
 
 None of the eight attempts mends the rows without breaking a row that is met now, so none was kept. Attempt 4 moved the cascode's source down with its gate, so the quad gained what the cascode lost. Attempt 6 shows that the NMOS output switch, which sits in saturation, works as a second cascode. Removing it costs more output resistance than the headroom gains. The first cut had already tried steering at the cascode gates. Switching those gates took charge from the 10 uA reference (the failures table), and the ladder that sets VCP now has hundreds of kohm behind it.
 
-The mend needs these changes together. The squarer's current must not rise with temperature, or the stack must keep its margins at the current of the hot fast part (attempts 7 and 8), with the common-mode loop re-centred for it. The PMOS gate biases must follow the pair's gate-source voltage, so that the tail's spare voltage at ff, 85 C goes to the quad and the cascode. With that headroom the hold can steer at the cascode gates, from a cascode bias of low impedance, and the output switches can go. The decision must also follow the held level, so that the hold edge cannot tip it.
+The mend needs these changes together. The squarer's current must not rise with temperature, or the stack must keep its margins at the current of the hot fast part (attempts 7 and 8), with the common-mode loop re-centred for it. The PMOS gate biases must follow the pair's gate-source voltage, so that the tail's spare voltage at ff, 85 C goes to the quad and the cascode. With that headroom the hold can steer at the cascode gates, from a cascode bias of low impedance, and the output switches can go. The decision now follows the held level (section "Detection at ss_hot"), so the hold edge can no longer tip it.
+
+## Detection at ss_hot
+
+Once the comparator decides on the held level, ss_hot misses echoes that it counted before. The comparator of commit ae9d806 latched 0.5 to 0.8 ns after STB, while AMP_OUT still fell from the hold edge, so at ss_hot it gave DET on 3 and 5 ns echoes that the trim's reading put 18 to 109 mV under VTH, and, by the same race, DET in frames with no input after an echo (ready at ss_hot, and samples 6 and 7 of no_false_detect_mismatch). The attempts below are `signoff sim` runs on the extracted core at ss_hot, each with the frames bench and the named extra benches. The core was redrawn from the layout table for attempts 3 to 5 and was not put through DRC and LVS again.
+
+| attempt | change | figures at ss_hot |
+|---|---|---|
+| 1 | strobe input 0.42/4, so the preamplifier starts 1.9 ns and the latch 2.4 ns after STB | frames 4 of 6 and no false frame, the 5 ns echoes given DET 19 and 33 mV under VTH. power-up bench: the frame with no input after an echo gave DET 131.5 mV under VTH; the preamplifier's outputs stood 0.31 V apart from the previous decision when it turned on |
+| 2 | 1, and MR1 and MR2 reset the preamplifier's outputs to VDD between strobes (kept) | frames 2 of 6 and no false frame: the 3 ns echoes 100 and 108 mV and the 5 ns echoes 20 and 35 mV under VTH, steps 85 / 171 / 262 mV, droop 98.5%. power-up bench 2 of 2 (ready met). overload bench no false frame, also at -20 C and 1.89 V |
+| 3 | 2, and the lvt output switches of attempt 1 of "Integrating nodes on hot parts" | frames 2 of 6: integrals 13.1 / 15.0 / 19.9 mV and droop 41.6%, but the common mode at 0.87 to 0.89 V, where amp5t's gain is lower, steps 123 / 176 / 217 mV. spaced bench 1 of 3 correct frames |
+| 4 | 3, and IB_CORR at three units (attempt 8 there) | frames 0 of 6: droop -12.7%, but the common mode at 1.0 V and the no-echo AMP_OUT at 0.53 V, steps 119 / 154 / 155 mV. spaced bench: DET in every frame, 137 to 187 mV under VTH, because the comparator decides the wrong way near 0.5 V |
+| 5 | 4, and the common-mode loop's static share (M80) 0.8 um in place of 1.6 um | frames 0 of 6: the common mode at 0.90 to 0.93 V, integrals about 18 mV, steps 146 / 176 / 175 mV |
+
+Every echo's step at ss_hot stays under the 0.2 V margin in every attempt, because the integral and amp5t's gain move in opposite directions: what holds the integral raises the squarer's common mode, where amp5t gains less. The margin itself was set from 45 mV of noise on the schematic core (section "Decision noise and the threshold margin"). The same allocation with the extracted core's noise estimates (at most 20.9 mV, at ss_cold) and the offset, spread and kickback limits gives about 0.13 V; with attempt 2 that would still leave the 3 ns echoes 30 to 38 mV under VTH, so the margin is not changed here. detect stands in the pending list at ss_hot.
 
 ## Open problems
 
@@ -379,7 +397,7 @@ These are the causes behind the pending rows, as far as the runs of this design 
 
 - Auto-zero. The common-mode loop now runs in idle and the nodes no longer collapse at the start of a frame, but three things still set the common mode during the auto-zero (the loop and the two memories), and the loop is still settling when the auto-zero ends (common-mode residual -2.05 to 2.39 uA). RESET still overlaps the end of the auto-zero, so each memory holds roughly its current at VCM; removing the overlap (attempts 2 to 4 of the auto-zero table) made the memories null each node at the voltage where the auto-zero left it, and the mismatch between the squarer halves, over the memory's transconductance, then left -57 to +465 mV of drift by 9 ns over the samples. Nulling the halves to a few mV needs several times the memory's transconductance, or a squarer with far less mismatch, with a common-mode loop and a VCM buffer that can carry it.
 - AMP_OUT's no-echo level over mismatch. The squarer halves' mismatch, which the memories do not null, and amp5t's gain move the no-echo AMP_OUT from 0.18 to 1.79 V over the 8 samples (0.75 V at tt). Near the top, at 1.28 to 1.79 V, the echoes' steps no longer reach VTH (detect_mismatch missed on samples 1, 2 and 5); near the bottom, at 0.18 to 0.25 V, the StrongARM's NMOS input pair cannot decide and every frame gives DET (samples 3 and 4).
-- Decision against the trimmed level. The hold edge at 9.4 ns moves AMP_OUT by about -110 mV at tt and -220 mV at ss_hot while the comparator's preamplifier runs (from 9.1 ns), before its latch (9.6 to 9.8 ns); the trim reads AMP_OUT at 9.9 ns. At ss_hot the power-up bench's silent frame gives DET 140 mV under VTH (ready), and on samples 6 and 7 silent and out-of-window frames give DET with AMP_OUT in range. The hold edge should carry no differential step, or come after the latch. The same effect holds detect at ss_hot: in the run of commit 0c19047 the noise-free deck puts the 3 ns echoes 106 to 109 mV and the 5 ns echoes 18 to 21 mV under VTH at the latch instant, yet the counting deck gives COMP in all six echo frames, so the 6 of 6 at ss_hot rests on a level that the trim does not read (design review H5).
+- Detection at ss_hot. The comparator now decides on the held level, and at ss_hot the 3 and 5 ns echoes' steps stay under the 0.2 V margin (section "Detection at ss_hot"). Holding the integral raised the squarer's common mode and cost amp5t's gain in every attempt.
 - Squarer headroom. With doubled tails the NMOS cascode runs at 60 mV of drain-source voltage at ss_hot, behind a 0.11 V drop in the output switch, and the 3 ns echo's integral decays (droop 99% at ss_hot). Wider output switches restored the headroom but added wiring and drift (attempt 6 of the receiver table). On hot typical and fast parts the PMOS stack runs in triode at the higher IB_CORR, and the integral leaks away within the window (section "Integrating nodes on hot parts").
 - ready at ss_cold. One microsecond after power-down is released CORR sits at 0.03 to 0.08 V through the frames at ss_cold although the correlator's ladders have settled; the cause is not found.
 - Comparator offset. Sigma 4.8 mV over 8 samples against 3 mV; every larger preamplifier tried cost amp5t bandwidth at ss_hot or kickback error.

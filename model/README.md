@@ -27,7 +27,7 @@ A testbench can read `corr_diff` (CORR_P - CORR_N, V), `amp_out` (V) and `comp` 
 
 ## Parameters
 
-The parameters are `localparam` lines of one include file, named by the macro `MOIPUL_MODEL_PARAMETERS` (default `model_tt.svh`, found on the include path). `tests/cases/model_tt.svh` is the model bench's file at tt; compile with `-I tests/cases` to use it, or give another file with `-DMOIPUL_MODEL_PARAMETERS='"path"'`. The file also gives `BEST_TRIM_CODE`, the code that the receiver benches would pick, for a testbench to drive on TRIM1 and TRIM0.
+The parameters are `localparam` lines of one include file, named by the macro `MOIPUL_MODEL_PARAMETERS` (default `model_tt.svh`, found on the include path). `tests/cases/model_tt.svh` is the model bench's file at tt, from the clean-clone whole run of commit 8579516, and the tt column below is read from it; compile with `-I tests/cases` to use it, or give another file with `-DMOIPUL_MODEL_PARAMETERS='"path"'`. The file also gives `BEST_TRIM_CODE`, the code that the receiver benches would pick, for a testbench to drive on TRIM1 and TRIM0.
 
 | parameter | block run that gives it | tt |
 |---|---|---|
@@ -37,11 +37,11 @@ The parameters are `localparam` lines of one include file, named by the macro `M
 | CORR_CAPACITANCE, CORR_LEAK_TAU | AC of the nodes' differential admittance, with the memories' hold nodes at the voltages that they hold in a frame: C from the susceptance at 100 MHz, the leak from the conductance at 10 MHz | 62.5 fF, 8.1 ns |
 | CORR_START, SQUARER_OFFSET | the receiver's frame with no input (noise-free): the residual at 3 ns and the constant current that takes the leaky nodes from it to their level at 9 ns | 9.2 mV, -0.045 uA |
 | HOLD_DELAY | the tone transient: the time that the loaded nodes take to fall to half after INT falls, less their time constant times ln 2 | 0.31 ns |
-| HOLD_STEP | the frame with no input: CORR at 9.9 ns less what the offset current and the leak give | -9.6 mV |
+| HOLD_STEP | the frame with no input: CORR at 11.0 ns less what the offset current and the leak give | -9.6 mV |
 | AMP_GAIN, AMP_BANDWIDTH | AC of amp5t driven by a current into the nodes: AMP_OUT over CORR_P - CORR_N at 1 MHz, and its -3 dB frequency | 10.5, 1.40 GHz |
-| AMP_LEVEL | the frame with no input: AMP_OUT less the gain times CORR at 9.9 ns | 0.834 V |
+| AMP_LEVEL | the frame with no input: AMP_OUT less the gain times CORR at 11.0 ns | 0.851 V |
 | AMP_LOW, AMP_HIGH | DC sweep of amp5t with its comparator, fed from bias_gen, over -0.4 to 0.4 V of differential input | 0.055 V, 1.79 V |
-| COMP_OFFSET, COMP_DECISION_TIME | amp5t and the StrongARM: VTH bisection about the static AMP_OUT, and the delay from STB to COMP with 2 mV of overdrive | 2.5 mV, 0.63 ns |
+| COMP_OFFSET, COMP_DECISION_TIME | amp5t and the StrongARM: VTH bisection about the static AMP_OUT, and the delay from STB to COMP with 2 mV of overdrive | 1.1 mV, 1.88 ns |
 | DECISION_NOISE | the squarer's output noise density across the nodes from .noise at 100 MHz, integrated over the 6 ns window on the leaky nodes and taken to AMP_OUT (an estimate: the input noise, the auto-zero's frozen noise and the hold's kT/C are not in it) | 25.3 mV |
 
 ## Model bench
