@@ -60,8 +60,8 @@ The analog macro is `moipul_afe`. `moipul_rx` adds the logic and its pins (CLK, 
 | temperature | -20 to 85 C |
 | pulse | 4 GHz carrier with a 2 ns triangular envelope, 1 MHz PRF |
 | echo delay | envelope starting 3 to 7 ns after transmit |
-| echo level | -40 dBm (3.16 mV peak at a matched input) gives DET, and so does -20 dBm at 5 ns |
-| strong pulse outside the window | -20 dBm at 0 or 10 ns gives no DET |
+| echo level | -40 dBm (3.16 mV peak at a matched input) gives DET at tt, ss_cold and ff_cold, and -20 dBm at 5 ns at all four sign-off corners. At ss_hot only the 7 ns echoes of -40 dBm give DET, and at the 1 us frame spacing there the 3 ns echo is missed. Typical parts at 1.71 V and 85 C and fast parts at 1.89 V and 85 C miss every -40 dBm echo (section "Results"). |
+| strong pulse outside the window | -20 dBm at 0 or 10 ns, or no input, gives no DET at the four sign-off corners, on typical parts at 1.71 V and 85 C, on fast parts at 1.89 V and 85 C, and right after a -20 dBm echo at tt at -20 C and 1.89 V and at ss_hot. One of the 8 mismatch samples at tt gives DET in every frame (section "Results"). |
 | frame | 17 ns with EN_RX high in each period (section "Frame timing") |
 
 The sign-off corners are:
@@ -116,7 +116,7 @@ The logic registers COMP at the first rising CLK edge at which STB is high after
 
 ## Trimming
 
-Two trims are set for each part and operating point: the tank code and the threshold. Set the tank code first, because the threshold depends on the gain.
+Two trims are set for each part: the tank code and the threshold. Set both again whenever the supply or the temperature changes, because a threshold holds only at the supply and temperature where it was found. Set the tank code first, because the threshold depends on the gain.
 
 **Tank code.** Use the code with the highest gain at 4 GHz. The benches find it with an AC run of the four codes, from the matched input to the differential tank voltage. The plot "LNA gain" shows the four codes at tt and the code chosen there.
 
@@ -143,9 +143,9 @@ Every figure in the schematic and extracted-core columns comes from one run: the
 | row | requirement | limit | schematic | extracted core | model |
 |---|---|---|---|---|---|
 | lna_wakeup | 4 GHz envelope within 1 dB of its settled value after EN_LNA rises | at most 1.0 ns | not run | 0.94 ns, ss_hot and ss_cold | not modelled |
-| detect | DET on six -40 dBm echo frames at 3, 5 and 7 ns | at least 6 frames | not run | **unmet**, 2 frames at ss_hot (the 3 and 5 ns echoes under VTH); 6 frames at tt, ss_cold and ff_cold | DET at every delay from 3 to 7 ns at tt, ss_cold and ff_cold; **unmet** at ss_hot, where the weakest level detected at every delay is -32.5 dBm |
+| detect | DET on six -40 dBm echo frames at 3, 5 and 7 ns | at least 6 frames | not run | **unmet**, 2 frames at ss_hot (the 3 and 5 ns echoes under VTH); 6 frames at tt, ss_cold and ff_cold. Also 0 frames on typical parts at 1.71 V and 85 C and on fast parts at 1.89 V and 85 C (rows detect_hot_typical and detect_hot_fast, below) | DET at every delay from 3 to 7 ns at tt, ss_cold and ff_cold; **unmet** at ss_hot, where the weakest level detected at every delay is -32.5 dBm |
 | detect_mismatch | as detect, 8 mismatch samples at tt | at least 6 frames | not run | **unmet**, 0 frames on six samples, 4 on sample 8 | **unmet**, 146 of 200 drawn parts miss an echo |
-| no_false_detect | no DET for -20 dBm at 0 or 10 ns, or for no input | at most 0 frames | not run | 0 frames at every corner | no DET without input at any corner |
+| no_false_detect | no DET for -20 dBm at 0 or 10 ns, or for no input | at most 0 frames | not run | 0 frames at tt, ss_hot, ss_cold and ff_cold, and also on hot typical and fast parts and after a -20 dBm echo (rows below) | no DET without input at any corner |
 | no_false_detect_mismatch | as no_false_detect, 8 mismatch samples at tt | at most 0 frames | not run | **unmet**, 3 frames on sample 4 | none of 200 drawn parts; the model does not hold the StrongARM's failure at a low input level |
 | reject_2g4 | gain at 4 GHz over gain at 2.4 GHz, best code | at least 10 dB | not run | 14.56 dB, ff_cold | not modelled |
 | reject_5g5 | gain at 4 GHz over gain at 5.5 GHz, best code | at least 6 dB | not run | 10.96 dB, ff_cold | not modelled |
@@ -179,6 +179,11 @@ These project rows hold figures that the design's budgets need. A figure in the 
 | quiet_after_strong_echo | no DET in a silent frame after those two | at most 0 frames | not run | 0 frames at every corner | not modelled |
 | no_false_detect_overload_cold | no DET in a silent frame right after a -20 dBm echo, nor for -20 dBm at 0 or 10 ns after it, tt at -20 C and 1.89 V | at most 0 frames | not run | 0 frames | not modelled |
 | no_false_detect_overload | as no_false_detect_overload_cold, at ss_hot | at most 0 frames | not run | 0 frames | not modelled |
+| detect_hot_typical | as detect, on typical parts at 1.71 V and 85 C | at least 6 frames | not run | **unmet**, 0 frames | not modelled |
+| no_false_detect_hot_typical | as no_false_detect, on typical parts at 1.71 V and 85 C | at most 0 frames | not run | 0 frames | not modelled |
+| detect_hot_fast | as detect, on fast parts at 1.89 V and 85 C, passives low | at least 6 frames | not run | **unmet**, 0 frames | not modelled |
+| no_false_detect_hot_fast | as no_false_detect, on fast parts at 1.89 V and 85 C, passives low | at most 0 frames | not run | 0 frames | not modelled |
+| detect_spaced | frames 1 us apart at ss_hot: DET on -40 dBm echoes at 3 and 7 ns, none in a silent frame between them | at least 3 correct frames | not run | **unmet**, 2 frames (the 3 ns echo missed) | not modelled |
 | noecho_spread | spread of the no-echo AMP_OUT at the latch instant over a run's frames | at most 10 mV | not run | **unmet**, 11.32 mV, tt | not modelled |
 | noecho_spread_mismatch | as noecho_spread, 8 mismatch samples at tt | at most 10 mV | not run | **unmet**, 26.08 mV on sample 2 | not modelled |
 | kickback_error | comparator trip point against the threshold, with amp5t and the 10 kohm VTH source | -5 to 5 mV | 3.63 mV, ff_cold | no drawn block | not modelled |
