@@ -18,10 +18,9 @@ set_input_delay -clock clk -min 3.0 [get_ports stb]
 
 # COMP is taken at the edge at 15 ns. Its maximum delay is the slowest COMP
 # rise that the receiver benches print (comp_rise_ns) over every corner, plus
-# 1 ns of margin. With the comparator that starts its preamplifier after the
-# correlator's hold edge, single-corner runs of the power-up and frames
-# benches gave at most 11.89 ns after transmit, 6.89 ns after the edge at
-# 5 ns (power-up, ss_cold), so 7.0 ns is taken. COMP changes no sooner than
+# 1 ns of margin. In the clean-clone run of commit 8579516 that was 11.89 ns
+# after transmit, 6.89 ns after the edge at 5 ns, in the power-up bench at
+# ss_cold, so 7.0 ns is taken. COMP changes no sooner than
 # 4 ns after an edge, because it follows the strobe's edges.
 set comp_rise_after_edge 7.0
 set comp_margin 1.0

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {StrongARM comparator with preamplifier} -1800 -860 0 0 0.5 0.5 {}
-T {The long-channel strobe input starts the preamplifier 0.9 to 1.8 ns after STB, once AMP_OUT has settled from the correlator's hold edge, and the latch clock lags the preamplifier enable by another 0.3 to 0.6 ns, so AMP_OUT recovers from the preamplifier turn-on charge before the decision.} -1800 -820 0 0 0.25 0.25 {}
+T {The long-channel strobe input starts the preamplifier 0.9 to 1.9 ns after STB, once AMP_OUT has settled from the correlator's hold edge, and the latch clock lags the preamplifier enable by another 0.3 to 0.6 ns, so AMP_OUT recovers from the preamplifier turn-on charge before the decision.} -1800 -820 0 0 0.25 0.25 {}
 T {MK1 and MK2 return the charge that the preamplifier pair draws at turn-on. Their width was tuned with the kickback bench at all four corners. MR1 and MR2 hold both preamplifier outputs at VDD while the preamplifier is off, so that no decision leaves a state for the next one.} -1800 -795 0 0 0.25 0.25 {}
 N -1680 -200 -1680 -170 {lab=VSS}
 N -1680 -400 -1680 -430 {lab=VDD}
@@ -425,13 +425,13 @@ C {sky130_fd_pr/pfet_01v8.sym} -150 -400 0 0 {name=MR1 W=1 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {clears the preamp between strobes} -420 -358 0 0 0.2 0.2 {}
+T {clears the preamp, small load on PRE} -420 -358 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 750 -400 0 1 {name=MR2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {clears the preamp between strobes} 790 -358 0 0 0.2 0.2 {}
-C {lab_pin.sym} -170 -400 0 0 {name=l90 lab=PRE_ON}
-C {lab_pin.sym} -130 -430 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 770 -400 0 1 {name=l92 lab=PRE_ON}
-C {lab_pin.sym} 730 -430 0 0 {name=l93 lab=VDD}
+T {clears the preamp, small load on PRE} 790 -358 0 0 0.2 0.2 {}
+C {lab_pin.sym} -170 -400 0 0 {name=l97 lab=PRE_ON}
+C {lab_pin.sym} -130 -430 0 1 {name=l98 lab=VDD}
+C {lab_pin.sym} 770 -400 0 1 {name=l99 lab=PRE_ON}
+C {lab_pin.sym} 730 -430 0 0 {name=l100 lab=VDD}

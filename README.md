@@ -125,7 +125,7 @@ The flow's SDC times CLK at 10 ns. STB's input delay follows its rise 4 ns after
 
 The figures below come from the clean-clone whole run of commit 8579516: a fresh clone of the repository, with an empty HOME, running `bash .ci/run`, which ran the runner and script tests and then `signoff run` on both configurations. That clone had no `../shared` beside it, so signoff's lock check was not applicable there. The drawn core passed (SIGNOFF PASS: DRC, LVS, extraction, lna_wakeup at every corner and the layout fault). The receiver's verdict was SIGNOFF FAIL, only because recovery_after_strong_echo, which this design misses at ss_hot, was not yet in `signoff/pending`; the list now holds it, with every other failed row. All three of the receiver's planted faults were caught. A clean-clone whole run of commit 24947c9, which holds the updated list, gave the same figure in every row and ended SIGNOFF OPEN. Mismatch rows ran 8 fixed seeds at tt.
 
-In this design the comparator decides on the held level that the threshold trim reads (design notes, "StrongARM comparator"). The comparator before it latched while AMP_OUT still fell from the correlator's hold edge, so its decisions weighed AMP_OUT before the hold edge had pulled it down, by 110 to 175 mV, to the level that the trim reads. The detections at ss_hot, on mismatch samples 3, 6 and 7 and at -45 dBm at tt that the earlier runs counted rested on that, and so did the false DET in the power-up bench's frame with no input at ss_hot. Their rows now show what the held level gives.
+In this design the comparator decides on the held level that the threshold trim reads (design notes, "StrongARM comparator"). The comparator before it latched while AMP_OUT still fell from the correlator's hold edge, so its decisions weighed AMP_OUT before the hold edge had pulled it down, by 110 to 175 mV, to the level that the trim reads (scratch waveforms of the quick and overload decks, design notes, "Decision noise and the threshold margin"). The detections at ss_hot and at -45 dBm at tt that the earlier runs counted rested on that, and so did the false DET in the power-up bench's frame with no input at ss_hot. Their rows now show what the held level gives.
 
 The receiver rows simulate the extracted rx_core with the schematic amp5t, strongarm and bias_gen (signoff labels such a row "on the schematic" because three of its blocks are schematics). The auto-zero rows run the correlator's schematic alone, with the drawn core's wiring as its wire-load estimates.
 
@@ -199,7 +199,7 @@ The model's records, run outside CI with the model bench's parameters, are in `d
 
 ### CPU time
 
-The whole run of commit 8579516 took 163.2 CPU minutes (the `user` time of `.ci/run`) and 37.1 minutes on this 8-core machine, with scratch simulations beside it for part of the run. The clean-clone whole run of commit 24947c9, which changes only documents, the pending list and the model's typical parameters, took 159.8 CPU minutes and 35.9 minutes with nothing else running, and gave the same figure in every row, with the verdicts SIGNOFF PASS (drawn core) and SIGNOFF OPEN (receiver). Both are over the project's limit of 100 CPU minutes. The run of commit f1edf80 took 148.1 CPU minutes and 31.0 minutes with nothing else running, and the same benches without the hot and spaced runs took 95.4 CPU minutes in the run of commit 0c19047. `signoff/pending` lists the limit (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit 8579516, several sharing the cores at once.
+The whole run of commit 8579516 took 163.2 CPU minutes (the `user` time of `.ci/run`) and 37.1 minutes on this 8-core machine, with scratch simulations beside it for part of the run. The clean-clone whole run of commit 24947c9, which changes only documents, the pending list and the model's typical parameters, took 159.8 CPU minutes and 35.9 minutes with nothing else running, and gave the same figure in every row, with the verdicts SIGNOFF PASS (drawn core) and SIGNOFF OPEN (receiver). The clean-clone whole run of commit bfa3b5e, which changes only the datasheet, this README and a pending reason, took 142.4 CPU minutes and 28.1 minutes with nothing else running, with the same figures and verdicts. All three are over the project's limit of 100 CPU minutes, and the limit stays in the pending list. The run of commit f1edf80 took 148.1 CPU minutes and 31.0 minutes with nothing else running, and the same benches without the hot and spaced runs took 95.4 CPU minutes in the run of commit 0c19047. `signoff/pending` lists the limit (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit 8579516, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|

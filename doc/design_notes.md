@@ -80,7 +80,7 @@ A clocked preamplifier (pair 4/0.3, cascodes with their gates at VDD, lvt diode 
 | decision time after STB, 5 mV overdrive (kickback bench) | 1.87 ns | 2.64 ns | 2.23 ns | 1.35 ns |
 | kickback error (kickback bench) | +0.80 mV | -1.14 mV | +1.32 mV | +3.63 mV |
 
-The timing rows come from scratch runs of the comparator with amp5t and bias_gen, STB through 1 kohm with a 100 ps edge, on signoff's corner headers; the decks are not committed. The kickback figures come from `signoff sim` runs of the kickback bench at each corner on this design. In the receiver the strobe reaches the comparator with a slower edge, and the latch instants there are about 0.2 ns later (COMP rises at 11.05 ns after transmit at tt and 11.8 ns at ss_hot). The input offset over 8 samples at tt is in the README's results.
+The timing rows come from scratch runs of the comparator with amp5t and bias_gen, STB through 1 kohm with a 100 ps edge, on signoff's corner headers; the decks are not committed. The decision times and kickback figures come from the kickback bench in the clean-clone run of commit 8579516. In the receiver the strobe reaches the comparator with a slower edge, and the latch instants there are about 0.2 ns later: in the frames bench of the same run COMP rises at 11.08 ns after transmit at tt and 11.81 ns at ss_hot. The input offset over 8 samples at tt is in the README's results.
 
 The comparator's input range has a low end. In attempt 4 of section "Detection at ss_hot" the spaced bench put AMP_OUT at 0.53 to 0.59 V with VTH at 0.73 V, and the comparator gave DET in every frame. The no-echo AMP_OUT of the sign-off corners lies between 0.70 and 0.88 V, and the low mismatch samples (0.18 to 0.25 V) lie under that end.
 
@@ -293,6 +293,7 @@ Attempts on the other missed budgets in this design:
 | LNA | the LNA's current fell to a quarter when the VB_LNA reference was cut to 2.76 uA | the input devices mirror the reference diode's current density | reference diode 0.42/0.15 at 33 uA/um (13.8 uA) |
 | bias_gen | VCM drifted by +12, +9 and +6.5 mV in successive frames | the resistive divider could not return the charge that the correlator dumps into VCM | always-on buffer on a filtered divider; 2.9 mV between frames with the first-cut LNA, 28 mV with this LNA (open) |
 | amp5t | IB_AMP stepped by 7.5 mV between frame starts | the tail switch on the source side pulled charge from the reference | switch on the drain side, matching switch in the reference |
+| correlator | a frames run at ss_hot stopped in its search deck with the common-mode loop's static share M80 at 0.4/0.5 (an attempt toward attempt 5 of "Detection at ss_hot") | 0.4 um is under the kit's 0.42 um minimum nfet width | not used; attempt 5 took 0.8 um |
 | strongarm | the offset bench read 3.7 mV of false offset | an ideal source on AMP_OUT against VTH's 10 kohm and 1 pF | equal source impedances on both inputs |
 | strongarm | a frame with no input after a -20 dBm echo gave DET with AMP_OUT 131 to 195 mV under VTH (tt at -20 C and 1.89 V, ss_hot) | the preamplifier ran from STB and the latch decided 0.5 to 0.8 ns after it, while AMP_OUT still fell from the correlator's hold edge, and the preamplifier's outputs kept the previous decision's imbalance | a long-channel strobe input starts the preamplifier after the hold edge (latch 1.2 to 2.4 ns after STB), MR1 and MR2 reset its outputs, the trim reads AMP_OUT at 11 ns; detect at ss_hot then falls to 2 of 6 (section "Detection at ss_hot") |
 | layout | LVS saw wrong widths and lengths | Tcl integer division in the size table (18/4) | floating-point division |
