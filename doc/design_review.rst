@@ -281,8 +281,9 @@ show it stand unmet in the pending list.
        has settled, and the latch 1.2 to 2.4 ns after STB. Once decisions
        followed the held level, detect at ss_hot fell from 6 to 2 of 6, since
        its echoes' steps sit under the margin there.
-     - ready at ss_hot (met); the overload bench's rows at tt, -20 C, 1.89 V
-       and at ss_hot; detect at ss_hot (pending)
+     - ready at ss_hot (met only with VTH trimmed after power-up); the
+       overload bench's rows at tt, -20 C, 1.89 V and at ss_hot; detect at
+       ss_hot (pending)
    * - H6
      - ngspice lowercases the co-simulation's path, so in a folder whose path has
        a capital letter the logic did not load, DET stayed low, and the

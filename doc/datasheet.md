@@ -126,7 +126,7 @@ AMP_OUT and the tank are not pins. On a part you find the threshold through COMP
 
 ## Power-down and start-up
 
-With PD high every branch is off and the LNA's gate is pulled to VSS. After PD falls, the bias generator starts by itself, and the receiver is specified to detect within 1 us (row ready in the results). The power-up bench releases PD after a supply ramp from zero, trims VTH in a frame that ends 1 us later, and then runs an echo frame, a frame with no input and another echo frame.
+With PD high every branch is off and the LNA's gate is pulled to VSS. After PD falls, the bias generator starts by itself, and the receiver is specified to detect within 1 us (row ready in the results). It does so at tt and ff_cold. At ss_hot it does so only if you trim VTH again after power-up, and at ss_cold it does not. The power-up bench releases PD after a supply ramp from zero, trims VTH in a frame that ends 1 us later, and then runs an echo frame, a frame with no input and another echo frame.
 
 ## Results
 
@@ -151,7 +151,7 @@ Every figure in the schematic and extracted-core columns comes from one run: the
 | reject_5g5 | gain at 4 GHz over gain at 5.5 GHz, best code | at least 6 dB | not run | 10.96 dB, ff_cold | not modelled |
 | s11 | input reflection at 4 GHz | at most -6 dB | not run | -12.87 dB, ss_cold | not modelled |
 | energy | analog energy per pulse at 1 MHz PRF, logic excluded, tt | at most 230 pJ | not run | 220.98 pJ, tt | not modelled |
-| ready | DET on both echo frames 1 us after PD falls | at least 2 frames | not run | **unmet**, 0 frames at ss_cold | not modelled |
+| ready | DET on both echo frames 1 us after PD falls | at least 2 frames | not run | **unmet**, 0 frames at ss_cold. At ss_hot the 2 frames need VTH trimmed again after power-up; with a threshold trimmed in settled operation the echo frames after power-up give no DET. 2 frames at tt and ff_cold | not modelled |
 | function_typical | one echo frame gives DET and one silent frame none, tt | at least 2 frames | not run | 2 frames, tt | not modelled |
 | lna_stability | decay of the tank's ringing within 2 ns of a current kick | at least 20 dB | not run | 63.62 dB, ss_cold | not modelled |
 | bias_startup | reference current 1 us after PD falls, from a supply ramp | at least 1 uA | not run | 2.27 uA, ss_cold | not modelled |
