@@ -199,7 +199,7 @@ The model's records, run outside CI with the model bench's parameters, are in `d
 
 ### CPU time
 
-The whole run of commit 8579516 took 163.2 CPU minutes (the `user` time of `.ci/run`) and 37.1 minutes on this 8-core machine, with scratch simulations beside it for part of the run. The clean-clone whole run of commit 24947c9, which changes only documents, the pending list and the model's typical parameters, took 159.8 CPU minutes and 35.9 minutes with nothing else running, and gave the same figure in every row, with the verdicts SIGNOFF PASS (drawn core) and SIGNOFF OPEN (receiver). The clean-clone whole run of commit bfa3b5e, which changes only the datasheet, this README and a pending reason, took 142.4 CPU minutes and 28.1 minutes with nothing else running, with the same figures and verdicts. All three are over the project's limit of 100 CPU minutes, and the limit stays in the pending list. The run of commit f1edf80 took 148.1 CPU minutes and 31.0 minutes with nothing else running, and the same benches without the hot and spaced runs took 95.4 CPU minutes in the run of commit 0c19047. `signoff/pending` lists the limit (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit 8579516, several sharing the cores at once.
+The whole run of commit 8579516 took 163.2 CPU minutes (the `user` time of `.ci/run`) and 37.1 minutes on this 8-core machine, with scratch simulations beside it for part of the run. The clean-clone whole run of commit 24947c9, which changes only documents, the pending list and the model's typical parameters, took 159.8 CPU minutes and 35.9 minutes with nothing else running, and gave the same figure in every row, with the verdicts SIGNOFF PASS (drawn core) and SIGNOFF OPEN (receiver). The clean-clone whole run of commit bfa3b5e, which changes only the datasheet, this README and a pending reason, took 142.4 CPU minutes and 28.1 minutes with nothing else running, with the same figures and verdicts. The clean-clone whole runs of commits 1324897 (label names in strongarm and documents) and 34894d7 (documents and a pending reason) took 143.7 and 167.4 CPU minutes, 29.2 and 31.3 minutes with nothing else running, again with the same figures and verdicts. All five are over the project's limit of 100 CPU minutes, and the limit stays in the pending list. The run of commit f1edf80 took 148.1 CPU minutes and 31.0 minutes with nothing else running, and the same benches without the hot and spaced runs took 95.4 CPU minutes in the run of commit 0c19047. `signoff/pending` lists the limit (ci_cpu_minutes). `make test` runs signoff with at most six simulations at once (the design notes, "Benches and CPU time"). The table gives the sum of the run times of each bench's runs in the run of commit 8579516, several sharing the cores at once.
 
 | bench | runs | sum of run times |
 |---|---|---|
